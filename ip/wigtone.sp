@@ -1,0 +1,52 @@
+* ------------------------------------------------------------------------------
+* wigtone.sp    Top level of the 2.4 GHz class-C LO
+* ------------------------------------------------------------------------------
+
+.include wt_core.sp
+.include wt_bank.sp
+.include wt_varactor.sp
+.include wt_detector.sp
+.include wt_ota.sp
+.include wt_buffer.sp
+.include wt_bias.sp
+
+.subckt wigtone lp ln ct lop lon en b0 b1 b2 vtune vref iref vdd vss
+
+* ------------------------------------------------------------------------------
+* Tank
+* ------------------------------------------------------------------------------
+
+xcore lp   ln   vg   ipre en   vdd  vss             wt_core
+xbank lp   ln   b0   b1   b2   vdd  vss             wt_bank
+xvar  lp   ln   vtune vdd                           wt_varactor
+
+* ------------------------------------------------------------------------------
+* Amplitude loop
+* ------------------------------------------------------------------------------
+
+xdet  lp   ln   ct   vref vfb  vset idet vdd  vss   wt_detector
+xota  vfb  vset vg   iota en   vdd  vss             wt_ota
+
+* ------------------------------------------------------------------------------
+* LO buffer and bias
+* ------------------------------------------------------------------------------
+
+xbuf  lp   ln   lop  lon  ibuf vdd  vss             wt_buffer
+xbias iref en   ipre idet iota ibuf vdd  vss        wt_bias
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+
+* tank routing between the drawn core, bank, varactors, detector and buffer
+cwlp  lp   vss  200f
+cwln  ln   vss  200f
+
+* loop and bias routing
+cwvg  vg   vss  20f
+cwfb  vfb  vss  10f
+cwst  vset vss  10f
+cwlo  lop  vss  30f
+cwlo2 lon  vss  30f
+
+.ends wigtone

@@ -1,0 +1,93 @@
+* ------------------------------------------------------------------------------
+* wt_core.sp    Class-C pair, tail, gate bias and pre-bias
+* ------------------------------------------------------------------------------
+
+.subckt wt_core lp ln vg ipre en vdd vss
+
+* ------------------------------------------------------------------------------
+* Pair
+* ------------------------------------------------------------------------------
+
+* wide, so the pulse peak needs little overdrive and the tail node stays high
+xm1   lp   gp   tail vss  sg13_lv_nmos  w=64u   l=0.13u ng=32
+xm2   ln   gn   tail vss  sg13_lv_nmos  w=64u   l=0.13u ng=32
+
+* ------------------------------------------------------------------------------
+* Gate network
+* ------------------------------------------------------------------------------
+
+* 0.49 pF against 70 fF of Cgs passes 0.88 of the swing
+xcc1  gp   ln        cap_cmim  w=18u  l=18u
+xcc2  gn   lp        cap_cmim  w=18u  l=18u
+
+* 7.8 kohm puts the Rb (Cc + Cgs) pole near 36 MHz, over ten times the fast crossover
+xrb1  vg   gp   vss  rppd  w=0.5u  l=15u
+xrb2  vg   gn   vss  rppd  w=0.5u  l=15u
+
+* ------------------------------------------------------------------------------
+* Tail
+* ------------------------------------------------------------------------------
+
+* shapes the pair current into pulses at the gate peaks
+xct   tail vss       cap_cmim  w=52u  l=52u
+
+* 11:1 from the reference branch, near weak inversion for a low Vdsat
+xmt   tail nref vss  vss  sg13_lv_nmos  w=330u  l=0.5u  ng=66
+xmr   nref nref vss  vss  sg13_lv_nmos  w=30u   l=0.5u  ng=6
+
+* ------------------------------------------------------------------------------
+* V-to-I
+* ------------------------------------------------------------------------------
+
+* pair length, so vg follows the pair threshold over corners
+xmv   nvi  vg   svi  vss  sg13_lv_nmos  w=20u   l=0.13u ng=4
+
+* 0.97 kohm sets 0.2 mA at vg near 0.8 V and holds back the device 1/f noise
+xrv   svi  vss  vss  rppd  w=1u  l=3.5u
+
+* pMOS turn-around, 1:1
+xmpd  nvi  nvi  vdd  vdd  sg13_lv_pmos  w=20u  l=0.5u  ng=4
+xmpm  nref nvi  vdd  vdd  sg13_lv_pmos  w=20u  l=0.5u  ng=4
+
+* ------------------------------------------------------------------------------
+* Loop capacitor
+* ------------------------------------------------------------------------------
+
+* dominant pole of the amplitude loop, with the OTA output resistance
+xcg   vg   vss       cap_cmim  w=115u l=115u
+
+* grounds vg while disabled
+xmgs  vg   enb  vss  vss  sg13_lv_nmos  w=2u    l=0.13u
+
+* ------------------------------------------------------------------------------
+* Pre-bias
+* ------------------------------------------------------------------------------
+
+* twice the V-to-I at twice its current, so vg charges to the nominal bias in
+* well under the pulse
+xmrp  vg   vg   srp  vss  sg13_lv_nmos  w=40u   l=0.13u ng=8
+xrrp  srp  srs  vss  rppd  w=2u  l=3.5u
+xmrs  srs  pulse vss vss  sg13_lv_nmos  w=10u   l=0.13u ng=2
+xmip  ipre pulseb vg vdd  sg13_lv_pmos  w=10u   l=0.13u ng=2
+
+* ------------------------------------------------------------------------------
+* Pulse of about 100 ns from the rising edge of en
+* ------------------------------------------------------------------------------
+
+xi1p  enb  en   vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u
+xi1n  enb  en   vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u
+
+* RC of about 145 ns, the pulse ends at half of vdd
+xrd   enb  nd   vss  rppd  w=0.5u  l=100u
+xcd   nd   vss       cap_cmim  w=43u  l=43u
+
+* NAND of en and nd
+xn1p  pulseb en  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u
+xn2p  pulseb nd  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u
+xn1n  pulseb en  nn   vss  sg13_lv_nmos  w=1u    l=0.13u
+xn2n  nn     nd  vss  vss  sg13_lv_nmos  w=1u    l=0.13u
+
+xi2p  pulse pulseb vdd vdd sg13_lv_pmos  w=1u    l=0.13u
+xi2n  pulse pulseb vss vss sg13_lv_nmos  w=0.5u  l=0.13u
+
+.ends wt_core
