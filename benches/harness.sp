@@ -1,0 +1,60 @@
+* ------------------------------------------------------------------------------
+* harness.sp    Whole-circuit sources, coil and mixer load
+* ------------------------------------------------------------------------------
+
+* The including deck sets code, vtune, vreference, seed_level, enable_at,
+* step_up_at and step_down_at.
+
+.include ../ip/wigtone.sp
+.include coil.sp
+.include mixer_quad.sp
+
+.param bit0='code - 2*floor(code/2)' bit1='floor(code/2) - 2*floor(code/4)' bit2='floor(code/4)'
+
+* ------------------------------------------------------------------------------
+* Supply and references
+* ------------------------------------------------------------------------------
+
+vsup  vsup 0    {vdd}
+rsup  vsup vdd  0.2
+
+iiref vdd  iref 20u
+riref vdd  iref 1meg
+
+* a 10% step up and back, in 10 ns
+vvref vrefs 0   pwl(0 {vreference} {step_up_at} {vreference} {step_up_at+10n} {1.1*vreference}
++                   {step_down_at} {1.1*vreference} {step_down_at+10n} {vreference})
+rvref vrefs vref 50
+
+vvt   vts  0    {vtune}
+rvt   vts  vtn  1k
+
+* ------------------------------------------------------------------------------
+* Control pins
+* ------------------------------------------------------------------------------
+
+ven   ens  0    pwl(0 0 {enable_at} 0 {enable_at+1n} {vdd})
+ren   ens  en   1k
+vb0   b0s  0    pwl(0 0 1n {bit0*vdd})
+rb0   b0s  b0   1k
+vb1   b1s  0    pwl(0 0 1n {bit1*vdd})
+rb1   b1s  b1   1k
+vb2   b2s  0    pwl(0 0 1n {bit2*vdd})
+rb2   b2s  b2   1k
+
+* ------------------------------------------------------------------------------
+* Oscillator, coil and mixer load
+* ------------------------------------------------------------------------------
+
+xdut  lp   ln   vdd  lop  lon  en   b0   b1   b2   vtn  vref iref vdd 0 wigtone
+xcoil lp   ln   vdd  coil
+
+vmb   vmbs 0    0.75
+rmb   vmbs vmb  100
+vmc   vmcs 0    0.3
+rmc   vmcs vmc  10
+xmix  lop  lon  vmb  vmc  mixer_quad
+
+* seeded noise across the tank for the whole run, since a seed given once
+* decays in the tank before the pair has gain
+iseed lp   ln   dc 0 trrandom(2 50p 0 {seed_level} 0)

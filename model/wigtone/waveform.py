@@ -1,0 +1,185 @@
+# ------------------------------------------------------------------------------
+# waveform.py    Envelope, frequency and step measures of tank waveforms
+# ------------------------------------------------------------------------------
+
+import numpy
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Cycles
+# ------------------------------------------------------------------------------
+
+def rising_crossings(time, signal, level=0.0):
+    """Times at which the signal rises through level, by linear interpolation."""
+    time, signal = _checked(time, signal)
+    above = signal >= level
+    index = numpy.nonzero(~above[:-1] & above[1:])[0]
+    share = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def cycle_peaks(time, signal):
+    """Per cycle between rising zero crossings: (start, end, peak), peak = (max - min) / 2.
+
+    Each extreme is refined by a parabola through its sample and the two
+    neighbours, because a transient keeps only a few tens of points a cycle.
+    """
+    time, signal = _checked(time, signal)
+    edges = rising_crossings(time, signal)
+    if len(edges) < 2:
+        raise MeasureError("fewer than two rising zero crossings, so no whole cycle")
+    cycle = numpy.searchsorted(edges, time, side="right") - 1
+    inside = (cycle >= 0) & (cycle < len(edges) - 1)
+    index = numpy.nonzero(inside)[0]
+    cycle = cycle[inside]
+    counts = numpy.bincount(cycle, minlength=len(edges) - 1)
+    if not (counts >= 3).any():
+        raise MeasureError("no cycle holds three samples")
+
+    highest = _refined(time, signal, _last_of_each(cycle, index, signal[index]))
+    lowest = _refined(time, signal, _last_of_each(cycle, index, -signal[index]))
+    used = numpy.nonzero(counts >= 3)[0]
+    peaks = (highest[used] - lowest[used]) / 2
+    return edges[used], edges[used + 1], peaks
+
+
+def _last_of_each(cycle, index, value):
+    """Sample index of the largest value in each cycle, for cycles 0 to cycle.max()."""
+    order = numpy.lexsort((value, cycle))
+    last = numpy.nonzero(numpy.diff(cycle[order], append=cycle[order][-1] + 1))[0]
+    found = numpy.zeros(cycle.max() + 1, dtype=int)
+    found[cycle[order][last]] = index[order][last]
+    return found
+
+
+def _refined(time, signal, index):
+    """Extreme of the parabola through each sample and its neighbours."""
+    index = numpy.clip(index, 1, len(signal) - 2)
+    before, middle, after = signal[index - 1], signal[index], signal[index + 1]
+    early, late = time[index - 1] - time[index], time[index + 1] - time[index]
+    slope_before, slope_after = (before - middle) / early, (after - middle) / late
+    curve = (slope_before - slope_after) / (early - late)
+    slope = slope_before - curve * early
+    with numpy.errstate(divide="ignore", invalid="ignore"):
+        vertex = -slope / (2 * curve)
+        value = middle - slope ** 2 / (4 * curve)
+    usable = (curve != 0) & (vertex >= early) & (vertex <= late)
+    return numpy.where(usable, value, middle)
+
+
+# ------------------------------------------------------------------------------
+# Window figures
+# ------------------------------------------------------------------------------
+
+def mean_peak(time, signal, start, stop):
+    """Mean differential peak of the whole cycles inside [start, stop]."""
+    starts, ends, peaks = cycle_peaks(time, signal)
+    inside = (starts >= start) & (ends <= stop)
+    if inside.sum() < 3:
+        raise MeasureError(f"fewer than three whole cycles between {start:g} and {stop:g} s")
+    return float(peaks[inside].mean())
+
+
+def frequency(time, signal, start, stop):
+    edges = rising_crossings(time, signal)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 3:
+        raise MeasureError(f"fewer than three rising crossings between {start:g} and {stop:g} s")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def harmonic(time, signal, fundamental, order, start, stop):
+    """Peak amplitude of one harmonic over the whole cycles inside the window."""
+    time, signal = _checked(time, signal)
+    cycles = int((stop - start) * fundamental)
+    if cycles < 2:
+        raise MeasureError("the window holds fewer than two cycles")
+    stop = start + cycles / fundamental
+    keep = (time >= start) & (time <= stop)
+    if keep.sum() < 20 * order * cycles:
+        raise MeasureError("too few samples for the harmonic")
+    t, v = time[keep], signal[keep] - signal[keep].mean()
+    phase = numpy.exp(-2j * numpy.pi * order * fundamental * t)
+    return float(2 * abs(numpy.trapezoid(v * phase, t)) / (t[-1] - t[0]))
+
+
+def crossing_time(time, signal, level, after=0.0):
+    """First time after 'after' at which the signal rises through level."""
+    edges = rising_crossings(time, signal, level)
+    edges = edges[edges >= after]
+    if not len(edges):
+        raise MeasureError(f"the signal never rises through {level:g} after {after:g} s")
+    return float(edges[0])
+
+
+# ------------------------------------------------------------------------------
+# Envelope figures
+# ------------------------------------------------------------------------------
+
+def settle_time(time, signal, start, final_window, band=0.10):
+    """Time from start until the envelope last lies outside final +/- band.
+
+    The final value is the mean peak over the last final_window seconds. A
+    cycle counts as outside when its peak is, and it ends the count at its end.
+    """
+    starts, ends, peaks = cycle_peaks(time, signal)
+    stop = time[-1]
+    final = mean_peak(time, signal, stop - final_window, stop)
+    outside = numpy.abs(peaks - final) > band * final
+    if not outside.any():
+        raise MeasureError("the envelope never lies outside the band, so the start is missing")
+    if outside[-1]:
+        raise MeasureError("the envelope is still outside the band at the end of the run")
+    return float(ends[numpy.nonzero(outside)[0][-1]] - start), final
+
+
+def step_response(time, signal, step, end, before=500e-9, final_window=200e-9):
+    """Overshoot, ripple and drift of the envelope around one step at 'step'.
+
+    initial is the mean peak over the 'before' window ahead of the step, final
+    the mean over final_window before 'end'. Overshoot is (peak - final) /
+    (final - initial) in percent, where peak is the extreme after the step in
+    the step's own direction. Ripple is the peak-to-peak envelope over the
+    'before' window as a share of its mean, and drift the change of the
+    envelope across that window as a share of the step, both in percent.
+    """
+    starts, ends, peaks = cycle_peaks(time, signal)
+    ahead = (starts >= step - before) & (ends <= step)
+    after = (starts >= step) & (ends <= end)
+    if ahead.sum() < 10 or after.sum() < 10:
+        raise MeasureError("too few cycles before or after the step")
+    initial = peaks[ahead].mean()
+    final = mean_peak(time, signal, end - final_window, end)
+    change = final - initial
+    if abs(change) < 1e-3 * initial:
+        raise MeasureError("the envelope did not move with the step")
+    extreme = peaks[after].max() if change > 0 else peaks[after].min()
+    tenth = max(3, ahead.sum() // 10)
+    drift = peaks[ahead][-tenth:].mean() - peaks[ahead][:tenth].mean()
+    return {
+        "overshoot_pct": float(100 * (extreme - final) / change),
+        "ripple_pct": float(100 * numpy.ptp(peaks[ahead]) / initial),
+        "drift_pct": float(100 * abs(drift) / abs(change)),
+        "initial": float(initial),
+        "final": float(final),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Input checks
+# ------------------------------------------------------------------------------
+
+def _checked(time, signal):
+    time = numpy.asarray(time, dtype=float)
+    signal = numpy.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or len(time) < 3:
+        raise MeasureError("time and signal must be equal 1-D arrays of three or more points")
+    if not numpy.all(numpy.isfinite(time)) or not numpy.all(numpy.isfinite(signal)):
+        raise MeasureError("the waveform holds a value that is not finite")
+    if numpy.any(numpy.diff(time) <= 0):
+        raise MeasureError("time does not rise")
+    return time, signal

@@ -1,0 +1,217 @@
+# ------------------------------------------------------------------------------
+# test_waveform.py    Tests of the bench measures and the raw reader
+# ------------------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+from wigtone import bench, raw, waveform  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+F0 = 2.44e9
+
+
+def sampled(stop, points_per_cycle=40, seed=3):
+    """Uneven time steps, as a transient takes them."""
+    generator = numpy.random.default_rng(seed)
+    steps = generator.uniform(0.5, 1.5, int(stop * F0 * points_per_cycle)) / (F0 * points_per_cycle)
+    return numpy.concatenate([[0.0], numpy.cumsum(steps)])
+
+
+def write_raw(path, vectors):
+    names = list(vectors)
+    rows = numpy.column_stack([vectors[name] for name in names]).astype("<f8")
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    Path(path).write_bytes(("\n".join(header) + "\nBinary:\n").encode() + rows.tobytes())
+
+
+def enveloped(time, envelope, phase=0.0):
+    return envelope * numpy.sin(2 * numpy.pi * F0 * time + phase)
+
+
+class Cycles(unittest.TestCase):
+
+    def test_peak_of_known_sine(self):
+        time = sampled(100e-9)
+        tank = enveloped(time, 0.5)
+        self.assertAlmostEqual(waveform.mean_peak(time, tank, 20e-9, 100e-9), 0.5, delta=0.002)
+
+    def test_peak_is_half_the_peak_to_peak(self):
+        time = sampled(50e-9)
+        tank = 0.05 + enveloped(time, 0.25)
+        self.assertAlmostEqual(waveform.mean_peak(time, tank, 0, 50e-9), 0.25, delta=0.002)
+
+    def test_frequency(self):
+        time = sampled(100e-9)
+        self.assertAlmostEqual(waveform.frequency(time, enveloped(time, 0.5), 0, 100e-9) / F0, 1.0, delta=1e-4)
+
+    def test_second_harmonic(self):
+        time = sampled(50e-9, 80)
+        signal = 1.2 + 0.25 * numpy.sin(2 * numpy.pi * F0 * time) + 0.02 * numpy.cos(4 * numpy.pi * F0 * time)
+        self.assertAlmostEqual(waveform.harmonic(time, signal, F0, 2, 10e-9, 50e-9), 0.02, delta=0.0005)
+        self.assertAlmostEqual(waveform.harmonic(time, signal, F0, 1, 10e-9, 50e-9), 0.25, delta=0.002)
+
+
+class Envelope(unittest.TestCase):
+
+    def test_settle_of_exponential_start(self):
+        time = sampled(1.5e-6, 30)
+        start, tau = 100e-9, 150e-9
+        envelope = numpy.where(time > start, 0.5 * (1 - numpy.exp(-(time - start) / tau)), 0.0) + 1e-4
+        settle, final = waveform.settle_time(time, enveloped(time, envelope), start, 200e-9)
+        self.assertAlmostEqual(final, 0.5, delta=0.002)
+        self.assertAlmostEqual(settle, tau * numpy.log(10), delta=3e-9)
+
+    def test_settle_counts_a_late_overshoot(self):
+        time = sampled(1.5e-6, 30)
+        envelope = numpy.where(time > 100e-9, 0.5, 0.0) + numpy.where((time > 700e-9) & (time < 720e-9), 0.1, 0.0)
+        settle, _ = waveform.settle_time(time, enveloped(time, envelope) + 1e-5 * numpy.sin(1e7 * time), 0.0, 200e-9)
+        self.assertAlmostEqual(settle, 720e-9, delta=2e-9)
+
+    def test_envelope_outside_at_the_end_fails(self):
+        time = sampled(1e-6, 30)
+        envelope = numpy.where(time > 100e-9, 0.5, 1e-3) + numpy.where(time > time[-1] - 3e-9, 0.2, 0.0)
+        with self.assertRaises(waveform.MeasureError):
+            waveform.settle_time(time, enveloped(time, envelope), 0.0, 200e-9)
+
+
+def step_envelope(time, up, down, base, overshoot_up, overshoot_down, tau=200e-9):
+    """Envelope of a second-order response to a +10% step at 'up' and back at 'down'."""
+
+    def response(t, overshoot):
+        damping = -numpy.log(overshoot) / numpy.sqrt(numpy.pi ** 2 + numpy.log(overshoot) ** 2)
+        natural = 1 / tau
+        ringing = natural * numpy.sqrt(1 - damping ** 2)
+        decay = numpy.exp(-damping * natural * t)
+        shape = 1 - decay * (numpy.cos(ringing * t) + damping / numpy.sqrt(1 - damping ** 2) * numpy.sin(ringing * t))
+        return numpy.where(t > 0, shape, 0.0)
+
+    step = 0.1 * base
+    return base + step * response(time - up, overshoot_up) - step * response(time - down, overshoot_down)
+
+
+class Step(unittest.TestCase):
+
+    def run_step(self, overshoot_up, overshoot_down):
+        time = sampled(8e-6, 24)
+        up, down = 2e-6, 5e-6
+        tank = enveloped(time, step_envelope(time, up, down, 0.5, overshoot_up, overshoot_down))
+        vref = numpy.where((time > up) & (time < down), 0.275, 0.25)
+        return bench.step({"time": time, "tank": tank, "vref": vref, "en": numpy.ones_like(time)})
+
+    def test_overshoot_up_worse(self):
+        figures = self.run_step(0.12, 0.04)
+        self.assertAlmostEqual(figures["overshoot_up_pct"], 12, delta=0.5)
+        self.assertAlmostEqual(figures["overshoot_down_pct"], 4, delta=0.5)
+        self.assertAlmostEqual(figures["overshoot_pct"], 12, delta=0.5)
+
+    def test_overshoot_down_worse(self):
+        figures = self.run_step(0.04, 0.12)
+        self.assertAlmostEqual(figures["overshoot_pct"], 12, delta=0.5)
+
+    def test_levels_and_drift(self):
+        figures = self.run_step(0.05, 0.05)
+        self.assertAlmostEqual(figures["amp_before_mv"], 500, delta=1)
+        self.assertAlmostEqual(figures["amp_high_mv"], 550, delta=1)
+        self.assertLess(figures["drift_up_pct"], 0.5)
+        self.assertLess(figures["ripple_pct"], 0.5)
+
+    def test_ripple_of_known_modulation(self):
+        time = sampled(8e-6, 24)
+        envelope = step_envelope(time, 2e-6, 5e-6, 0.5, 0.05, 0.05) * (1 + 0.01 * numpy.sin(2 * numpy.pi * 20e6 * time))
+        vref = numpy.where((time > 2e-6) & (time < 5e-6), 0.275, 0.25)
+        figures = bench.step({"time": time, "tank": enveloped(time, envelope), "vref": vref, "en": numpy.ones_like(time)})
+        self.assertAlmostEqual(figures["ripple_pct"], 2.0, delta=0.2)
+
+    def test_flat_envelope_fails(self):
+        time = sampled(8e-6, 24)
+        vref = numpy.where((time > 2e-6) & (time < 5e-6), 0.275, 0.25)
+        with self.assertRaises(waveform.MeasureError):
+            bench.step({"time": time, "tank": enveloped(time, 0.5), "vref": vref, "en": numpy.ones_like(time)})
+
+
+class Inputs(unittest.TestCase):
+
+    def test_no_oscillation_fails(self):
+        time = sampled(50e-9)
+        with self.assertRaises(waveform.MeasureError):
+            waveform.mean_peak(time, 1e-3 + 0 * time, 0, 50e-9)
+
+    def test_not_finite_fails(self):
+        time = sampled(50e-9)
+        tank = enveloped(time, 0.5)
+        tank[100] = numpy.nan
+        with self.assertRaises(waveform.MeasureError):
+            waveform.mean_peak(time, tank, 0, 50e-9)
+
+    def test_window_outside_run_fails(self):
+        time = sampled(50e-9)
+        with self.assertRaises(waveform.MeasureError):
+            waveform.mean_peak(time, enveloped(time, 0.5), 60e-9, 100e-9)
+
+
+class Files(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def test_amp_figures_from_file(self):
+        time = sampled(200e-9)
+        vectors = {"time": time, "tank": enveloped(time, 0.5), "lo": enveloped(time, 0.45, 1.0),
+                   "en": numpy.where(time > 10e-9, 1.2, 0.0)}
+        write_raw(self.folder / bench.WAVES, vectors)
+        figures = bench.amp(bench.load(self.folder))
+        self.assertAlmostEqual(figures["amp_mv"], 500, delta=2)
+        self.assertAlmostEqual(figures["lo_mv"], 450, delta=2)
+        self.assertAlmostEqual(figures["f_mhz"], 2440, delta=0.5)
+
+    def test_truncated_file_fails(self):
+        time = sampled(20e-9)
+        write_raw(self.folder / bench.WAVES, {"time": time, "tank": enveloped(time, 0.5), "en": time})
+        data = (self.folder / bench.WAVES).read_bytes()
+        (self.folder / bench.WAVES).write_bytes(data[:-100])
+        with self.assertRaises(raw.RawError):
+            bench.load(self.folder)
+
+    def test_missing_vector_fails(self):
+        time = sampled(20e-9)
+        write_raw(self.folder / bench.WAVES, {"time": time, "lo": enveloped(time, 0.5)})
+        with self.assertRaises(waveform.MeasureError):
+            bench.load(self.folder)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(waveform.MeasureError):
+            bench.load(self.folder)
+
+    def test_command_exits_nonzero_without_waves(self):
+        done = subprocess.run([sys.executable, "-m", "wigtone.bench", "amp"], capture_output=True, text=True,
+                              env=os.environ | {"SIGNOFF_DIR": str(self.folder),
+                                                "PYTHONPATH": str(Path(__file__).resolve().parents[1] / "model")})
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("amp_mv", done.stdout)
+
+    @unittest.skipIf(shutil.which("ngspice") is None, "ngspice is not installed")
+    def test_ngspice_raw_file(self):
+        subprocess.run(["ngspice", "-b", str(CASES / "raw_sine.sp")], cwd=self.folder, capture_output=True, check=True)
+        vectors = raw.read(self.folder / "wave.raw")
+        self.assertEqual(sorted(vectors), ["en", "tank", "time"])
+        self.assertAlmostEqual(waveform.mean_peak(vectors["time"], vectors["tank"], 2e-9, 10e-9), 0.3, delta=0.003)
+        self.assertAlmostEqual(bench.enable_time(vectors), 1.05e-9, delta=0.02e-9)
+
+
+if __name__ == "__main__":
+    unittest.main()
