@@ -3,9 +3,8 @@
 * ------------------------------------------------------------------------------
 
 * The including deck sets code, vtune, vreference, seed_level, enable_at,
-* step_up_at and step_down_at.
+* step_up_at and step_down_at, and brings in the blocks and the top level.
 
-.include ../ip/wigtone.sp
 .include coil.sp
 .include mixer_quad.sp
 

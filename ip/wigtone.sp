@@ -2,14 +2,6 @@
 * wigtone.sp    Top level of the 2.4 GHz class-C LO
 * ------------------------------------------------------------------------------
 
-.include wt_core.sp
-.include wt_bank.sp
-.include wt_varactor.sp
-.include wt_detector.sp
-.include wt_ota.sp
-.include wt_buffer.sp
-.include wt_bias.sp
-
 .subckt wigtone lp ln ct lop lon en b0 b1 b2 vtune vref iref vdd vss
 
 * ------------------------------------------------------------------------------

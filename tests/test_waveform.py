@@ -215,3 +215,44 @@ class Files(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+def staircase(gain=2.0, threshold=0.7, lag=0.0, dip=None):
+    """A vg staircase of 0.65 to 1.05 V and back with an amplitude of gain (vg - threshold).
+
+    lag shifts the falling curve's threshold, as hysteresis would, and dip
+    lowers one rising step, as a fold would.
+    """
+    dwell, levels = 50e-9, [0.65 + 0.02 * k for k in range(21)] + [0.65 + 0.02 * k for k in range(19, -1, -1)]
+    time = sampled(dwell * len(levels), 16)
+    index = numpy.minimum((time // dwell).astype(int), len(levels) - 1)
+    vg = numpy.array(levels)[index]
+    falling = index > 20
+    amplitude = gain * numpy.clip(vg - threshold + numpy.where(falling, lag, 0.0), 0, None)
+    if dip is not None:
+        amplitude = numpy.where(index == dip, amplitude - 0.1, amplitude)
+    tank = enveloped(time, amplitude + 1e-4)
+    return {"time": time, "tank": tank, "vg": vg, "en": numpy.ones_like(time)}
+
+
+class OpenLoop(unittest.TestCase):
+
+    def test_gain_and_bias_of_known_curve(self):
+        figures = bench.core(staircase(gain=2.0, threshold=0.7))
+        self.assertAlmostEqual(figures["core_gain_vv"], 2.0, delta=0.05)
+        self.assertAlmostEqual(figures["core_vg500_mv"], 950, delta=3)
+        self.assertLess(figures["core_hysteresis_mv"], 3)
+        self.assertEqual(figures["core_monotonic"], 1.0)
+
+    def test_hysteresis_either_way(self):
+        higher = bench.core(staircase(lag=0.02))
+        lower = bench.core(staircase(lag=-0.02))
+        self.assertAlmostEqual(higher["core_hysteresis_mv"], 40, delta=3)
+        self.assertAlmostEqual(lower["core_hysteresis_mv"], 40, delta=3)
+
+    def test_fold_is_not_monotonic(self):
+        self.assertEqual(bench.core(staircase(dip=17))["core_monotonic"], 0.0)
+
+    def test_curve_short_of_target_fails(self):
+        with self.assertRaises(waveform.MeasureError):
+            bench.core(staircase(gain=0.5))

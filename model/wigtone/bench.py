@@ -6,6 +6,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy
+
 from . import raw, waveform
 
 WAVES = "wave.raw"
@@ -79,7 +81,75 @@ def step(vectors):
     }
 
 
-BENCHES = {"amp": amp, "startup": startup, "step": step}
+def plateaus(time, level, least=20e-9, jump=2e-3):
+    """(start, end) of the stretches where a stepped level holds still."""
+    grid = numpy.arange(time[0], time[-1], 1e-9)
+    sampled = numpy.interp(grid, time, level)
+    moving = numpy.abs(numpy.diff(sampled)) > jump
+    found, begin = [], grid[0]
+    for index in numpy.nonzero(moving)[0]:
+        if grid[index] - begin >= least:
+            found.append((begin, grid[index]))
+        begin = grid[index + 1]
+    if grid[-1] - begin >= least:
+        found.append((begin, grid[-1]))
+    return found
+
+
+def core(vectors, target=0.5, window=15e-9):
+    """Open-loop amplitude against vg, from a staircase up and back down.
+
+    The amplitude of each step is the mean peak of the whole cycles in its last
+    15 ns. Where the tank does not oscillate and no whole cycle is found, it is
+    the rms of that window times sqrt(2).
+    """
+    time, tank = vectors["time"], vectors["tank"]
+    if "vg" not in vectors:
+        raise waveform.MeasureError("the core bench wrote no vg vector")
+    steps = plateaus(time, vectors["vg"])
+    if len(steps) < 10:
+        raise waveform.MeasureError(f"only {len(steps)} vg steps were found")
+    starts, ends, peaks = waveform.cycle_peaks(time, tank)
+    levels, amplitudes = [], []
+    for begin, end in steps:
+        keep = (time >= end - window) & (time <= end)
+        whole = (starts >= end - window) & (ends <= end)
+        levels.append(vectors["vg"][keep].mean())
+        if whole.sum() >= 3:
+            amplitudes.append(peaks[whole].mean())
+        else:
+            amplitudes.append(numpy.sqrt(2 * numpy.mean(tank[keep] ** 2)))
+    levels, amplitudes = numpy.array(levels), numpy.array(amplitudes)
+
+    top = int(numpy.argmax(levels))
+    up_levels, up = levels[:top + 1], amplitudes[:top + 1]
+    down_levels, down = levels[top:][::-1], amplitudes[top:][::-1]
+    if numpy.any(numpy.diff(up_levels) <= 0) or numpy.any(numpy.diff(down_levels) <= 0):
+        raise waveform.MeasureError("vg does not climb and then fall step by step")
+    if not up.min() < target < up.max():
+        raise waveform.MeasureError(f"the rising curve never crosses {target:g} V")
+
+    crossing = int(numpy.nonzero(up > target)[0][0])
+    gain = (up[crossing] - up[crossing - 1]) / (up_levels[crossing] - up_levels[crossing - 1])
+    vg_target = numpy.interp(target, up[crossing - 1:crossing + 1], up_levels[crossing - 1:crossing + 1])
+    band = (up > 0.4) & (up < 0.6)
+    slopes = numpy.diff(up) / numpy.diff(up_levels)
+    slopes = slopes[band[1:] & band[:-1]]
+    oscillating = up > 0.05
+    rising = numpy.all(numpy.diff(up[oscillating]) > 0)
+    falling = numpy.all(numpy.diff(down[down > 0.05]) > 0)
+    figures = {
+        "core_gain_vv": float(gain),
+        "core_vg500_mv": float(1e3 * vg_target),
+        "core_hysteresis_mv": float(1e3 * numpy.max(numpy.abs(numpy.interp(up_levels, down_levels, down) - up))),
+        "core_monotonic": float(rising and falling),
+    }
+    if len(slopes) >= 2:
+        figures["core_slope_spread"] = float(slopes.max() / slopes.min())
+    return figures
+
+
+BENCHES = {"amp": amp, "startup": startup, "step": step, "core": core}
 
 
 def main(argv):
