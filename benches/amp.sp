@@ -4,7 +4,7 @@ wigtone amp bench: regulated amplitude, power and LO swing
 * ------------------------------------------------------------------------------
 
 .param code=4 vtune=0.6 vreference=0.25 seed_level=10n
-.param enable_at=20n step_up_at=1 step_down_at=2
+.param en_start=0 enable_at=20n step_up_at=1 step_down_at=2
 
 .include blocks.sp
 .include harness.sp

@@ -2,8 +2,9 @@
 * harness.sp    Whole-circuit sources, coil and mixer load
 * ------------------------------------------------------------------------------
 
-* The including deck sets code, vtune, vreference, seed_level, enable_at,
-* step_up_at and step_down_at, and brings in the blocks and the top level.
+* The including deck sets code, vtune, vreference, seed_level, en_start,
+* enable_at, step_up_at and step_down_at, and brings in the blocks and the top
+* level. en starts at en_start and rises at enable_at.
 
 .include coil.sp
 .include mixer_quad.sp
@@ -32,7 +33,7 @@ rvt   vts  vtn  1k
 * Control pins
 * ------------------------------------------------------------------------------
 
-ven   ens  0    pwl(0 0 {enable_at} 0 {enable_at+1n} {vdd})
+ven   ens  0    pwl(0 {en_start} {enable_at} {en_start} {enable_at+1n} {vdd})
 ren   ens  en   1k
 vb0   b0s  0    pwl(0 0 1n {bit0*vdd})
 rb0   b0s  b0   1k

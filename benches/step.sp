@@ -4,7 +4,7 @@ wigtone step bench: loop response to a 10% reference step
 * ------------------------------------------------------------------------------
 
 .param code=4 vtune=0.6 vreference=0.25 seed_level=10n
-.param enable_at=20n step_up_at=6u step_down_at=11u
+.param en_start=0 enable_at=20n step_up_at=6u step_down_at=11u
 
 .include blocks.sp
 .include harness.sp

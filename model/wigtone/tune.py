@@ -1,0 +1,83 @@
+# ------------------------------------------------------------------------------
+# tune.py    Tuning range of every bank code, on transistors
+# ------------------------------------------------------------------------------
+
+import sys
+
+from . import spice, waveform
+
+BAND = (2400e6, 2483.5e6)
+CODES = range(8)
+VTUNE = (0.1, 1.1)
+
+# A 1 pC kick puts about 0.5 V differential on the 2.1 pF tank, so each short
+# run starts near the regulated amplitude.
+KICK = "ikick lp ln pulse(0 10m 1n 10p 10p 80p 1)"
+
+
+def regulated_vg(corner):
+    """vg at the end of one regulated run from enable, at the centre code."""
+    parameters = dict(code=4, vtune=0.6, vreference=0.25, seed_level="10n", en_start=0,
+                      enable_at="20n", step_up_at=1, step_down_at=2)
+    control = ("save lp ln xdut.vg\ntran 2p 700n 0 7p\n"
+               "let tank = v(lp) - v(ln)\nlet vg = v(xdut.vg)\nset filetype=binary\nwrite WAVES tank vg")
+    _, waves = spice.run(corner.folder, "regulate", "wigtone tune: regulated vg",
+                         spice.whole_circuit(corner, parameters), control)
+    time = waves["time"]
+    amplitude = waveform.mean_peak(time, waves["tank"], time[-1] - 100e-9, time[-1])
+    return float(waves["vg"][time >= time[-1] - 100e-9].mean()), amplitude
+
+
+def kicked_frequency(corner, code, vtune, vg):
+    """Frequency of a 20 ns run with en high, vg at its regulated value and a kick."""
+    parameters = dict(code=code, vtune=vtune, vreference=0.25, seed_level="10n", en_start=corner.vdd,
+                      enable_at="1", step_up_at=1, step_down_at=2)
+    body = spice.whole_circuit(corner, parameters) + f"{KICK}\n.ic v(xdut.vg)={vg:.6f}\n"
+    control = ("save lp ln\ntran 2p 20n 0 7p\n"
+               "let tank = v(lp) - v(ln)\nset filetype=binary\nwrite WAVES tank")
+    name = f"code{code}_vt{int(round(vtune * 10)):02d}"
+    _, waves = spice.run(corner.folder, name, f"wigtone tune: code {code}, vtune {vtune}", body, control)
+    time, tank = waves["time"], waves["tank"]
+    return waveform.frequency(time, tank, 8e-9, 20e-9), waveform.mean_peak(time, tank, 8e-9, 20e-9)
+
+
+def margins(frequencies):
+    """Band margin of each code: how far its range reaches past both band edges."""
+    return {code: min(BAND[0] - low, high - BAND[1]) for code, (low, high) in frequencies.items()}
+
+
+def best(found):
+    return max(found, key=found.get)
+
+
+def main():
+    corner = spice.Corner()
+    vg, amplitude = regulated_vg(corner)
+    print(f"tune_vg_mv = {1e3 * vg:.2f}")
+    print(f"tune_regulated_mv = {1e3 * amplitude:.2f}")
+
+    frequencies = {}
+    for code in CODES:
+        ends = []
+        for vtune in VTUNE:
+            frequency, peak = kicked_frequency(corner, code, vtune, vg)
+            print(f"f_code{code}_vt{int(round(vtune * 10)):02d}_mhz = {frequency / 1e6:.3f}")
+            print(f"amp_code{code}_vt{int(round(vtune * 10)):02d}_mv = {1e3 * peak:.1f}")
+            ends.append(frequency)
+        if ends[1] <= ends[0]:
+            raise waveform.MeasureError(f"code {code}: frequency does not rise with vtune")
+        frequencies[code] = tuple(ends)
+
+    found = margins(frequencies)
+    chosen = best(found)
+    print(f"best_code = {chosen}")
+    print(f"band_margin_mhz = {found[chosen] / 1e6:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, waveform.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
