@@ -8,19 +8,21 @@
 * Pair
 * ------------------------------------------------------------------------------
 
-* wide, so the pulse peak needs little overdrive and the tail node stays high
-xm1   lp   gp   tail vss  sg13_lv_nmos  w=64u   l=0.13u ng=32
-xm2   ln   gn   tail vss  sg13_lv_nmos  w=64u   l=0.13u ng=32
+* 0.3 um sits past the reverse short-channel peak, 90 mV lower in threshold
+* at ss_cold, which keeps the regulated vg inside the OTA output range; wide, so
+* the pulse peak needs little overdrive and the tail node stays high
+xm1   lp   gp   tail vss  sg13_lv_nmos  w=150u  l=0.3u  ng=50
+xm2   ln   gn   tail vss  sg13_lv_nmos  w=150u  l=0.3u  ng=50
 
 * ------------------------------------------------------------------------------
 * Gate network
 * ------------------------------------------------------------------------------
 
-* 0.49 pF against 70 fF of Cgs passes 0.88 of the swing
-xcc1  gp   ln        cap_cmim  w=18u  l=18u
-xcc2  gn   lp        cap_cmim  w=18u  l=18u
+* 1.0 pF against about 0.3 pF of Cgs passes three quarters of the swing
+xcc1  gp   ln        cap_cmim  w=26u  l=26u
+xcc2  gn   lp        cap_cmim  w=26u  l=26u
 
-* 7.8 kohm puts the Rb (Cc + Cgs) pole near 36 MHz, over ten times the fast crossover
+* 7.8 kohm puts the Rb (Cc + Cgs) pole near 16 MHz, over five times the fast crossover
 xrb1  vg   gp   vss  rppd  w=0.5u  l=15u
 xrb2  vg   gn   vss  rppd  w=0.5u  l=15u
 
@@ -31,23 +33,25 @@ xrb2  vg   gn   vss  rppd  w=0.5u  l=15u
 * shapes the pair current into pulses at the gate peaks
 xct   tail vss       cap_cmim  w=52u  l=52u
 
-* 11:1 from the reference branch, near weak inversion for a low Vdsat
-xmt   tail nref vss  vss  sg13_lv_nmos  w=330u  l=0.5u  ng=66
-xmr   nref nref vss  vss  sg13_lv_nmos  w=30u   l=0.5u  ng=6
+* 11:1 from the reference branch, in weak inversion for a Vdsat near 0.16 V
+* at ff_hot
+xmt   tail nref vss  vss  sg13_lv_nmos  w=990u  l=0.5u  ng=198
+xmr   nref nref vss  vss  sg13_lv_nmos  w=90u   l=0.5u  ng=18
 
 * ------------------------------------------------------------------------------
 * V-to-I
 * ------------------------------------------------------------------------------
 
 * pair length, so vg follows the pair threshold over corners
-xmv   nvi  vg   svi  vss  sg13_lv_nmos  w=20u   l=0.13u ng=4
+xmv   nvi  vg   svi  vss  sg13_lv_nmos  w=60u   l=0.3u  ng=12
 
-* 0.97 kohm sets 0.2 mA at vg near 0.8 V and holds back the device 1/f noise
+* 0.97 kohm sets 0.2 mA near vg = 0.65 V at tt and holds back the device
+* 1/f noise
 xrv   svi  vss  vss  rppd  w=1u  l=3.5u
 
-* pMOS turn-around, 1:1
-xmpd  nvi  nvi  vdd  vdd  sg13_lv_pmos  w=20u  l=0.5u  ng=4
-xmpm  nref nvi  vdd  vdd  sg13_lv_pmos  w=20u  l=0.5u  ng=4
+* pMOS turn-around, 1:1, wide so the V-to-I keeps its drain headroom at 1.08 V
+xmpd  nvi  nvi  vdd  vdd  sg13_lv_pmos  w=60u  l=0.5u  ng=12
+xmpm  nref nvi  vdd  vdd  sg13_lv_pmos  w=60u  l=0.5u  ng=12
 
 * ------------------------------------------------------------------------------
 * Loop capacitor
@@ -65,7 +69,7 @@ xmgs  vg   enb  vss  vss  sg13_lv_nmos  w=2u    l=0.13u
 
 * twice the V-to-I at twice its current, so vg charges to the nominal bias in
 * well under the pulse
-xmrp  vg   vg   srp  vss  sg13_lv_nmos  w=40u   l=0.13u ng=8
+xmrp  vg   vg   srp  vss  sg13_lv_nmos  w=120u  l=0.3u  ng=24
 xrrp  srp  srs  vss  rppd  w=2u  l=3.5u
 xmrs  srs  pulse vss vss  sg13_lv_nmos  w=10u   l=0.13u ng=2
 xmip  ipre pulseb vg vdd  sg13_lv_pmos  w=10u   l=0.13u ng=2
