@@ -15,17 +15,18 @@ VTUNE = (0.1, 1.1)
 KICK = "ikick lp ln pulse(0 10m 1n 10p 10p 80p 1)"
 
 
-def regulated_vg(corner):
-    """vg at the end of one regulated run from enable, at the centre code."""
-    parameters = dict(code=4, vtune=0.6, vreference=0.25, seed_level="10n", en_start=0,
+def regulated(corner, code=4, vtune=0.6):
+    """vg, amplitude and frequency at the end of one regulated run from enable."""
+    parameters = dict(code=code, vtune=vtune, vreference=0.25, seed_level="10n", en_start=0,
                       enable_at="20n", step_up_at=1, step_down_at=2)
     control = ("save lp ln xdut.vg\ntran 2p 700n 0 7p\n"
                "let tank = v(lp) - v(ln)\nlet vg = v(xdut.vg)\nset filetype=binary\nwrite WAVES tank vg")
     _, waves = spice.run(corner.folder, "regulate", "wigtone tune: regulated vg",
                          spice.whole_circuit(corner, parameters), control)
-    time = waves["time"]
-    amplitude = waveform.mean_peak(time, waves["tank"], time[-1] - 100e-9, time[-1])
-    return float(waves["vg"][time >= time[-1] - 100e-9].mean()), amplitude
+    time, tank = waves["time"], waves["tank"]
+    window = (time[-1] - 100e-9, time[-1])
+    vg = float(waves["vg"][time >= window[0]].mean())
+    return vg, waveform.mean_peak(time, tank, *window), waveform.frequency(time, tank, *window)
 
 
 def kicked_frequency(corner, code, vtune, vg):
@@ -52,7 +53,7 @@ def best(found):
 
 def main():
     corner = spice.Corner()
-    vg, amplitude = regulated_vg(corner)
+    vg, amplitude, _ = regulated(corner)
     print(f"tune_vg_mv = {1e3 * vg:.2f}")
     print(f"tune_regulated_mv = {1e3 * amplitude:.2f}")
 
