@@ -8,7 +8,7 @@ wigtone core bench: open-loop amplitude against vg
 
 .param code=0 vtune=0.1 seed_level=10n
 .param bit0='code - 2*floor(code/2)' bit1='floor(code/2) - 2*floor(code/4)' bit2='floor(code/4)'
-.param vg_low=0.65 vg_step=20m dwell=50n settle=300n
+.param vg_low=0.65 vg_step=20m dwell=30n settle=300n
 
 .include ../ip/wt_core.sp
 .include ../ip/wt_bank.sp
@@ -34,11 +34,11 @@ rvt   vts  vtn  1k
 
 ven   ens  0    pwl(0 0 1n {vdd})
 ren   ens  en   1k
-vb0   b0s  0    pwl(0 0 1n {bit0*vdd})
+vb0   b0s  0    {bit0*vdd}
 rb0   b0s  b0   1k
-vb1   b1s  0    pwl(0 0 1n {bit1*vdd})
+vb1   b1s  0    {bit1*vdd}
 rb1   b1s  b1   1k
-vb2   b2s  0    pwl(0 0 1n {bit2*vdd})
+vb2   b2s  0    {bit2*vdd}
 rb2   b2s  b2   1k
 
 * staircase of 20 pulse sources in series: step k rises after k dwells and
@@ -91,7 +91,7 @@ vmc   vmcs 0    0.3
 rmc   vmcs vmc  10
 xmix  lop  lon  vmb  vmc  mixer_quad
 
-iseed lp   ln   dc 0 trrandom(2 50p 0 {seed_level} 0)
+iseed lp   ln   dc 0 trrandom(2 200p 0 {seed_level} 0)
 
 * ------------------------------------------------------------------------------
 * Run
@@ -100,7 +100,7 @@ iseed lp   ln   dc 0 trrandom(2 50p 0 {seed_level} 0)
 .control
 set num_threads=1
 save lp ln vg en
-tran 2p 2.4u 0 7p
+tran 2p 1.55u 0 10p
 
 let tank = v(lp) - v(ln)
 set filetype=binary

@@ -33,13 +33,14 @@ rvt   vts  vtn  1k
 * Control pins
 * ------------------------------------------------------------------------------
 
+* the bank pins are static, so they hold their level from the operating point
 ven   ens  0    pwl(0 {en_start} {enable_at} {en_start} {enable_at+1n} {vdd})
 ren   ens  en   1k
-vb0   b0s  0    pwl(0 0 1n {bit0*vdd})
+vb0   b0s  0    {bit0*vdd}
 rb0   b0s  b0   1k
-vb1   b1s  0    pwl(0 0 1n {bit1*vdd})
+vb1   b1s  0    {bit1*vdd}
 rb1   b1s  b1   1k
-vb2   b2s  0    pwl(0 0 1n {bit2*vdd})
+vb2   b2s  0    {bit2*vdd}
 rb2   b2s  b2   1k
 
 * ------------------------------------------------------------------------------
@@ -56,5 +57,6 @@ rmc   vmcs vmc  10
 xmix  lop  lon  vmb  vmc  mixer_quad
 
 * seeded noise across the tank for the whole run, since a seed given once
-* decays in the tank before the pair has gain
-iseed lp   ln   dc 0 trrandom(2 50p 0 {seed_level} 0)
+* decays in the tank before the pair has gain; a new level every 200 ps keeps
+* the solver's breakpoints few
+iseed lp   ln   dc 0 trrandom(2 200p 0 {seed_level} 0)

@@ -12,7 +12,7 @@ wigtone step bench: loop response to a 10% reference step
 .control
 set num_threads=1
 save lp ln en vref
-tran 2p 16u 0 7p
+tran 2p 16u 0 10p
 
 let tank = v(lp) - v(ln)
 set filetype=binary

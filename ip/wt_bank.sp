@@ -8,11 +8,11 @@
 * Fixed capacitance
 * ------------------------------------------------------------------------------
 
-* 0.99 pF across the tank, about 2 pF a side. Placed across the nodes so it
+* 0.79 pF across the tank, about 1.6 pF a side. Placed across the nodes so it
 * adds no common-mode capacitance, and in antiparallel so each node sees one
 * top and one bottom plate.
-xcf1  lp   ln        cap_cmim  w=18.2u  l=18.2u
-xcf2  ln   lp        cap_cmim  w=18.2u  l=18.2u
+xcf1  lp   ln        cap_cmim  w=16.2u  l=16.2u
+xcf2  ln   lp        cap_cmim  w=16.2u  l=16.2u
 
 * ------------------------------------------------------------------------------
 * Switched capacitors

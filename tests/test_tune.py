@@ -33,6 +33,44 @@ class Margins(unittest.TestCase):
         self.assertEqual(tune.best(tune.margins(high_first)), 2)
 
 
+class Regulation(unittest.TestCase):
+
+    def setUp(self):
+        self.kicked = tune.kicked_frequency
+        self.calls = []
+
+    def tearDown(self):
+        tune.kicked_frequency = self.kicked
+
+    def fake(self, gain, threshold):
+        def kicked(corner, code, vtune, vg, attempt=0):
+            self.calls.append(vg)
+            return 2.44e9, max(gain * (vg - threshold), 0.0)
+        tune.kicked_frequency = kicked
+
+    def test_first_run_near_target_is_kept(self):
+        self.fake(2.3, 0.6 - 0.5 / 2.3)
+        self.assertAlmostEqual(tune.near_regulation(None, 4, 0.6, 0.6)[1], 0.5, places=9)
+        self.assertEqual(len(self.calls), 1)
+
+    def test_miss_moves_vg_the_right_way(self):
+        self.fake(2.0, 0.45)
+        _, peak = tune.near_regulation(None, 0, 1.1, 0.8)
+        self.assertLess(self.calls[1], self.calls[0])
+        self.assertLessEqual(abs(peak - 0.5), 0.05)
+
+    def test_low_amplitude_raises_vg(self):
+        self.fake(2.0, 0.45)
+        tune.near_regulation(None, 7, 0.1, 0.6)
+        self.assertGreater(self.calls[1], self.calls[0])
+
+    def test_no_convergence_fails(self):
+        self.fake(0.1, 0.0)
+        with self.assertRaises(tune.waveform.MeasureError):
+            tune.near_regulation(None, 7, 0.1, 0.6)
+        self.assertEqual(len(self.calls), tune.TRIES)
+
+
 class Environment(unittest.TestCase):
 
     def test_missing_corner_fails(self):

@@ -16,7 +16,8 @@ def main():
     for name, value in predicted.items():
         print(f"{name} = {value:.6g}")
 
-    vg, amplitude, measured = tune.regulated(corner, CODE, VTUNE)
+    vg, _, _ = tune.regulated(corner, CODE, VTUNE)
+    measured, amplitude = tune.near_regulation(corner, CODE, VTUNE, vg)
     print(f"f_transistor_mhz = {measured / 1e6:.6g}")
     print(f"vg_transistor_mv = {1e3 * vg:.6g}")
     print(f"amp_transistor_mv = {1e3 * amplitude:.6g}")

@@ -11,8 +11,16 @@ CODES = range(8)
 VTUNE = (0.1, 1.1)
 
 # A 1 pC kick puts about 0.5 V differential on the 2.1 pF tank, so each short
-# run starts near the regulated amplitude.
+# run starts near the regulated amplitude. vg then holds the amplitude that the
+# code's tank gives, so a run that lands more than 10% off the regulated
+# amplitude is repeated with vg moved by the miss over the open-loop gain.
+#
+# The frequency runs step at most 3.5 ps. Gear integration reads the frequency
+# low by about k h^2, 0.34% at 7 ps and 0.09% at 3.5 ps on the whole circuit.
 KICK = "ikick lp ln pulse(0 10m 1n 10p 10p 80p 1)"
+TARGET = 0.5
+OPEN_LOOP_GAIN = 2.3
+TRIES = 3
 
 
 def regulated(corner, code=4, vtune=0.6):
@@ -29,17 +37,28 @@ def regulated(corner, code=4, vtune=0.6):
     return vg, waveform.mean_peak(time, tank, *window), waveform.frequency(time, tank, *window)
 
 
-def kicked_frequency(corner, code, vtune, vg):
-    """Frequency of a 20 ns run with en high, vg at its regulated value and a kick."""
+def kicked_frequency(corner, code, vtune, vg, attempt=0):
+    """Frequency and amplitude of a 20 ns run with en high, vg held near its regulated value and a kick."""
     parameters = dict(code=code, vtune=vtune, vreference=0.25, seed_level="10n", en_start=corner.vdd,
                       enable_at="1", step_up_at=1, step_down_at=2)
     body = spice.whole_circuit(corner, parameters) + f"{KICK}\n.ic v(xdut.vg)={vg:.6f}\n"
-    control = ("save lp ln\ntran 2p 20n 0 7p\n"
+    control = ("save lp ln\ntran 1p 20n 0 3.5p\n"
                "let tank = v(lp) - v(ln)\nset filetype=binary\nwrite WAVES tank")
-    name = f"code{code}_vt{int(round(vtune * 10)):02d}"
+    name = f"code{code}_vt{int(round(vtune * 10)):02d}_{attempt}"
     _, waves = spice.run(corner.folder, name, f"wigtone tune: code {code}, vtune {vtune}", body, control)
     time, tank = waves["time"], waves["tank"]
     return waveform.frequency(time, tank, 8e-9, 20e-9), waveform.mean_peak(time, tank, 8e-9, 20e-9)
+
+
+def near_regulation(corner, code, vtune, vg):
+    """Frequency and amplitude of the first kicked run within 10% of the regulated amplitude."""
+    for attempt in range(TRIES):
+        frequency, peak = kicked_frequency(corner, code, vtune, vg, attempt)
+        if abs(peak - TARGET) <= 0.1 * TARGET:
+            return frequency, peak
+        vg += (TARGET - peak) / OPEN_LOOP_GAIN
+    raise waveform.MeasureError(f"code {code}, vtune {vtune}: {1e3 * peak:.0f} mV after {TRIES} runs, "
+                                f"not within 10% of {1e3 * TARGET:.0f} mV")
 
 
 def margins(frequencies):
@@ -61,7 +80,7 @@ def main():
     for code in CODES:
         ends = []
         for vtune in VTUNE:
-            frequency, peak = kicked_frequency(corner, code, vtune, vg)
+            frequency, peak = near_regulation(corner, code, vtune, vg)
             print(f"f_code{code}_vt{int(round(vtune * 10)):02d}_mhz = {frequency / 1e6:.3f}")
             print(f"amp_code{code}_vt{int(round(vtune * 10)):02d}_mv = {1e3 * peak:.1f}")
             ends.append(frequency)
