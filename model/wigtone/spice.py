@@ -12,9 +12,11 @@ from . import raw
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
 
-# ngspice goes on after these, so the log is searched for them
+# ngspice goes on after these, so the log is searched for them. A singular
+# matrix at the operating point is only a warning, because gmin stepping then
+# finds the point; an analysis that still fails says so in one of these.
 FAILURES = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|"
-                      r".*singular matrix.*|.*could not find a valid modelname.*|.*unable to open.*)$")
+                      r".*could not find a valid modelname.*|.*unable to open.*)$")
 
 
 class SimulationError(RuntimeError):

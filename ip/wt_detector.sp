@@ -1,0 +1,72 @@
+* ------------------------------------------------------------------------------
+* wt_detector.sp    Peak detector, centre-tap replica and ratio network
+* ------------------------------------------------------------------------------
+
+.subckt wt_detector lp ln ct vref vfb vset idet vdd vss
+
+* ------------------------------------------------------------------------------
+* Bias and enable
+* ------------------------------------------------------------------------------
+
+* 2 uA from wt_bias
+xmb   idet idet vss  vss  sg13_lv_nmos  w=1u    l=4u
+
+* The followers conduct whenever the tank sits at vdd, so their drains are
+* switched from idet. Without idet the weak pull-up opens the switches and the
+* block draws only leakage.
+xme   swg  idet vss  vss  sg13_lv_nmos  w=1u    l=4u
+xmel  swg  vss  vdd  vdd  sg13_lv_pmos  w=0.15u l=20u
+xsf   df   swg  vdd  vdd  sg13_lv_pmos  w=4u    l=0.13u ng=2
+xsr   dr   swg  vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u
+
+* ------------------------------------------------------------------------------
+* Peak followers
+* ------------------------------------------------------------------------------
+
+* long against DIBL, area for matching to the replica
+xmp   df   lp   pk   vss  sg13_lv_nmos  w=6u    l=2u    ng=3
+xmn   df   ln   pk   vss  sg13_lv_nmos  w=6u    l=2u    ng=3
+
+* 6 uA sink
+xmf   pk   idet vss  vss  sg13_lv_nmos  w=3u    l=4u    ng=2
+
+* hold
+xch   pk   vss       cap_cmim  w=14u  l=14u
+
+* ------------------------------------------------------------------------------
+* Centre-tap replica
+* ------------------------------------------------------------------------------
+
+* 12.8 uA sink. Both sinks are mirrors of idet and carry most of the current,
+* so the density ratio between followers and replica holds against vdd, rppd
+* corner and the value of idet. The replica density, near the followers'
+* density at their conduction peak, was trimmed for an equal balance at
+* ss_cold, tt and ff_hot.
+xmr   dr   ct   rep  vss  sg13_lv_nmos  w=8u    l=2u    ng=4
+xmm   rep  idet vss  vss  sg13_lv_nmos  w=6.4u  l=4u    ng=4
+
+* ------------------------------------------------------------------------------
+* Ratio network
+* ------------------------------------------------------------------------------
+
+* vfb = pk/2
+xrd1  pk   vfb  vss  rppd  w=1u    l=1540u
+xrd2  vfb  vss  vss  rppd  w=1u    l=1540u
+
+* vset = (rep + 0.7375 vref)/2, with xra and xrb as a Thevenin source of
+* 0.7375 vref in series with xr2. The weight below one corrects for the
+* followers' slope against amplitude, which is about 0.68 at this density.
+xr1   rep  vset vss  rppd  w=1u    l=1540u
+xr2   vx   vset vss  rppd  w=1u    l=1392.5u
+xra   vref vx   vss  rppd  w=1u    l=200u
+xrb   vx   vss  vss  rppd  w=1u    l=561.9u
+
+* Compensation of both halvings. The bottom values assume the OTA gate
+* (0.1 pF), 10 fF of wire and the rppd ends. A different load leaves a slow
+* tail of the mismatch share of each step, decaying in about 0.2 us.
+xct1  pk   vfb       cap_cmim  w=17.2u  l=17.2u
+xcb1  vfb  vss       cap_cmim  w=10.8u  l=10.8u
+xct2  rep  vset      cap_cmim  w=17.2u  l=17.2u
+xcb2  vset vss       cap_cmim  w=10.8u  l=10.8u
+
+.ends wt_detector
