@@ -64,8 +64,14 @@ class Regulation(unittest.TestCase):
         tune.near_regulation(None, 7, 0.1, 0.6)
         self.assertGreater(self.calls[1], self.calls[0])
 
+    def test_steep_plant_is_found_by_its_slope(self):
+        self.fake(4.0, 0.40)
+        _, peak = tune.near_regulation(None, 0, 1.1, 0.52)
+        self.assertLessEqual(abs(peak - 0.5), 0.05)
+        self.assertLessEqual(len(self.calls), 3)
+
     def test_no_convergence_fails(self):
-        self.fake(0.1, 0.0)
+        self.fake(0.0, 0.0)
         with self.assertRaises(tune.waveform.MeasureError):
             tune.near_regulation(None, 7, 0.1, 0.6)
         self.assertEqual(len(self.calls), tune.TRIES)

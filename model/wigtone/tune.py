@@ -13,14 +13,14 @@ VTUNE = (0.1, 1.1)
 # A 1 pC kick puts about 0.5 V differential on the 2.1 pF tank, so each short
 # run starts near the regulated amplitude. vg then holds the amplitude that the
 # code's tank gives, so a run that lands more than 10% off the regulated
-# amplitude is repeated with vg moved by the miss over the open-loop gain.
+# amplitude is repeated with vg moved towards it.
 #
 # The frequency runs step at most 3.5 ps. Gear integration reads the frequency
 # low by about k h^2, 0.34% at 7 ps and 0.09% at 3.5 ps on the whole circuit.
 KICK = "ikick lp ln pulse(0 10m 1n 10p 10p 80p 1)"
 TARGET = 0.5
 OPEN_LOOP_GAIN = 2.3
-TRIES = 3
+TRIES = 4
 
 
 def regulated(corner, code=4, vtune=0.6):
@@ -51,12 +51,22 @@ def kicked_frequency(corner, code, vtune, vg, attempt=0):
 
 
 def near_regulation(corner, code, vtune, vg):
-    """Frequency and amplitude of the first kicked run within 10% of the regulated amplitude."""
+    """Frequency and amplitude of the first kicked run within 10% of the regulated amplitude.
+
+    The second try moves vg by the miss over the typical open-loop gain, and
+    later tries by the slope that the last two runs measured.
+    """
+    tried = []
     for attempt in range(TRIES):
         frequency, peak = kicked_frequency(corner, code, vtune, vg, attempt)
         if abs(peak - TARGET) <= 0.1 * TARGET:
             return frequency, peak
-        vg += (TARGET - peak) / OPEN_LOOP_GAIN
+        tried.append((vg, peak))
+        slope = OPEN_LOOP_GAIN
+        if len(tried) >= 2 and tried[-1][0] != tried[-2][0]:
+            measured = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
+            slope = measured if measured > 0 else OPEN_LOOP_GAIN
+        vg += (TARGET - peak) / slope
     raise waveform.MeasureError(f"code {code}, vtune {vtune}: {1e3 * peak:.0f} mV after {TRIES} runs, "
                                 f"not within 10% of {1e3 * TARGET:.0f} mV")
 
