@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all setup build signoff check test clean
+.PHONY: all setup build layout extract pictures signoff check test clean
 
 all: signoff
 
@@ -18,8 +18,31 @@ all: signoff
 setup:
 	@scripts/setup
 
-build: setup
-	@mkdir -p build
+build: setup layout extract
+
+# ------------------------------------------------------------------------------
+# Layout and extraction
+# ------------------------------------------------------------------------------
+
+DRAWN    := wt_core wt_bank
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/draw.py ip/%.sp
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/$*.py
+
+# Magic's netlist holds one device a finger; the folded one is what the
+# whole-circuit benches simulate.
+extract: $(DRAWN:%=build/extracted/%_folded.spice)
+
+build/extracted/%_folded.spice: build/gds/%.gds layout/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+
+pictures: layout
+	$(KLAYOUT) -r layout/snapshot.py
 
 # ------------------------------------------------------------------------------
 # Sign-off

@@ -30,9 +30,10 @@ xbias iref en   ipre idet iota ibuf vdd  vss        wt_bias
 * Estimated wire loads
 * ------------------------------------------------------------------------------
 
-* tank routing between the drawn core, bank, varactors, detector and buffer
-cwlp  lp   vss  200f
-cwln  ln   vss  200f
+* tank routing between the drawn core and bank and the varactors, detector
+* and buffer; the wiring inside the drawn blocks comes from their extraction
+cwlp  lp   vss  100f
+cwln  ln   vss  100f
 
 * loop and bias routing
 cwvg  vg   vss  20f

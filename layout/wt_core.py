@@ -1,0 +1,605 @@
+# ------------------------------------------------------------------------------
+# wt_core.py    Layout of the class-C core
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import draw
+from draw import Box, Canvas, Column, Inverter, Mos, ptap, ntap, um
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SIZES = draw.schematic(os.path.join(ROOT, "ip", "wt_core.sp"))
+
+
+def size(*names):
+    """Sizes of one device, or of devices drawn alike, from the schematic."""
+    first = SIZES[names[0]]
+    for name in names[1:]:
+        assert SIZES[name] == first, f"{name} differs from {names[0]}"
+    return first
+
+
+def mos(name):
+    device = SIZES[name]
+    return device["w"], device["l"], device.get("ng", 1)
+
+
+def bent_length(device):
+    """Segment length of a once-bent rppd whose total matches the schematic.
+
+    The kit's model counts two segments and the bend, 2/kappa (w + 6 nm) plus
+    the poly space of 0.18 um, so each segment is a little under half.
+    """
+    return (device["l"] - (2 / 1.85 * (device["w"] + 0.006) + 0.18)) / 2
+
+# ------------------------------------------------------------------------------
+# Floor plan
+# ------------------------------------------------------------------------------
+
+# The pair row sits on the axis x = 0 with the gate caps to either side and the
+# tank buses above it. The tail mirror and the tail cap follow below, with the
+# V-to-I, pMOS turn-around and pre-bias to the left and the pulse logic to the
+# right. A channel under the tail cap carries vg, the pulses and the supplies
+# across, and the loop and delay caps fill the bottom.
+
+UNIT_GAP = 0.6
+
+PAIR = size("xm1", "xm2")
+PAIR_UNIT = dict(w=PAIR["w"] / 2, l=PAIR["l"], ng=PAIR["ng"] // 2)
+PAIR_DUMMY = dict(w=2 * PAIR["w"] / PAIR["ng"], l=PAIR["l"], ng=2)
+assert PAIR["ng"] % 2 == 0
+GP_BAR_Y = (4.0, 4.4)
+GN_BAR_Y = (5.4, 5.8)
+DRAIN_STRAP_Y = (1.6, 2.8)
+TAIL_STACK_Y = (-3.0, -0.2)
+PAIR_TIE_Y = -5.0
+LP_BUS_Y = (8.5, 11.5)
+LN_BUS_Y = (15.0, 18.0)
+PORT_TOP = 22.0
+BUS_END = 56.0                                  # outer edge of the bus risers
+DRAIN_TAPS = (5, 13, 21)                        # drain strips that rise to a bus
+
+GATE_CAP = size("xcc1", "xcc2")["w"]
+RB = size("xrb1", "xrb2")
+assert GATE_CAP == SIZES["xcc1"]["l"]
+GATE_CAP_X = 41.0                               # axis to the inner MIM edge
+GATE_CAP_Y = -23.0
+ISLAND_X = (38.3, 39.9)                         # gate landing, each side
+ISLAND_Y = (2.0, 5.8)
+RB_X = 38.85                                    # inner edge of the Rb body
+RB_Y = -14.5
+
+# 22 units of xmt and 2 of xmr, all alike
+MIRROR_UNIT = dict(w=SIZES["xmr"]["w"] / 2, l=SIZES["xmr"]["l"], ng=SIZES["xmr"]["ng"] // 2)
+assert SIZES["xmt"] == dict(w=22 * MIRROR_UNIT["w"], l=MIRROR_UNIT["l"], ng=22 * MIRROR_UNIT["ng"])
+MIRROR_COLUMNS = 8
+MIRROR_ROW_Y = (-12.0, -20.0, -28.0)
+REFERENCE_UNITS = ((1, 3), (1, 4))              # (row, column) of xmr
+NREF_X = (-36.4, -35.8)
+VSS_SPINE_X = 37.0
+
+TAIL_CAP = SIZES["xct"]["w"]
+assert TAIL_CAP == SIZES["xct"]["l"]
+TAIL_CAP_Y = -84.0
+TAIL_STRAPS = (-25.0, 0.0, 25.0)                # centres of the tail straps
+TAIL_STRAP_WIDTH = 10.0
+
+VG_RISER_X = 39.1
+
+# channel under the tail cap, top to bottom
+VDD_LINE = (-86.0, -85.4)
+PULSE_LINE = (-86.8, -86.4)
+PULSEB_LINE = (-87.6, -87.2)
+VG_LINE = (-89.2, -88.2)
+VSS_LINE = (-90.6, -89.8)
+CORE_LEFT = -86.0
+
+LOOP_CAP = SIZES["xcg"]["w"] / 2               # xcg as four cells, MIM.g
+assert SIZES["xcg"]["w"] == SIZES["xcg"]["l"]
+LOOP_CAP_X = -85.4
+LOOP_CAP_TOP = -93.0
+DELAY_CAP = SIZES["xcd"]["w"]
+assert DELAY_CAP == SIZES["xcd"]["l"]
+DELAY_CAP_X = 38.0
+
+LOGIC_Y = -84.0
+
+
+def vias(c, lower, upper, x1, y1, x2, y2):
+    return c.via(lower, upper, Box(x1, y1, x2, y2))
+
+
+# ------------------------------------------------------------------------------
+# Pair, gate network and tank buses
+# ------------------------------------------------------------------------------
+
+def pair(c):
+    """Dummy, xm1, xm2, xm2, xm1, dummy; the right half mirrors the left."""
+    length = lambda spec: draw.mos_length(spec["l"], spec["ng"])
+    total = 4 * length(PAIR_UNIT) + 2 * length(PAIR_DUMMY) + 5 * UNIT_GAP
+    x = -total / 2
+    units = []
+    for name, flip in (("dummy", False), ("xm1", False), ("xm2", False),
+                       ("xm2", True), ("xm1", True), ("dummy", True)):
+        spec = PAIR_DUMMY if name == "dummy" else PAIR_UNIT
+        unit = Mos(c, "nmos", x, 0.0, spec["w"], spec["l"], spec["ng"], flip)
+        units.append((name, unit))
+        x = unit.right + UNIT_GAP
+    return units
+
+
+def pair_wiring(c, units):
+    main = [unit for name, unit in units if name != "dummy"]
+
+    # tail, from every source strip up to the tail plate
+    for unit in main:
+        unit.extend("S", TAIL_STACK_Y[1], 0.8)
+    vias(c, "Metal1", "TopMetal1", main[0].left, TAIL_STACK_Y[0], main[-1].right, TAIL_STACK_Y[1])
+
+    # drains to the tank buses
+    for name, unit in units:
+        if name == "dummy":
+            continue
+        unit.strap("D", *DRAIN_STRAP_Y)
+        bus = LP_BUS_Y if name == "xm1" else LN_BUS_Y
+        for index in DRAIN_TAPS:
+            x = unit.strip_x(index)
+            vias(c, "Metal2", "Metal3", x - 0.7, DRAIN_STRAP_Y[0], x + 0.7, DRAIN_STRAP_Y[1])
+            c.rect("Metal3", x - 0.7, DRAIN_STRAP_Y[0], x + 0.7, bus[1])
+            vias(c, "Metal3", "TopMetal1", x - 0.7, bus[0], x + 0.7, bus[1])
+
+    # gates, gp on the outer units and gn on the inner ones
+    for name, unit in units:
+        bar = unit.gate_bar("top")
+        if name == "dummy":
+            continue
+        top = GP_BAR_Y if name == "xm1" else GN_BAR_Y
+        for x in (bar.xc - 6.0, bar.xc, bar.xc + 6.0):
+            c.rect("Metal1", x - 0.15, bar.y1, x + 0.15, top[1])
+            vias(c, "Metal1", "Metal2", x - 0.15, top[0], x + 0.15, top[1])
+    c.rect("Metal2", -ISLAND_X[1], GP_BAR_Y[0], main[-1].right - 0.3, GP_BAR_Y[1])
+    c.rect("Metal2", main[0].left + 0.3, GN_BAR_Y[0], ISLAND_X[1], GN_BAR_Y[1])
+
+    # dummies, every terminal on the pair's substrate tie
+    for name, unit in units:
+        if name != "dummy":
+            continue
+        unit.extend("all", TAIL_STACK_Y[1], 0.8)
+        outer = unit.left - 0.6 if unit.x < 0 else unit.right + 0.3
+        bar_y = unit.top + draw.POLY_END + 0.04
+        c.rect("Metal1", outer, bar_y, (unit.left + unit.right) / 2, bar_y + 0.3)
+        c.rect("Metal1", outer, PAIR_TIE_Y + 0.5, outer + 0.3, bar_y + 0.3)
+        c.rect("Metal1", min(outer, unit.left), TAIL_STACK_Y[1] - 0.8, max(outer + 0.3, unit.right), TAIL_STACK_Y[1])
+
+    ptap(c, main[0].left - 2.26, PAIR_TIE_Y, main[-1].right - main[0].left + 4.52)
+    c.rect("Metal1", -38.4, PAIR_TIE_Y + 0.03, 38.4, PAIR_TIE_Y + 0.97)
+
+
+def tank_buses(c):
+    """lp and ln on TopMetal1, each rising to the top edge at its own end."""
+    lp = c.rect("TopMetal1", -37.8, LP_BUS_Y[0], BUS_END, LP_BUS_Y[1])
+    c.rect("TopMetal1", BUS_END - 6.0, LP_BUS_Y[0], BUS_END, PORT_TOP)
+    ln = c.rect("TopMetal1", -BUS_END, LN_BUS_Y[0], 37.8, LN_BUS_Y[1])
+    c.rect("TopMetal1", -BUS_END, LN_BUS_Y[0], -BUS_END + 6.0, PORT_TOP)
+    return {
+        "lp": Box(BUS_END - 6.0, PORT_TOP - 2.0, BUS_END, PORT_TOP),
+        "ln": Box(-BUS_END, PORT_TOP - 2.0, -BUS_END + 6.0, PORT_TOP),
+    }
+
+
+def gate_network(c):
+    """xcc1 (gp over ln) on the left, xcc2 (gn over lp) on the right, with Rb."""
+    for side, gate, tank, bus in ((-1, "gp", "ln", LN_BUS_Y), (1, "gn", "lp", LP_BUS_Y)):
+        inner = side * GATE_CAP_X
+        x0 = inner - GATE_CAP if side < 0 else inner
+        _, plate = draw.mim(c, x0, GATE_CAP_Y, GATE_CAP, GATE_CAP)
+
+        # bottom plate up to its tank bus
+        outer = side * BUS_END
+        tab = Box(min(outer, outer - side * 6.0), GATE_CAP_Y + GATE_CAP, max(outer, outer - side * 6.0), bus[1])
+        c.rect("Metal5", tab.x1, tab.y1, tab.x2, tab.y2)
+        vias(c, "Metal5", "TopMetal1", tab.x1, bus[0], tab.x2, bus[1])
+
+        # top plate out to the gate landing, down to the gate bar on Metal2
+        island = Box(side * ISLAND_X[0], ISLAND_Y[0], side * ISLAND_X[1], ISLAND_Y[1])
+        plate_edge = plate.x2 - 1.0 if side < 0 else plate.x1 + 1.0
+        c.rect("TopMetal1", plate_edge, 0.5, side * 37.9, ISLAND_Y[1] + 0.3)
+        c.via("Metal2", "TopMetal1", island)
+
+        # Rb, gate at the top, vg at the bottom down to the vg riser
+        x = side * RB_X - (0.5 if side < 0 else 0.0)
+        c.pcell("rppd", {"w": um(RB["w"]), "l": um(RB["l"]), "b": 0}, x, RB_Y)
+        top_pad = Box(x - 0.01, RB_Y + RB["l"] + 0.13, x + 0.51, RB_Y + RB["l"] + 0.43)
+        c.via("Metal1", "Metal2", top_pad)
+        c.rect("Metal2", top_pad.x1, top_pad.y1, top_pad.x2, ISLAND_Y[0] + 0.1)
+        c.via("Metal1", "Metal4", Box(x - 0.02, RB_Y - 0.43, x + 0.52, RB_Y - 0.13))
+
+
+# ------------------------------------------------------------------------------
+# Tail mirror and tail cap
+# ------------------------------------------------------------------------------
+
+def mirror(c):
+    """xmt and xmr as 24 equal units, xmr in the middle of the middle row."""
+    spec = MIRROR_UNIT
+    length = draw.mos_length(spec["l"], spec["ng"])
+    x0 = -(MIRROR_COLUMNS * length + (MIRROR_COLUMNS - 1) * UNIT_GAP) / 2
+    for row, y in enumerate(MIRROR_ROW_Y):
+        units = []
+        for column in range(MIRROR_COLUMNS):
+            unit = Mos(c, "nmos", x0 + column * (length + UNIT_GAP), y, spec["w"], spec["l"], spec["ng"])
+            units.append(unit)
+        reference = [column for r, column in REFERENCE_UNITS if r == row]
+
+        # sources on the row's substrate tie
+        ptap(c, -35.5, y - 1.5, 71.0)
+        c.rect("Metal1", -VSS_SPINE_X - 0.3, y - 1.4, VSS_SPINE_X + 0.3, y - 0.6)
+        for side in (-1, 1):
+            vias(c, "Metal1", "Metal2", side * VSS_SPINE_X - 0.3, y - 1.4, side * VSS_SPINE_X + 0.3, y - 0.6)
+        for unit in units:
+            unit.extend("S", y - 0.4, 0.3)
+
+        # nref gates, one bar along the row, out to the nref riser
+        bars = [unit.gate_bar("top") for unit in units]
+        for left, right in zip(bars, bars[1:]):
+            c.rect("Metal1", left.x2, left.y1, right.x1, left.y2)
+        c.rect("Metal1", NREF_X[0], bars[0].y1, bars[0].x1, bars[0].y2)
+        vias(c, "Metal1", "Metal3", NREF_X[0], bars[0].y1, NREF_X[1], bars[0].y2)
+
+        # drains, tail up to the tail plate, nref onto the gate bar
+        straps = []
+        for column, unit in enumerate(units):
+            strap = unit.strap("D", y + 2.6, y + 4.7)
+            straps.append(strap)
+            if column in reference:
+                c.rect("Metal2", strap.x1, strap.y1, strap.x2, bars[column].y2)
+                c.cuts("Via1", strap.x1 + 0.05, bars[column].y1 + 0.05, strap.x2 - 0.05, bars[column].y2 - 0.05)
+            else:
+                c.via("Metal2", "TopMetal1", strap)
+        c.rect("TopMetal1", straps[0].x1, y + 2.6, straps[-1].x2, y + 4.7)
+        for left, right in zip(reference, reference[1:]):
+            c.rect("Metal2", straps[left].x2, straps[left].y1, straps[right].x1, straps[left].y2)
+
+    # vss spines from the lowest tie to the pair's tie and on to the channel
+    for side in (-1, 1):
+        x = side * VSS_SPINE_X
+        c.vwire("Metal2", x, VSS_LINE[0], PAIR_TIE_Y + 0.9, 0.6)
+        vias(c, "Metal1", "Metal2", x - 0.3, PAIR_TIE_Y + 0.1, x + 0.3, PAIR_TIE_Y + 0.9)
+
+
+def tail(c):
+    """TopMetal1 straps from the pair over the mirror rows into the top plate of xct.
+
+    The straps cross the row bars as a grid, because a solid plate over the
+    mirror would be wider than Slt.c allows without slits.
+    """
+    _, plate = draw.mim(c, -TAIL_CAP / 2, TAIL_CAP_Y, TAIL_CAP, TAIL_CAP)
+    for x in TAIL_STRAPS:
+        half = TAIL_STRAP_WIDTH / 2
+        c.rect("TopMetal1", x - half, plate.y2 - 1.0, x + half, TAIL_STACK_Y[1])
+
+    # bottom plate on the vss spine through the channel
+    c.rect("Metal5", -10.0, VSS_LINE[0], 10.0, TAIL_CAP_Y)
+    vias(c, "Metal2", "Metal5", -10.0, VSS_LINE[0], 10.0, VSS_LINE[1])
+
+
+# ------------------------------------------------------------------------------
+# V-to-I, turn-around and pre-bias
+# ------------------------------------------------------------------------------
+
+TURN = size("xmpd", "xmpm")
+TURN_UNIT = dict(w=TURN["w"] / 2, l=TURN["l"], ng=TURN["ng"] // 2)
+TURN_X = -70.0
+TURN_Y = -33.0
+VI_Y = -41.0
+VG_LEFT = (-41.6, -41.1)
+PREBIAS_Y = -52.0
+SWITCH_X = -79.0
+
+
+def turn_around(c):
+    """xmpd, xmpm, xmpm, xmpd on one gate bar, nvi; with xmip in the same well."""
+    spec = TURN_UNIT
+    length = draw.mos_length(spec["l"], spec["ng"])
+    units = []
+    for index, name in enumerate(("xmpd", "xmpm", "xmpm", "xmpd")):
+        unit = Mos(c, "pmos", TURN_X + index * (length + UNIT_GAP), TURN_Y, spec["w"], spec["l"], spec["ng"])
+        units.append((name, unit))
+
+    # one pSD over the units, so the gaps between them meet pSD.b
+    c.rect("pSD", units[0][1].left - 0.18, TURN_Y - 0.3, units[-1][1].right + 0.18, TURN_Y + spec["w"] / spec["ng"] + 0.3)
+
+    # well, its tie along the top and the sources up to it
+    tie_y = TURN_Y + 6.0
+    ntap(c, SWITCH_X - 1.5, tie_y, units[-1][1].right - SWITCH_X + 2.3)
+    c.rect("Metal1", -82.6, tie_y + 0.1, SWITCH_X - 1.4, tie_y + 0.9)
+    c.rect("NWell", SWITCH_X - 2.0, TURN_Y - 1.0, units[-1][1].right + 1.2, tie_y + 1.4)
+    for _, unit in units:
+        unit.extend("S", tie_y + 0.3, 0.3)
+
+    # nvi gate bar; the diode units drop their drains onto it
+    bars = [unit.gate_bar("bottom") for _, unit in units]
+    for left, right in zip(bars, bars[1:]):
+        c.rect("Metal1", left.x2, left.y1, right.x1, left.y2)
+    straps = {}
+    for (name, unit), bar in zip(units, bars):
+        strap = unit.strap("D", TURN_Y + 0.6, TURN_Y + 2.8)
+        if name == "xmpd":
+            c.rect("Metal2", strap.x1, bar.y1, strap.x2, strap.y2)
+            c.cuts("Via1", strap.x1 + 0.05, bar.y1 + 0.05, strap.x2 - 0.05, bar.y2 - 0.05)
+        straps.setdefault(name, []).append(strap)
+
+    # nref across to the mirror
+    first, second = straps["xmpm"]
+    c.rect("Metal2", first.x2, first.y1, second.x1, first.y2)
+    vias(c, "Metal2", "Metal3", second.x1, first.y1 + 0.4, second.x2, first.y2 - 0.4)
+    c.rect("Metal3", second.x1, TURN_Y + 1.5, NREF_X[1], TURN_Y + 1.9)
+    c.rect("Metal3", NREF_X[0], TURN_Y + 1.5, NREF_X[1], MIRROR_ROW_Y[0] + 5.52)
+    return {"nvi_bar": bars[0], "tie": tie_y}
+
+
+def v_to_i(c, turn):
+    """xmv with xrv under its source; vg at the gate bar, nvi up to the turn-around."""
+    device = Mos(c, "nmos", TURN_X, VI_Y, *mos("xmv"))
+    gate = device.gate_bar("bottom")
+    svi = device.extend("S", VI_Y + 5.4, 0.3)
+    drain = device.strap("D", VI_Y + 2.2, VI_Y + 4.4)
+
+    # nvi riser onto the diode strap of the first xmpd unit
+    bar = turn["nvi_bar"]
+    c.rect("Metal2", -67.3, drain.y1, -66.7, bar.y2)
+
+    # degeneration, svi at the top, vss at the bottom
+    x = -60.5
+    y = svi.y1 - 3.63
+    c.pcell("rppd", {"w": um(SIZES["xrv"]["w"]), "l": um(SIZES["xrv"]["l"]), "b": 0}, x, y)
+    c.rect("Metal1", svi.x2 - 0.1, svi.y1, x + 0.98, svi.y2)
+    c.rect("Metal1", x + 0.1, VI_Y - 2.9, x + 0.9, y - 0.13)
+
+    # substrate tie, and vg along the gate bar to the riser
+    ptap(c, TURN_X - 0.5, VI_Y - 3.2, 12.0)
+    c.rect("Metal2", SWITCH_X + 0.4, VG_LEFT[0], -VG_RISER_X + 0.4, VG_LEFT[1])
+    c.cuts("Via1", gate.x1 + 0.05, gate.y1 + 0.05, gate.x2 - 0.05, gate.y2 - 0.05)
+    vias(c, "Metal2", "Metal4", -VG_RISER_X - 0.4, VG_LEFT[0], -VG_RISER_X + 0.4, VG_LEFT[1])
+
+
+def pre_bias(c):
+    """xmrp (vg diode), xrrp, xmrs switched by pulse; vss tie below."""
+    device = Mos(c, "nmos", TURN_X, PREBIAS_Y, *mos("xmrp"))
+    gate = device.gate_bar("bottom")
+    srp = device.extend("S", PREBIAS_Y + 5.4, 0.3)
+    drain = device.strap("D", PREBIAS_Y + 0.4, PREBIAS_Y + 2.6)
+    c.rect("Metal2", drain.x1, gate.y1, drain.x2, drain.y2)
+    c.cuts("Via1", drain.x1 + 0.05, gate.y1 + 0.05, drain.x2 - 0.05, gate.y2 - 0.05)
+    c.rect("Metal2", -69.0, drain.y2 - 0.2, -68.4, VG_LEFT[1])
+
+    # xrrp from srp down to srs
+    x = -52.5
+    y = srp.y1 - 3.63
+    c.pcell("rppd", {"w": um(SIZES["xrrp"]["w"]), "l": um(SIZES["xrrp"]["l"]), "b": 0}, x, y)
+    c.rect("Metal1", srp.x2 - 0.1, srp.y1, x + 1.98, srp.y2)
+    srs_pad = Box(x + 0.02, y - 0.43, x + 1.98, y - 0.13)
+
+    # xmrs, srs to vss, gate pulse on top
+    switch = Mos(c, "nmos", -49.5, PREBIAS_Y, *mos("xmrs"))
+    pulse = switch.gate_bar("top")
+    switch.extend("S", PREBIAS_Y - 2.4, 0.3)
+    xd = switch.strip_x(1)
+    c.rect("Metal1", xd - 0.11, srs_pad.y1, xd + 0.11, srs_pad.y2)
+    vias(c, "Metal1", "Metal2", srs_pad.x1, srs_pad.y1, srs_pad.x1 + 0.6, srs_pad.y2)
+    c.rect("Metal2", srs_pad.x1, srs_pad.y1, xd + 0.11, srs_pad.y2)
+    c.cuts("Via1", xd - 0.095, srs_pad.y1 + 0.055, xd + 0.095, srs_pad.y2 - 0.055)
+
+    # pulse down to the channel
+    c.rect("Metal1", pulse.x2 - 0.1, pulse.y1, -47.2, pulse.y2)
+    vias(c, "Metal1", "Metal2", -47.8, pulse.y1, -47.2, pulse.y2)
+    c.rect("Metal2", -47.8, PULSE_LINE[0], -47.2, pulse.y2)
+    vias(c, "Metal2", "Metal3", -47.8, PULSE_LINE[0], -47.2, PULSE_LINE[1])
+
+    ptap(c, TURN_X - 0.5, PREBIAS_Y - 3.0, 23.0)
+
+
+def pre_bias_switch(c):
+    """xmip from ipre onto vg, gate pulseb, in the turn-around well."""
+    device = Mos(c, "pmos", SWITCH_X, TURN_Y, *mos("xmip"))
+    gate = device.gate_bar("bottom")
+    vg = device.strap("S", TURN_Y + 0.4, TURN_Y + 2.0)
+    ipre = device.strap("D", TURN_Y + 2.4, TURN_Y + 4.4)
+    c.rect("Metal2", CORE_LEFT, ipre.y1, ipre.x2, ipre.y2)
+    c.rect("Metal2", vg.x1 + 0.3, VG_LEFT[0], vg.x1 + 0.9, vg.y2)
+
+    # pulseb down to the channel
+    c.rect("Metal1", -81.2, gate.y1, gate.x1 + 0.1, gate.y2)
+    vias(c, "Metal1", "Metal2", -81.2, gate.y1, -80.6, gate.y2)
+    c.rect("Metal2", -81.2, PULSEB_LINE[0], -80.6, gate.y2)
+    vias(c, "Metal2", "Metal3", -81.2, PULSEB_LINE[0], -80.6, PULSEB_LINE[1])
+    return Box(CORE_LEFT, ipre.y1, CORE_LEFT + 1.0, ipre.y2)
+
+
+# ------------------------------------------------------------------------------
+# Pulse logic
+# ------------------------------------------------------------------------------
+
+def pulse_logic(c):
+    """en to enb, NAND of en and nd to pulseb, inverter to pulse; xmgs and xrd."""
+    y = LOGIC_Y
+    w = lambda name: SIZES[name]["w"]
+    xi1 = Inverter(c, 45.0, y, w("xi1n"), w("xi1p"))
+    col1 = Column(c, 48.5, y, w("xn1n"), w("xn1p"), nmos_rail=False)
+    col2 = Column(c, 50.5, y, w("xn2n"), w("xn2p"))
+    xi2 = Inverter(c, 54.0, y, w("xi2n"), w("xi2p"))
+    vss = ptap(c, 44.2, y, 17.8)
+    vdd = ntap(c, 44.2, xi1.tap_top, 12.6)
+    c.rect("NWell", 43.9, xi1.tap_top - 2.4, 57.1, xi1.tap_top + 1.3)
+
+    # en into the inverter and the NAND
+    for pad in (xi1.input, col1.input):
+        c.via("Metal1", "Metal2", pad)
+    en = c.rect("Metal2", xi1.input.x1, xi1.input.y1, col1.input.x2, col1.input.y2)
+
+    # NAND: pulseb on the drains, nn between the nMOS
+    n1 = col1.nmos
+    xd = n1.strip_x(1)
+    c.rect("Metal1", xd - 0.11, n1.top - 0.3, xd + 0.11, col1.pmos.bottom + 0.3)
+    nn_y = (n1.bottom + 0.3, n1.top - 0.3)
+    for node in (col1.node("nmos", 0), col2.node("nmos", 1)):
+        c.cuts("Via1", node.xc - 0.095, nn_y[0] + 0.05, node.xc + 0.095, nn_y[1] - 0.05)
+    c.rect("Metal2", col1.nmos.strip_x(0) - 0.11, nn_y[0], col2.nmos.strip_x(1) + 0.11, nn_y[1])
+    pulseb_y = (col1.pmos.bottom + 0.3, col1.pmos.bottom + 0.7)
+    for node in (col1.node("pmos", 1), col2.node("pmos", 1)):
+        c.cuts("Via1", node.xc - 0.095, pulseb_y[0] + 0.05, node.xc + 0.095, pulseb_y[1] - 0.05)
+    c.rect("Metal2", col1.pmos.strip_x(1) - 0.11, pulseb_y[0], xi2.input.x2, pulseb_y[1])
+    c.via("Metal1", "Metal2", xi2.input)
+    c.rect("Metal2", xi2.input.x1, xi2.input.y1, xi2.input.x2, pulseb_y[1])
+
+    # pulseb and pulse down to the channel
+    c.rect("Metal2", 52.6, PULSEB_LINE[0], 53.0, pulseb_y[1])
+    vias(c, "Metal2", "Metal3", 52.6, PULSEB_LINE[0], 53.0, PULSEB_LINE[1])
+    out = xi2.output
+    vias(c, "Metal1", "Metal2", out.x1, out.y1, out.x2, out.y1 + 0.4)
+    c.rect("Metal2", out.x1 - 0.09, PULSE_LINE[0], out.x2 + 0.09, out.y1 + 0.4)
+    vias(c, "Metal2", "Metal3", out.x1 - 0.09, PULSE_LINE[0], out.x2 + 0.09, PULSE_LINE[1])
+    c.rect("Metal3", -47.8, PULSE_LINE[0], out.x2 + 0.09, PULSE_LINE[1])
+    c.rect("Metal3", -81.2, PULSEB_LINE[0], 53.0, PULSEB_LINE[1])
+
+    # supplies down to the channel
+    vias(c, "Metal1", "Metal2", 55.9, vdd.y1 + 0.1, 56.5, vdd.y2 - 0.1)
+    c.rect("Metal2", 55.9, VDD_LINE[0], 56.5, vdd.y2 - 0.1)
+    vias(c, "Metal2", "Metal3", 55.9, VDD_LINE[0], 56.5, VDD_LINE[1])
+    vias(c, "Metal1", "Metal2", 61.0, vss.y1 + 0.1, 61.6, vss.y2 - 0.1)
+    c.rect("Metal2", 61.0, VSS_LINE[0], 61.6, vss.y2 - 0.1)
+
+    # xmgs grounds vg while enb is high
+    xmgs = Mos(c, "nmos", 58.5, y + 1.6, *mos("xmgs"))
+    gate = xmgs.gate_bar("top")
+    xmgs.extend("S", y + 0.5, 0.2)
+    xd = xmgs.strip_x(1)
+    c.rect("Metal1", xd - 0.11, xmgs.bottom, xd + 0.11, xmgs.top)
+    c.cuts("Via1", xd - 0.095, xmgs.bottom + 0.3, xd + 0.095, xmgs.top - 0.3)
+    c.rect("Metal2", xd - 0.2, VG_LINE[0], xd + 0.2, xmgs.top - 0.25)
+    vias(c, "Metal2", "Metal4", xd - 0.35, VG_LINE[0], xd + 0.35, VG_LINE[1])
+
+    # enb: inverter output up to xrd, over to the xmgs gate
+    x, top = 45.2, y + 8.5
+    delay = SIZES["xrd"]
+    c.pcell("rppd", {"w": um(delay["w"]), "l": um(bent_length(delay)), "b": 1}, x, top)
+    pad_a = Box(x + 0.02, top - 0.43, x + 0.48, top - 0.13)
+    pad_b = Box(x + 0.7, top - 0.43, x + 1.16, top - 0.13)
+    p1 = xi1.pmos
+    xd = p1.strip_x(1)
+    c.rect("Metal1", xd - 0.11, p1.bottom, xd + 0.11, p1.top)
+    c.cuts("Via1", xd - 0.095, p1.bottom + 0.25, xd + 0.095, p1.top - 0.25)
+    c.rect("Metal2", 44.1, p1.bottom + 0.2, xd + 0.2, p1.top - 0.2)
+    c.rect("Metal1", 44.1, pad_a.y1, pad_a.x2, pad_a.y2)
+    vias(c, "Metal1", "Metal2", 44.1, pad_a.y1, 44.6, pad_a.y2)
+    c.rect("Metal2", 44.1, p1.bottom + 0.2, 44.6, pad_a.y2)
+    vias(c, "Metal2", "Metal3", 44.1, top - 1.3, 44.6, top - 0.9)
+    c.rect("Metal3", 44.1, top - 1.3, 59.3, top - 0.9)
+    c.rect("Metal3", 58.7, gate.y1, 59.3, top - 0.9)
+    c.rect("Metal1", gate.x1, gate.y1, 59.3, gate.y2)
+    vias(c, "Metal1", "Metal3", 58.7, gate.y1, 59.3, gate.y2)
+
+    # nd: xrd on to the NAND and down to xcd
+    c.rect("Metal1", pad_b.x1, pad_b.y1, 47.6, pad_b.y2)
+    vias(c, "Metal1", "Metal5", 46.9, pad_b.y1, 47.6, pad_b.y2)
+    pad = col2.input
+    c.via("Metal1", "Metal4", pad)
+    c.rect("Metal4", 46.9, pad_b.y1, pad.x2, pad_b.y2)
+    c.rect("Metal4", pad.x1, pad.y1, pad.x2, pad_b.y2)
+    c.rect("Metal5", 46.9, -91.6, 47.6, pad_b.y2)
+    return {"en": en, "vdd": vdd}
+
+
+# ------------------------------------------------------------------------------
+# Loop and delay caps, channel and supplies
+# ------------------------------------------------------------------------------
+
+def loop_cap(c):
+    """xcg as four cells on shared plates, vg up into the channel."""
+    pitch = LOOP_CAP + 1.2
+    for column in range(2):
+        for row in range(2):
+            c.pcell("cmim", {"w": um(LOOP_CAP), "l": um(LOOP_CAP)},
+                    LOOP_CAP_X + column * pitch, LOOP_CAP_TOP - LOOP_CAP - row * pitch)
+    right = LOOP_CAP_X + 2 * LOOP_CAP + 1.2
+    bottom = LOOP_CAP_TOP - 2 * LOOP_CAP - 1.2
+    c.rect("TopMetal1", LOOP_CAP_X, bottom, right, LOOP_CAP_TOP)
+    c.rect("Metal5", LOOP_CAP_X - 0.6, bottom - 0.6, right + 0.6, LOOP_CAP_TOP + 0.6)
+    c.rect("Metal5", -10.0, VSS_LINE[0], 10.0, LOOP_CAP_TOP + 0.6)
+    for x in (-40.0, 20.0):
+        c.rect("TopMetal1", x - 1.7, LOOP_CAP_TOP - 0.5, x + 1.7, VG_LINE[1] + 0.3)
+        c.rect("Metal5", x - 1.0, VG_LINE[0] - 0.2, x + 1.0, VG_LINE[1] + 0.2)
+        c.cuts("TopVia1", x - 0.9, VG_LINE[0] - 0.1, x + 0.9, VG_LINE[1] - 0.12)
+        c.cuts("Via4", x - 0.9, VG_LINE[0] + 0.05, x + 0.9, VG_LINE[1] - 0.05)
+    return Box(right + 0.6, LOOP_CAP_TOP - 20.0, right + 0.6, LOOP_CAP_TOP - 10.0)
+
+
+def delay_cap(c, bridge):
+    """xcd, nd on top to the logic, vss below, joined to the loop cap plate."""
+    _, plate = draw.mim(c, DELAY_CAP_X, LOOP_CAP_TOP - DELAY_CAP, DELAY_CAP, DELAY_CAP)
+    c.rect("Metal5", bridge.x1 - 0.5, bridge.y1, DELAY_CAP_X, bridge.y2)
+    c.rect("TopMetal1", 45.5, plate.y2 - 1.0, 49.0, -89.0)
+    c.rect("Metal5", 46.6, -91.6, 47.9, -89.4)
+    c.cuts("TopVia1", 46.7, -91.5, 47.8, -89.45)
+
+
+def channel(c):
+    c.rect("Metal3", -82.6, VDD_LINE[0], 56.5, VDD_LINE[1])
+    c.rect("Metal4", CORE_LEFT, VG_LINE[0], 59.6, VG_LINE[1])
+    c.rect("Metal2", CORE_LEFT, VSS_LINE[0], 61.6, VSS_LINE[1])
+    for side in (-1, 1):
+        c.vwire("Metal4", side * VG_RISER_X, VG_LINE[0], RB_Y - 0.13, 0.6)
+
+
+def left_supplies(c, turn):
+    """vdd from the well tie and vss from the ties, down to the channel."""
+    tie = turn["tie"]
+    vias(c, "Metal1", "Metal3", -82.6, tie + 0.1, -82.0, tie + 0.9)
+    c.rect("Metal3", -82.6, VDD_LINE[0], -82.0, tie + 0.9)
+    c.rect("Metal1", -72.6, PREBIAS_Y - 2.9, TURN_X + 0.5, PREBIAS_Y - 2.1)
+    c.rect("Metal1", -72.6, VI_Y - 3.1, TURN_X + 0.5, VI_Y - 2.3)
+    for y in (PREBIAS_Y - 2.9, VI_Y - 3.1):
+        vias(c, "Metal1", "Metal2", -72.6, y, -72.0, y + 0.8)
+    c.rect("Metal2", -72.6, VSS_LINE[0], -72.0, VI_Y - 2.3)
+
+
+def ports(c, buses, ipre, logic):
+    for net in ("lp", "ln"):
+        c.label("TopMetal1", net, buses[net])
+    c.label("Metal4", "vg", Box(CORE_LEFT, VG_LINE[0], CORE_LEFT + 1.0, VG_LINE[1]))
+    c.label("Metal2", "ipre", ipre)
+    c.label("Metal2", "en", logic["en"])
+    c.label("Metal3", "vdd", Box(-82.6, VDD_LINE[0], -81.6, VDD_LINE[1]))
+    c.label("Metal2", "vss", Box(CORE_LEFT, VSS_LINE[0], CORE_LEFT + 1.0, VSS_LINE[1]))
+
+
+# ------------------------------------------------------------------------------
+# Cell
+# ------------------------------------------------------------------------------
+
+def build(path):
+    c = Canvas("wt_core")
+    units = pair(c)
+    pair_wiring(c, units)
+    buses = tank_buses(c)
+    gate_network(c)
+    mirror(c)
+    tail(c)
+    turn = turn_around(c)
+    v_to_i(c, turn)
+    pre_bias(c)
+    ipre = pre_bias_switch(c)
+    logic = pulse_logic(c)
+    bridge = loop_cap(c)
+    delay_cap(c, bridge)
+    channel(c)
+    left_supplies(c, turn)
+    ports(c, buses, ipre, logic)
+    c.write(path)
+
+
+if __name__ == "__main__":
+    build(globals().get("out", "build/gds/wt_core.gds"))
