@@ -1,0 +1,539 @@
+# ------------------------------------------------------------------------------
+# pn.py    Phase-noise estimate of the whole circuit
+# ------------------------------------------------------------------------------
+
+import re
+import sys
+import time
+
+import numpy
+
+from . import frequency, isf, phase_noise, raw, spice, tune, waveform
+
+CODE = 4
+VTUNE = 0.6
+VREF = 0.25
+OFFSETS = (1e5, 1e6)
+TUNES = (0.1, 0.6, 1.1)
+BOLTZMANN = 1.380649e-23
+
+NOTE = ("note: the pn figures are a model estimate (ISF by charge injection, quasi-static .noise at "
+        "sampled operating points, slow nodes as FM), since ngspice has no periodic noise analysis; "
+        "the vtune source noise is the PLL's and is left out")
+
+# ------------------------------------------------------------------------------
+# Transient settings
+# ------------------------------------------------------------------------------
+
+# The step is held at its maximum with truncation control out of the way, so a
+# run with an injected charge keeps the time grid of the reference run.
+STEP = 4e-12
+UNIFORM = ".options trtol=1000\n"
+
+LEAD = 60e-9
+SPACING = 20e-9
+LAG = 6e-9
+CHECK = 3
+
+# injected node, return node and charge
+INJECTED = {
+    "tank": ("lp", "0", 5e-15),
+    "tail": ("xdut.xcore.tail", "0", 10e-15),
+    # a gate charge moves the pulses exponentially, so it stays small
+    "gate": ("xdut.xcore.gp", "0", 2e-15),
+}
+# in blocks, so that no charge follows one of a node with a slower recovery
+CHECKED = ["tank"] * 6 + ["tail"] * 5 + ["gate"] * 5
+
+HELD = {"lp": "lp", "ln": "ln", "tail": "xdut.xcore.tail", "gp": "xdut.xcore.gp", "gn": "xdut.xcore.gn",
+        "vg": "xdut.vg"}
+# the OTA inputs as well, for the loop's regulated point
+SAVED = dict(HELD, vfb="xdut.vfb", vset="xdut.vset")
+WEIGHTED = ("lp", "ln", "tail", "gp", "gn")
+SLOW = ("tail", "gp", "gn")
+
+AMFM_STEP = 0.012
+AMFM_STOP = 80e-9
+AMFM_WINDOW = (50e-9, 80e-9)
+
+SQUEG_AMPLITUDE = 0.04
+SQUEG_TAIL = 0.01
+SQUEG_STOP = 20e-9
+SMALL_MARGIN = 2.0
+MARGIN_CAP = 1000.0
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+
+def kicked(corner, vg, vtune=VTUNE):
+    """Whole circuit with en high from t = 0, vg held at its regulated value and a kick.
+
+    vg is held by a source rather than set once, because the slow loop would
+    otherwise move it by a few microvolts after each injected charge and add a
+    phase ramp to the reading. The loop crosses far below the offset, and its
+    own noise is the separate loop term.
+    """
+    parameters = dict(code=CODE, vtune=vtune, vreference=VREF, seed_level="10n", en_start=corner.vdd,
+                      enable_at="1", step_up_at=1, step_down_at=2)
+    return spice.whole_circuit(corner, parameters) + f"{tune.KICK}\nvhold xdut.vg 0 dc {vg:.6f}\n{UNIFORM}"
+
+
+def pins(corner):
+    """Whole circuit on ideal pins with the mixer load, for the DC decks. The
+    bench resistors are noiseless, because their noise is not the IP's.
+
+    At ss_cold the operating point from zero starts on a singular matrix in
+    the detector's dividers, so every node gets a shunt of 1 Tohm.
+    """
+    bits = [(CODE >> bit) & 1 for bit in range(3)]
+    return f""".include {corner.header}
+.options rshunt=1e12
+.include {corner.netlist}
+.include {spice.ROOT / 'ip' / 'wigtone.sp'}
+.include {spice.BENCHES / 'coil.sp'}
+.include {spice.BENCHES / 'mixer_quad.sp'}
+vsup  vdd  0    {corner.vdd}
+iiref vdd  iref 20u
+riref vdd  iref 1meg noisy=0
+vvref vref 0    {VREF}
+ven   en   0    {corner.vdd}
+vb0   b0   0    {bits[0] * corner.vdd}
+vb1   b1   0    {bits[1] * corner.vdd}
+vb2   b2   0    {bits[2] * corner.vdd}
+vvt   vtn  0    {VTUNE}
+vmb   vmb  0    0.75
+vmc   vmc  0    0.3
+xmix  lop  lon  vmb  vmc  mixer_quad
+xdut  lp   ln   vdd  lop  lon  en   b0   b1   b2   vtn  vref iref vdd 0 wigtone
+vin   nin  0    dc 0 ac 1
+rin   nin  0    1k noisy=0
+"""
+
+
+# ------------------------------------------------------------------------------
+# ISF
+# ------------------------------------------------------------------------------
+
+
+def measure_isf(corner, vg):
+    return isf.measure(corner.folder, kicked(corner, vg), "v(lp) - v(ln)", SAVED, INJECTED, LEAD, SPACING, LAG,
+                       STEP, CHECK, CHECKED)
+
+
+def node_isf(gamma):
+    """ISF of every held node. ln and gn follow from lp and gp by the circuit's
+    symmetry, and vg is a slow node whose noise is the loop term."""
+    half = isf.PHASES // 2
+    return {"lp": gamma["tank"], "ln": numpy.roll(gamma["tank"], -half), "tail": gamma["tail"],
+            "gp": gamma["gate"], "gn": numpy.roll(gamma["gate"], -half), "vg": numpy.zeros(isf.PHASES)}
+
+
+# ------------------------------------------------------------------------------
+# AM-to-FM coefficient and Kvco
+# ------------------------------------------------------------------------------
+
+
+def amfm(corner, vg):
+    """AM-to-FM coefficient at each vtune, the frequency there, and dA/dvg.
+
+    vg is moved by AMFM_STEP either way, which moves the amplitude by about 5%,
+    as vref moved by 5% would through the loop.
+    """
+    found = {}
+    for vtune in TUNES:
+        for sign in (-1, 1):
+            name = f"amfm_vt{int(round(10 * vtune)):02d}_{'up' if sign > 0 else 'down'}"
+            control = (f"save lp ln\ntran 2p {AMFM_STOP:.6e} 0 {STEP:.3e}\nlet tank = v(lp) - v(ln)\n"
+                       "set filetype=binary\nwrite WAVES tank")
+            _, waves = spice.run(corner.folder, name, f"wigtone pn: {name}",
+                                 kicked(corner, vg + sign * AMFM_STEP, vtune), control)
+            found[vtune, sign] = (waveform.frequency(waves["time"], waves["tank"], *AMFM_WINDOW),
+                                  waveform.mean_peak(waves["time"], waves["tank"], *AMFM_WINDOW))
+    coefficient, tuned = {}, {}
+    for vtune in TUNES:
+        (f_low, a_low), (f_high, a_high) = found[vtune, -1], found[vtune, 1]
+        if a_high - a_low < 1e-3:
+            raise waveform.MeasureError(f"vtune {vtune}: the amplitude does not rise with vg")
+        coefficient[vtune] = (f_high - f_low) / (a_high - a_low)
+        tuned[vtune] = (f_high + f_low) / 2
+    (_, a_low), (_, a_high) = found[VTUNE, -1], found[VTUNE, 1]
+    return coefficient, tuned, (a_high - a_low) / (2 * AMFM_STEP)
+
+
+def kvco(tuned):
+    """Steepest secant of the frequency over vtune, and each secant."""
+    slopes = [(tuned[high] - tuned[low]) / (high - low) for low, high in zip(TUNES[:-1], TUNES[1:])]
+    if min(slopes) <= 0:
+        raise waveform.MeasureError("the frequency does not rise with vtune")
+    return max(slopes), slopes
+
+
+def largest(values):
+    """The entry of largest magnitude, sign kept."""
+    if not values:
+        raise ValueError("no value to choose from")
+    return max(values, key=abs)
+
+
+# ------------------------------------------------------------------------------
+# Core devices
+# ------------------------------------------------------------------------------
+
+
+def core_devices(netlist_text):
+    """{instance: (kind, first, second)} of the core's devices, with the two nodes
+    that each one's noise current joins (drain and source of a MOS)."""
+    text = re.sub(r"\n\+", " ", netlist_text.lower())
+    block = re.search(r"^\.subckt\s+wt_core\b(.*?)^\.ends", text, re.M | re.S)
+    if not block:
+        raise spice.SimulationError("the netlist holds no wt_core")
+    found = {}
+    for line in block[1].split("\n")[1:]:
+        words = [word for word in line.split("*")[0].split() if "=" not in word]
+        if len(words) < 3 or words[0].startswith("."):
+            continue
+        if "mos" in words[-1] and len(words) >= 6:
+            found[words[0]] = ("mos", words[1], words[3])
+        else:
+            found[words[0]] = ("passive", words[1], words[2])
+    if not found:
+        raise spice.SimulationError("wt_core lists no device")
+    return found
+
+
+def group(device, core):
+    """The term a noise device belongs to: tank, pair, tail, gate or reference.
+
+    Every device outside the core loads the tank. In the core, the pair joins
+    a tank node to the tail, the tail devices and capacitor sit on the tail
+    node, the gate network (bias resistors and coupling capacitors, whose
+    models hold a series resistance) on the gates, and the rest is the
+    reference branch, whose noise reaches the tail through the mirror.
+    """
+    path = phase_noise.instance(device)
+    if not path.startswith("xdut.xcore."):
+        return "tank"
+    kind, *nodes = core.get(path.split(".")[2], ("", "", ""))
+    nodes = set(nodes)
+    if kind == "mos" and nodes & {"lp", "ln"} and "tail" in nodes:
+        return "pair"
+    if "tail" in nodes:
+        return "tail"
+    if nodes & {"gp", "gn"}:
+        return "gate"
+    return "reference"
+
+
+# ------------------------------------------------------------------------------
+# Sampled noise
+# ------------------------------------------------------------------------------
+
+
+def sampled_noise(corner, state, gammas, frequency_hz):
+    """White and slow noise at the sampled phases, the tail node's capacitance
+    and the tail mirror's current.
+
+    The coil is coupled to the held tank nodes through DC blocks, so it carries
+    no current at the held DC levels and only its noise reaches them.
+    """
+    body = pins(corner) + "xcoil cl   cn   vdd  coil\ncbp   lp   cl   1\ncbn   ln   cn   1\n"
+
+    def extra(phase):
+        return ["alter @vhtail[acmag] = 1", "ac lin 1 100meg 100meg",
+                f"let ct_{phase} = -imag(i(vhtail)) / (2 * pi * 100e6)", f"print ct_{phase}",
+                "alter @vhtail[acmag] = 0", "op", f"let mirror_{phase} = -i(vhlp) - i(vhln) - i(vhtail)",
+                f"print mirror_{phase}"]
+
+    weights = {name: gammas[name] for name in WEIGHTED}
+    white, slow, text = phase_noise.sampled(corner.folder, body, HELD, state, weights, frequency_hz, SLOW,
+                                            OFFSETS, extra)
+    capacitance = numpy.array([spice.measured(text, f"ct_{phase}") for phase in range(isf.PHASES)])
+    mirror = numpy.array([spice.measured(text, f"mirror_{phase}") for phase in range(isf.PHASES)])
+    if numpy.any(capacitance <= 0) or numpy.mean(mirror) <= 0:
+        raise phase_noise.NoiseError("the tail node shows no capacitance or the mirror no current")
+    return white, slow, float(capacitance.mean()), float(mirror.mean())
+
+
+def rppd_check(corner):
+    """Thermal noise of one rppd in .noise against 4kT/R."""
+    body = f""".include {corner.header}
+vin   nin  0    dc 0 ac 1
+rin   nin  0    1k noisy=0
+vr1   r1   0    0.3
+vr2   r2   0    0
+xr    r1   r2   0    rppd w=0.5u l=15u
+hout  out  0    vr2  1
+"""
+    control = "op\nlet rppd_ohm = 0.3 / abs(i(vr1))\nprint rppd_ohm\nnoise v(out) vin lin 1 1e9 1e9 1\nwrite pn_rppd.raw"
+    text, _ = spice.run(corner.folder, "pn_rppd", "wigtone pn: rppd thermal noise", body, control)
+    found = phase_noise.contributions(phase_noise.read_noise(corner.folder / "pn_rppd.raw"))
+    resistor = [parts[0][0] for device, parts in found.items() if phase_noise.instance(device).startswith("xr.")]
+    if len(resistor) != 1:
+        raise phase_noise.NoiseError("the rppd is missing from its noise table")
+    return resistor[0] / (4 * BOLTZMANN * (corner.temp + 273.15) / spice.measured(text, "rppd_ohm"))
+
+
+# ------------------------------------------------------------------------------
+# Loop noise
+# ------------------------------------------------------------------------------
+
+
+def loop_noise(corner, state, amplitude):
+    """Open-loop noise at vg from the loop's blocks, and the loop's forward gain
+    from the differential amplitude to vg, at OFFSETS.
+
+    The tank nodes sit at the regulated single-ended peak, where the detector's
+    followers charge their hold node. The OTA inputs and vg are held at their
+    means in the oscillating run through inductors that are open at the
+    offsets, so the OTA works at its regulated point and not at a rail. The
+    forward gain is the detector's, from the tank nodes to the OTA input with
+    vg held, times the OTA's, from a current into vfb, because a step of the
+    held tank nodes also reaches vg through the gate network, which an
+    amplitude change does not.
+    """
+    peak = corner.vdd + amplitude / 2
+    levels = {name: float(numpy.mean(state[name])) for name in ("vg", "vfb", "vset")}
+    body = pins(corner) + f"vhlp  lp   0    dc {peak:.6f} ac 0.5\nvhln  ln   0    dc {peak:.6f} ac 0.5\n"
+    body += "iprobe 0   xdut.vfb dc 0 ac 1u\n"
+    for name in ("vfb", "vset"):
+        body += f"lforce{name} xdut.{name} force{name} 100\nvforce{name} force{name} 0 {levels[name]:.6f}\n"
+    hold = f"lforcevg xdut.vg forcevg 100\nvforcevg forcevg 0 {levels['vg']:.6f}\n"
+
+    control = ["alter @iprobe[acmag] = 0"]
+    for index, offset in enumerate(OFFSETS):
+        control += [f"ac lin 1 {offset:.6e} {offset:.6e}",
+                    f"let detector_re_{index} = real(v(xdut.vfb) - v(xdut.vset))",
+                    f"let detector_im_{index} = imag(v(xdut.vfb) - v(xdut.vset))",
+                    f"print detector_re_{index} detector_im_{index}"]
+    control += ["alter @vhlp[acmag] = 0", "alter @vhln[acmag] = 0", "alter @iprobe[acmag] = 1u"]
+    for index, offset in enumerate(OFFSETS):
+        point = f"lin 1 {offset:.6e} {offset:.6e}"
+        control += [f"noise v(xdut.vg) vin {point} 1", f"write pn_loop_{index}.raw", f"ac {point}",
+                    f"let amplifier_re_{index} = real(v(xdut.vg) / (v(xdut.vfb) - v(xdut.vset)))",
+                    f"let amplifier_im_{index} = imag(v(xdut.vg) / (v(xdut.vfb) - v(xdut.vset)))",
+                    f"print amplifier_re_{index} amplifier_im_{index}"]
+    # the detector gain needs vg at AC ground, so it runs with vg held
+    text, _ = spice.run(corner.folder, "pn_loop", "wigtone pn: loop noise at the regulated point", body + hold,
+                        "\n".join(control))
+    gains, _ = spice.run(corner.folder, "pn_detector", "wigtone pn: detector gain with vg held",
+                         body + f"vhold xdut.vg 0 dc {levels['vg']:.6f}\n", "\n".join(control[:1 + 4 * len(OFFSETS)]))
+
+    white, flick, forward = [], [], []
+    for index in range(len(OFFSETS)):
+        found = phase_noise.contributions(phase_noise.read_noise(corner.folder / f"pn_loop_{index}.raw"))
+        loop = [parts for device, parts in found.items() if group(device, {}) == "tank"
+                and phase_noise.instance(device).startswith("xdut.")]
+        if not loop:
+            raise phase_noise.NoiseError("no device of the loop shows in the vg noise")
+        white.append(sum(parts[0][0] for parts in loop))
+        flick.append(sum(parts[1][0] for parts in loop))
+        detector = spice.measured(gains, f"detector_re_{index}") + 1j * spice.measured(gains, f"detector_im_{index}")
+        amplifier = spice.measured(text, f"amplifier_re_{index}") + 1j * spice.measured(text, f"amplifier_im_{index}")
+        if detector.real <= 0:
+            raise spice.SimulationError("the detector output does not rise with the amplitude")
+        forward.append(detector * amplifier)
+    return numpy.array(white), numpy.array(flick), numpy.array(forward)
+
+
+# ------------------------------------------------------------------------------
+# Squegging
+# ------------------------------------------------------------------------------
+
+
+def squegging(corner, vg, amplitude, tail, frequency_hz):
+    """Tank resistance, dI1/dA and dIn/dv of the core driven at its tank nodes
+    with its tail node held, at the operating point and one step off in each."""
+    cases = [(amplitude, tail), ((1 + SQUEG_AMPLITUDE) * amplitude, tail), (amplitude, tail + SQUEG_TAIL)]
+    body = f".include {corner.header}\n.include {corner.netlist}\nvsup  vdd  0    {corner.vdd}\n"
+    for index, (swing, level) in enumerate(cases):
+        body += f"""vp{index}   lp{index}  0    dc {corner.vdd} sin({corner.vdd} {swing / 2:.6f} {frequency_hz:.6e})
+vn{index}   ln{index}  0    dc {corner.vdd} sin({corner.vdd} {-swing / 2:.6f} {frequency_hz:.6e})
+vg{index}   vg{index}  0    {vg:.6f}
+vt{index}   xs{index}.tail 0 {level:.6f}
+xs{index}   lp{index}  ln{index}  vg{index}  vdd  vdd  vdd  0  wt_core
+"""
+    currents = " ".join(f"i(vp{index}) i(vn{index}) i(vt{index})" for index in range(len(cases)))
+    control = f"tran 2p {SQUEG_STOP:.6e} 0 {STEP:.3e}\nset filetype=binary\nwrite WAVES {currents}"
+    _, waves = spice.run(corner.folder, "pn_squeg", "wigtone pn: driven core", body + UNIFORM, control)
+
+    # the last ten whole cycles
+    keep = waves["time"] >= SQUEG_STOP - 10 / frequency_hz
+    moment = waves["time"][keep]
+    span = moment[-1] - moment[0]
+    fundamental, net = [], []
+    for index in range(len(cases)):
+        names = [f"i(vp{index})", f"i(vn{index})", f"i(vt{index})"]
+        missing = [name for name in names if name not in waves]
+        if missing:
+            raise waveform.MeasureError(f"the driven core run wrote no vector {missing[0]}")
+        # a source's current flows into its positive node, so this is the
+        # current that the core drives into the tank
+        drive = (waves[names[0]][keep] - waves[names[1]][keep]) / 2
+        fundamental.append(2 * numpy.trapezoid(drive * numpy.sin(2 * numpy.pi * frequency_hz * moment), moment) / span)
+        net.append(numpy.trapezoid(waves[names[2]][keep], moment) / span)
+    if fundamental[0] <= 0:
+        raise waveform.MeasureError("the driven pair shows no negative resistance")
+    return {
+        "resistance": amplitude / fundamental[0],
+        "gain_slope": (fundamental[1] - fundamental[0]) / (SQUEG_AMPLITUDE * amplitude),
+        "tail_slope": (net[2] - net[0]) / SQUEG_TAIL,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Combination
+# ------------------------------------------------------------------------------
+
+
+def isf_terms(white, slow, gammas, core):
+    """White ISF terms by group at the last offset, the 1/f ISF terms of the
+    pair and tail at each offset, and the reference branch's tail-current PSD
+    (white, 1/f) at each offset."""
+    offsets = numpy.array(OFFSETS)
+    white_by = {name: numpy.zeros(isf.PHASES) for name in ("tank", "pair", "tail", "gate")}
+    for phase, found in enumerate(white):
+        for device, value in found.items():
+            kind = group(device, core)
+            if kind in white_by:
+                white_by[kind][phase] += value
+    terms = {name: phase_noise.white(values, offsets[-1]) for name, values in white_by.items()}
+
+    per_device = {}
+    for phase, found in enumerate(slow):
+        for device, parts in found.items():
+            per_device.setdefault(device, []).append(parts)
+    flicker = {"pair": numpy.zeros(len(offsets)), "tail": numpy.zeros(len(offsets)),
+               "gate": numpy.zeros(len(offsets))}
+    reference = [numpy.zeros(len(offsets)), numpy.zeros(len(offsets))]
+    zero = numpy.zeros(isf.PHASES)
+    for device, parts in per_device.items():
+        if len(parts) != isf.PHASES:
+            raise phase_noise.NoiseError(f"{device} is missing at some sampled phases")
+        kind = group(device, core)
+        fast = numpy.array([part[0] for part in parts])
+        flick = numpy.array([part[1] for part in parts])
+        if kind == "reference":
+            # a slow tail current moves the amplitude at every phase alike
+            reference[0] += numpy.mean(numpy.sqrt(fast), axis=0) ** 2
+            reference[1] += numpy.mean(numpy.sqrt(flick), axis=0) ** 2
+        elif kind in flicker:
+            _, first, second = core[phase_noise.instance(device).split(".")[2]]
+            gamma = gammas.get(second, zero) - gammas.get(first, zero)
+            flicker[kind] += [phase_noise.flicker(gamma, flick[:, index], offset)
+                              for index, offset in enumerate(offsets)]
+    return terms, flicker, reference
+
+
+def main():
+    started = time.time()
+    corner = spice.Corner()
+    print(NOTE)
+    offsets = numpy.array(OFFSETS)
+
+    vg, regulated_amplitude, _ = tune.regulated(corner, CODE, VTUNE)
+    print(f"pn_vg_mv = {1e3 * vg:.2f}")
+    print(f"pn_regulated_mv = {1e3 * regulated_amplitude:.2f}")
+
+    # ISF
+    found = measure_isf(corner, vg)
+    amplitude, frequency_hz = found["amplitude"], found["frequency"]
+    tail_level = float(numpy.mean(found["state"]["tail"]))
+    gammas = node_isf(found["gamma"])
+    print(f"pn_amp_mv = {1e3 * amplitude:.2f}")
+    print(f"pn_f_mhz = {frequency_hz / 1e6:.3f}")
+    print(f"pn_tail_mv = {1e3 * tail_level:.2f}")
+    for name, values in found["gamma"].items():
+        rms = numpy.sqrt(numpy.mean(values ** 2))
+        print(f"isf_{name}_rms_rad_per_pc = {1e-12 * rms:.4f}")
+        print(f"isf_{name}_dc_rad_per_pc = {1e-12 * numpy.mean(values):.4f}")
+        print(f"isf_{name}_misfit_pct = {100 * found['misfit'][name] / rms:.3f}")
+        print(f"isf_{name}_tau_ns = {1e9 * found['tau'][name]:.2f}")
+    for name, value in found["linearity"].items():
+        print(f"isf_{name}_linearity_pct = {100 * value:.2f}")
+
+    # AM-to-FM and Kvco
+    coefficient, tuned, plant = amfm(corner, vg)
+    for vtune, value in coefficient.items():
+        print(f"amfm_vt{int(round(10 * vtune)):02d}_mhz_per_v = {value / 1e6:.2f}")
+    conversion = largest(list(coefficient.values()))
+    print(f"amfm_mhz_per_v = {conversion / 1e6:.2f}")
+    steepest, slopes = kvco(tuned)
+    print(f"kvco_low_mhz_per_v = {slopes[0] / 1e6:.1f}")
+    print(f"kvco_high_mhz_per_v = {slopes[1] / 1e6:.1f}")
+    print(f"kvco_mhz_per_v = {steepest / 1e6:.1f}")
+    print(f"plant_gain_vv = {plant:.3f}")
+
+    # device and tank noise
+    ratio = rppd_check(corner)
+    print(f"rppd_noise_ratio = {ratio:.3f}")
+    if not 0.9 < ratio < 1.1:
+        raise phase_noise.NoiseError(f"rppd gives {ratio:.3f} of 4kT/R in .noise, so no noise figure is trusted")
+    core = core_devices(corner.netlist.read_text())
+    white, slow, tail_capacitance, tail_current = sampled_noise(corner, found["state"], gammas, frequency_hz)
+    terms, flicker, reference = isf_terms(white, slow, gammas, core)
+    print(f"pn_tail_ma = {1e3 * tail_current:.3f}")
+
+    # slow nodes
+    loop_white, loop_flicker, forward = loop_noise(corner, found["state"], amplitude)
+    loop_gain = -forward * plant
+    shaping = plant ** 2 / numpy.abs(1 + loop_gain) ** 2
+    print(f"loop_gain_1mhz = {abs(loop_gain[-1]):.4f}")
+    print(f"loop_vg_nv_rthz = {1e9 * numpy.sqrt(loop_white[-1] + loop_flicker[-1]):.2f}")
+    relative = [part / tail_current ** 2 for part in reference]
+    print(f"tailref_relative_per_rthz = {numpy.sqrt(relative[0][-1] + relative[1][-1]):.3e}")
+
+    def fm(psd):
+        return numpy.array([phase_noise.modulation(conversion, value, offset) for value, offset in zip(psd, offsets)])
+
+    loop = (fm(shaping * loop_white), fm(shaping * loop_flicker))
+    tailref = (fm(amplitude ** 2 * relative[0]), fm(amplitude ** 2 * relative[1]))
+    isf_flicker = sum(flicker.values())
+
+    white_total = sum(terms.values())
+    total = white_total + isf_flicker[-1] + loop[0][-1] + loop[1][-1] + tailref[0][-1] + tailref[1][-1]
+    print(f"pn_tank_dbc = {phase_noise.dbc(terms['tank']):.2f}")
+    print(f"pn_pair_dbc = {phase_noise.dbc(terms['pair'] + flicker['pair'][-1]):.2f}")
+    print(f"pn_tail_dbc = {phase_noise.dbc(terms['tail'] + flicker['tail'][-1]):.2f}")
+    print(f"pn_gate_dbc = {phase_noise.dbc(terms['gate'] + flicker['gate'][-1]):.2f}")
+    print(f"pn_isf_flicker_dbc = {phase_noise.dbc(isf_flicker[-1]):.2f}")
+    print(f"pn_loop_dbc = {phase_noise.dbc(loop[0][-1] + loop[1][-1]):.2f}")
+    print(f"pn_tailref_dbc = {phase_noise.dbc(tailref[0][-1] + tailref[1][-1]):.2f}")
+    print(f"pn_1mhz_dbc = {phase_noise.dbc(total):.2f}")
+
+    # 1/f^3 corner, between the parts driven by 1/f noise and by white noise.
+    # The loop term is left out, because the loop shapes it near its crossover.
+    cubic = isf_flicker + tailref[1]
+    square = white_total * (offsets[-1] / offsets) ** 2 + tailref[0]
+    print(f"corner_1f3_khz = {phase_noise.corner(cubic, square, offsets) / 1e3:.1f}")
+
+    # squegging
+    shape = squegging(corner, vg, amplitude, tail_level, frequency_hz)
+    inductance, _ = frequency.coil(corner, frequency_hz)
+    tank_capacitance = 1 / ((2 * numpy.pi * frequency_hz) ** 2 * inductance)
+    bound = phase_noise.squegging_bound(shape["resistance"], tank_capacitance, shape["gain_slope"],
+                                        shape["tail_slope"])
+    margin = bound / tail_capacitance
+    print(f"tank_r_ohm = {shape['resistance']:.1f}")
+    print(f"tail_cap_pf = {1e12 * tail_capacitance:.3f}")
+    if numpy.isfinite(bound):
+        print(f"tail_cap_bound_pf = {1e12 * bound:.3f}")
+    else:
+        print("note: the pair's fundamental grows less than the tank loss with the amplitude, so no tail "
+              f"capacitance squegs; the margin is printed as {MARGIN_CAP:g}")
+    print(f"squeg_margin = {min(margin, MARGIN_CAP):.2f}")
+    if margin < SMALL_MARGIN:
+        print(f"warning: the squegging margin {margin:.2f} is below {SMALL_MARGIN:g}, so the tail capacitor "
+              "is close to the bound where the envelope oscillates")
+    print(f"pn_wall_s = {time.time() - started:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, waveform.MeasureError, isf.InjectionError, phase_noise.NoiseError,
+            raw.RawError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
