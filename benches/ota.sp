@@ -11,11 +11,11 @@ wt_ota bench: gain, output range, gm, start window, noise and loop estimate
 
 * Input common mode from the ratio network and regulated vg from the core, both
 * chosen from the corner's supply (1.08, 1.20 and 1.32 V).
-.param vcm = {vdd < 1.14 ? 0.38 : vdd < 1.26 ? 0.47 : 0.55}
-.param vgo = {vdd < 1.14 ? 0.95 : vdd < 1.26 ? 0.85 : 0.75}
+.param vcm = {vdd < 1.14 ? 0.45 : vdd < 1.26 ? 0.53 : 0.63}
+.param vgo = {vdd < 1.14 ? 0.72 : vdd < 1.26 ? 0.61 : 0.49}
 
-* ratio network source impedance
-.param rsrc = 30k
+* ratio network source impedance, 83 and 117 kohm in parallel
+.param rsrc = 49k
 
 vsup  vdd  0    {vdd}
 rsup  vdd  vdd1 0.2
@@ -39,14 +39,15 @@ xcdc  vgd  0         cap_cmim  w=115u l=115u
 * Loop-gain estimate
 * ------------------------------------------------------------------------------
 
-* An ideal gain block stands in for the core and detector (dvfb/dvg = 0.5 or
-* 0.7 V/V) with the gate network pole at 36 MHz. It closes the loop at DC about
-* vgo and is used in this bench only. The loop is broken for .ac at a unity
+* An ideal gain block stands in for the core and detector (dvfb/dvg = 0.4 or
+* 0.6 V/V, a detector gain of 0.2 V/V on an open-loop plant of 2 to 3 V/V)
+* with the gate network pole at 16 MHz. It closes the loop at DC about vgo and
+* is used in this bench only. The loop is broken for .ac at a unity
 * buffer, so the injection sees a zero source impedance.
-.subckt loopfix vg vfb vset cm vgref iota plant=0.5
+.subckt loopfix vg vfb vset cm vgref iota plant=0.4
 eplant pl   cm   vg   vgref {plant}
 rpole  pl   pr   1k   noisy=0
-cpole  pr   0    4.42p
+cpole  pr   0    10.1p
 ebuf   y    0    pr   0    1
 vinj   x    y    dc 0 ac 1
 rfb    x    vfb  {rsrc} noisy=0
@@ -57,13 +58,13 @@ xcg    vg   0          cap_cmim  w=115u l=115u
 .ends loopfix
 
 xls5  fbs5 sts5 vgs5 iots5 vdd1 vdd1 0 wt_ota
-xfs5  vgs5 fbs5 sts5 cm vgref iots5 loopfix plant=0.5
+xfs5  vgs5 fbs5 sts5 cm vgref iots5 loopfix plant=0.4
 xls7  fbs7 sts7 vgs7 iots7 vdd1 vdd1 0 wt_ota
-xfs7  vgs7 fbs7 sts7 cm vgref iots7 loopfix plant=0.7
+xfs7  vgs7 fbs7 sts7 cm vgref iots7 loopfix plant=0.6
 xlf5  fbf5 stf5 vgf5 iotf5 vdd1 vdd1 0 wt_ota
-xff5  vgf5 fbf5 stf5 cm vgref iotf5 loopfix plant=0.5
+xff5  vgf5 fbf5 stf5 cm vgref iotf5 loopfix plant=0.4
 xlf7  fbf7 stf7 vgf7 iotf7 vdd1 vdd1 0 wt_ota
-xff7  vgf7 fbf7 stf7 cm vgref iotf7 loopfix plant=0.7
+xff7  vgf7 fbf7 stf7 cm vgref iotf7 loopfix plant=0.6
 
 * The timer holds the start window only in a transient. These two copies have
 * their timer node tied low, so their DC point is the start-window mode.
@@ -122,6 +123,10 @@ let value = v(cm) + 0.06
 set sweep_hi = "$&value"
 let value = v(vgref) + 0.05
 set sat_level = "$&value"
+let value = v(vgref)
+set vg_level = "$&value"
+let value = v(vgref) - 0.1
+set vg_low = "$&value"
 let value = v(vdd)/2
 set en_half = "$&value"
 
@@ -138,7 +143,7 @@ let margin = 1000*(@n.xdc.xm1.nsg13_lv_pmos[vds] - @n.xdc.xm1.nsg13_lv_pmos[vdss
 let ota_vout_max_v = vecmax(vo)
 let top = ota_vout_max_v - 1m
 
-let level = 0.85
+let level = $vg_level
 if level > top
   let level = top
 end
@@ -150,11 +155,11 @@ if level > top
 end
 meas dc ota_sat_margin_mv find margin when vo=$&level
 
-* lowest gain over 0.6 to 0.95 V, including the collapse below the top of the
-* range when the output stops short of 0.95 V
-let inside = (vo ge 0.6) and (vo le 0.95)
+* lowest gain from 0.1 V below the regulated vg to 0.05 V above it, including
+* the collapse below the top of the range when the output stops short
+let inside = (vo ge $vg_low) and (vo le $sat_level)
 let ota_gain_min_db = vecmin(gain*inside + 200*(1 - inside))
-if ota_vout_max_v < 0.6
+if ota_vout_max_v < $vg_low
   let ota_gain_min_db = ota_gain_db
 end
 print ota_gain_db ota_gain_min_db ota_sat_margin_mv ota_vout_max_v
@@ -169,53 +174,53 @@ ac dec 40 100 1g
 let loop = -v(xfs5.y)/v(xfs5.x)
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)
-let ota_fc_slow05_khz = 0
-let ota_pm_slow05_deg = 0
+let ota_fc_slow_lo_khz = 0
+let ota_pm_slow_lo_deg = 0
 if vecmax(loop_db) > 0
-  meas ac fc_slow05 when loop_db=0
-  meas ac ph_slow05 find loop_ph when loop_db=0
-  let ota_fc_slow05_khz = fc_slow05/1000
-  let ota_pm_slow05_deg = 180 + ph_slow05
+  meas ac fc_slow_lo when loop_db=0
+  meas ac ph_slow_lo find loop_ph when loop_db=0
+  let ota_fc_slow_lo_khz = fc_slow_lo/1000
+  let ota_pm_slow_lo_deg = 180 + ph_slow_lo
 end
 
 let loop = -v(xfs7.y)/v(xfs7.x)
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)
-let ota_fc_slow07_khz = 0
-let ota_pm_slow07_deg = 0
+let ota_fc_slow_hi_khz = 0
+let ota_pm_slow_hi_deg = 0
 if vecmax(loop_db) > 0
-  meas ac fc_slow07 when loop_db=0
-  meas ac ph_slow07 find loop_ph when loop_db=0
-  let ota_fc_slow07_khz = fc_slow07/1000
-  let ota_pm_slow07_deg = 180 + ph_slow07
+  meas ac fc_slow_hi when loop_db=0
+  meas ac ph_slow_hi find loop_ph when loop_db=0
+  let ota_fc_slow_hi_khz = fc_slow_hi/1000
+  let ota_pm_slow_hi_deg = 180 + ph_slow_hi
 end
 
 let loop = -v(xff5.y)/v(xff5.x)
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)
-let ota_fc_fast05_khz = 0
-let ota_pm_fast05_deg = 0
+let ota_fc_fast_lo_khz = 0
+let ota_pm_fast_lo_deg = 0
 if vecmax(loop_db) > 0
-  meas ac fc_fast05 when loop_db=0
-  meas ac ph_fast05 find loop_ph when loop_db=0
-  let ota_fc_fast05_khz = fc_fast05/1000
-  let ota_pm_fast05_deg = 180 + ph_fast05
+  meas ac fc_fast_lo when loop_db=0
+  meas ac ph_fast_lo find loop_ph when loop_db=0
+  let ota_fc_fast_lo_khz = fc_fast_lo/1000
+  let ota_pm_fast_lo_deg = 180 + ph_fast_lo
 end
 
 let loop = -v(xff7.y)/v(xff7.x)
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)
-let ota_fc_fast07_khz = 0
-let ota_pm_fast07_deg = 0
+let ota_fc_fast_hi_khz = 0
+let ota_pm_fast_hi_deg = 0
 if vecmax(loop_db) > 0
-  meas ac fc_fast07 when loop_db=0
-  meas ac ph_fast07 find loop_ph when loop_db=0
-  let ota_fc_fast07_khz = fc_fast07/1000
-  let ota_pm_fast07_deg = 180 + ph_fast07
+  meas ac fc_fast_hi when loop_db=0
+  meas ac ph_fast_hi find loop_ph when loop_db=0
+  let ota_fc_fast_hi_khz = fc_fast_hi/1000
+  let ota_pm_fast_hi_deg = 180 + ph_fast_hi
 end
 
-print ota_fc_slow05_khz ota_pm_slow05_deg ota_fc_slow07_khz ota_pm_slow07_deg
-print ota_fc_fast05_khz ota_pm_fast05_deg ota_fc_fast07_khz ota_pm_fast07_deg
+print ota_fc_slow_lo_khz ota_pm_slow_lo_deg ota_fc_slow_hi_khz ota_pm_slow_hi_deg
+print ota_fc_fast_lo_khz ota_pm_fast_lo_deg ota_fc_fast_hi_khz ota_pm_fast_hi_deg
 
 * ------------------------------------------------------------------------------
 * Input noise

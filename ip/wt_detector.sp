@@ -49,24 +49,30 @@ xmm   rep  idet vss  vss  sg13_lv_nmos  w=6.4u  l=4u    ng=4
 * Ratio network
 * ------------------------------------------------------------------------------
 
-* vfb = pk/2
-xrd1  pk   vfb  vss  rppd  w=1u    l=1540u
-xrd2  vfb  vss  vss  rppd  w=1u    l=1540u
+* vfb = 0.585 pk, so the OTA's input common mode sits 65 mV higher than a
+* halving puts it, which its output range needs at ss_cold; 200 kohm in all,
+* so the network settles in tens of ns whatever the OTA's input capacitance
+* does between its two modes
+xrd1  pk   vfb  vss  rppd  w=1u    l=319.6u
+xrd2  vfb  vss  vss  rppd  w=1u    l=450.5u
 
-* vset = (rep + 0.7375 vref)/2, with xra and xrb as a Thevenin source of
-* 0.7375 vref in series with xr2. The weight below one corrects for the
-* followers' slope against amplitude, which is about 0.68 at this density.
-xr1   rep  vset vss  rppd  w=1u    l=1540u
-xr2   vx   vset vss  rppd  w=1u    l=1392.5u
-xra   vref vx   vss  rppd  w=1u    l=200u
-xrb   vx   vss  vss  rppd  w=1u    l=561.9u
+* vset = 0.585 rep + 0.415 x 0.917 vref, with xra and xrb as a Thevenin
+* source of 0.917 vref in series with xr2. vfb equals vset where pk - rep is
+* 0.65 vref: the weight below one corrects for the followers' slope against
+* amplitude, about 0.68 at this density, and for the pulsed current that the
+* followers carry into the ratio network, which lowers pk against rep. It was
+* set on the whole circuit at tt.
+xr1   rep  vset vss  rppd  w=1u    l=319.6u
+xr2   vx   vset vss  rppd  w=1u    l=404.7u
+xra   vref vx   vss  rppd  w=1u    l=50u
+xrb   vx   vss  vss  rppd  w=1u    l=550u
 
-* Compensation of both halvings. The bottom values assume the OTA gate
-* (0.1 pF), 10 fF of wire and the rppd ends. A different load leaves a slow
-* tail of the mismatch share of each step, decaying in about 0.2 us.
-xct1  pk   vfb       cap_cmim  w=17.2u  l=17.2u
+* Compensation of both dividers, for an OTA input of 0.3 pF between its two
+* modes, 10 fF of wire and the rppd ends. The mismatch of either mode settles
+* in about 40 ns.
+xct1  pk   vfb       cap_cmim  w=22.4u  l=22.4u
 xcb1  vfb  vss       cap_cmim  w=10.8u  l=10.8u
-xct2  rep  vset      cap_cmim  w=17.2u  l=17.2u
+xct2  rep  vset      cap_cmim  w=22.4u  l=22.4u
 xcb2  vset vss       cap_cmim  w=10.8u  l=10.8u
 
 .ends wt_detector

@@ -79,6 +79,17 @@ class Envelope(unittest.TestCase):
         settle, _ = waveform.settle_time(time, enveloped(time, envelope) + 1e-5 * numpy.sin(1e7 * time), 0.0, 200e-9)
         self.assertAlmostEqual(settle, 720e-9, delta=2e-9)
 
+    def test_startup_reports_a_late_drift(self):
+        time = sampled(2e-6, 24)
+        settled = numpy.where(time > 100e-9, 0.5, 1e-3)
+        drifting = settled * (1 + 0.05 * (time - 1e-6) / 1e-6 * (time > 1e-6))
+        en = numpy.where(time > 50e-9, 1.2, 0.0)
+        flat = bench.startup({"time": time, "tank": enveloped(time, settled), "en": en})
+        rising = bench.startup({"time": time, "tank": enveloped(time, drifting), "en": en})
+        self.assertLess(abs(flat["final_drift_pct"]), 0.2)
+        # windows centred 1.9 and 1.4 us: (1.045 - 1.020) / 1.045
+        self.assertAlmostEqual(rising["final_drift_pct"], 100 * 0.025 / 1.045, delta=0.1)
+
     def test_envelope_outside_at_the_end_fails(self):
         time = sampled(1e-6, 30)
         envelope = numpy.where(time > 100e-9, 0.5, 1e-3) + numpy.where(time > time[-1] - 3e-9, 0.2, 0.0)

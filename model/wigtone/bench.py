@@ -48,10 +48,18 @@ def amp(vectors):
 
 
 def startup(vectors):
+    """Settling from the 50% point of en, against the mean of the last 200 ns.
+
+    final_drift_pct is how far that mean lies from the one 500 ns earlier, so a
+    run that ends before the slow loop has settled says so.
+    """
     time, tank = vectors["time"], vectors["tank"]
     start = enable_time(vectors)
     settle, final = waveform.settle_time(time, tank, start, 200e-9)
-    figures = {"settle_ns": 1e9 * settle, "final_mv": 1e3 * final}
+    stop = time[-1]
+    earlier = waveform.mean_peak(time, tank, stop - 700e-9, stop - 500e-9)
+    figures = {"settle_ns": 1e9 * settle, "final_mv": 1e3 * final,
+               "final_drift_pct": 100 * (final - earlier) / final}
     if "vg" in vectors:
         vg = vectors["vg"]
         settled = vg[time >= time[-1] - 200e-9].mean()
