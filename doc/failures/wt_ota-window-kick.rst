@@ -24,5 +24,7 @@ Fix
 Two more inverter stages square the window edge, and the fast mirror halves
 are switched at their drains. The mirror devices are sized so that the balanced
 output sits at the regulated vg in both modes (0.62 and 0.60 V at tt, open-loop
-DC sweep), which leaves little offset at a finite gain. The dip at the window's
-end then fell below 10 mV at tt.
+DC sweep), which leaves little offset at a finite gain. What remains at the
+window's end is a rise of about 12 mV in amplitude at tt, which the slow loop
+takes back over a few microseconds (startup bench waveforms, schematic and
+extracted).
