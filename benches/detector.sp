@@ -5,6 +5,7 @@ wt_detector bench: balance amplitude, common mode, settling and current
 
 .include ../ip/wt_detector.sp
 .include ../ip/wt_bias.sp
+.include ../ip/wt_ota.sp
 
 .param freq=2.44g
 
@@ -61,13 +62,12 @@ cpf2  ef2  0    30f
 rpf3  ef2  ef3  100k
 cpf3  ef3  0    3f
 
-* OTA input pair, tail mirrored from iota
-xqd   iota iota vdd  vdd  sg13_lv_pmos  w=4u   l=1u
-xqt   tq   iota vdd  vdd  sg13_lv_pmos  w=4u   l=1u
-xq1   oq1  vfb  tq   vdd  sg13_lv_pmos  w=10u  l=1u  ng=2
-xq2   oq2  vset tq   vdd  sg13_lv_pmos  w=10u  l=1u  ng=2
-xl1   oq1  oq1  0    0    sg13_lv_nmos  w=2u   l=1u
-xl2   oq2  oq2  0    0    sg13_lv_nmos  w=2u   l=1u
+* The OTA loads vfb and vset with its own input pair, in its steady mode (en
+* is high from the operating point on), with its output held at the corner's
+* regulated vg.
+.param vgo = {vdd < 1.14 ? 0.72 : vdd < 1.26 ? 0.61 : 0.49}
+xota  vfb  vset vgo  iota en   vdd  0    wt_ota
+vvgo  vgo  0    {vgo}
 
 * ------------------------------------------------------------------------------
 * Run

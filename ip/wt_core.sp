@@ -33,25 +33,26 @@ xrb2  vg   gn   vss  rppd  w=0.5u  l=15u
 * shapes the pair current into pulses at the gate peaks
 xct   tail vss       cap_cmim  w=52u  l=52u
 
-* 11:1 from the reference branch, in weak inversion for a Vdsat near 0.16 V
-* at ff_hot
+* 5.5:1 from a 0.4 mA reference branch, whose relative noise reaches the tail
+* unfiltered; weak inversion for a Vdsat near 0.16 V at ff_hot
 xmt   tail nref vss  vss  sg13_lv_nmos  w=990u  l=0.5u  ng=198
-xmr   nref nref vss  vss  sg13_lv_nmos  w=90u   l=0.5u  ng=18
+xmr   nref nref vss  vss  sg13_lv_nmos  w=180u  l=0.5u  ng=36
 
 * ------------------------------------------------------------------------------
 * V-to-I
 * ------------------------------------------------------------------------------
 
 * pair length, so vg follows the pair threshold over corners
-xmv   nvi  vg   svi  vss  sg13_lv_nmos  w=60u   l=0.3u  ng=12
+xmv   nvi  vg   svi  vss  sg13_lv_nmos  w=120u  l=0.3u  ng=24
 
-* 0.97 kohm sets 0.2 mA near vg = 0.65 V at tt and holds back the device
+* 0.49 kohm sets 0.4 mA near vg = 0.62 V at tt and holds back the device
 * 1/f noise
-xrv   svi  vss  vss  rppd  w=1u  l=3.5u
+xrv   svi  vss  vss  rppd  w=2u  l=3.5u
 
-* pMOS turn-around, 1:1, wide so the V-to-I keeps its drain headroom at 1.08 V
-xmpd  nvi  nvi  vdd  vdd  sg13_lv_pmos  w=60u  l=0.5u  ng=12
-xmpm  nref nvi  vdd  vdd  sg13_lv_pmos  w=60u  l=0.5u  ng=12
+* pMOS turn-around, 1:1, wide so the V-to-I keeps its drain headroom at
+* 1.08 V, and 1 um long so its 1/f noise stays below its thermal noise at 1 MHz
+xmpd  nvi  nvi  vdd  vdd  sg13_lv_pmos  w=240u l=1u    ng=24
+xmpm  nref nvi  vdd  vdd  sg13_lv_pmos  w=240u l=1u    ng=24
 
 * ------------------------------------------------------------------------------
 * Loop capacitor
@@ -67,8 +68,8 @@ xmgs  vg   enb  vss  vss  sg13_lv_nmos  w=2u    l=0.13u
 * Pre-bias
 * ------------------------------------------------------------------------------
 
-* twice the V-to-I at twice its current, so vg charges to the nominal bias in
-* well under the pulse
+* a copy of the V-to-I at its nominal current, so vg charges to the nominal
+* bias in well under the pulse
 xmrp  vg   vg   srp  vss  sg13_lv_nmos  w=120u  l=0.3u  ng=24
 xrrp  srp  srs  vss  rppd  w=2u  l=3.5u
 xmrs  srs  pulse vss vss  sg13_lv_nmos  w=10u   l=0.13u ng=2

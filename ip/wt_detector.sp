@@ -42,7 +42,7 @@ xch   pk   vss       cap_cmim  w=14u  l=14u
 * corner and the value of idet. The replica density, near the followers'
 * density at their conduction peak, was trimmed for an equal balance at
 * ss_cold, tt and ff_hot.
-xmr   dr   ct   rep  vss  sg13_lv_nmos  w=8u    l=2u    ng=4
+xmr   dr   ct   rep  vss  sg13_lv_nmos  w=6.75u l=2u    ng=3
 xmm   rep  idet vss  vss  sg13_lv_nmos  w=6.4u  l=4u    ng=4
 
 * ------------------------------------------------------------------------------
@@ -56,16 +56,12 @@ xmm   rep  idet vss  vss  sg13_lv_nmos  w=6.4u  l=4u    ng=4
 xrd1  pk   vfb  vss  rppd  w=1u    l=319.6u
 xrd2  vfb  vss  vss  rppd  w=1u    l=450.5u
 
-* vset = 0.585 rep + 0.415 x 0.917 vref, with xra and xrb as a Thevenin
-* source of 0.917 vref in series with xr2. vfb equals vset where pk - rep is
-* 0.65 vref: the weight below one corrects for the followers' slope against
-* amplitude, about 0.68 at this density, and for the pulsed current that the
-* followers carry into the ratio network, which lowers pk against rep. It was
-* set on the whole circuit at tt.
+* vset = 0.585 rep + 0.415 vref, so vfb equals vset where pk - rep is
+* 0.709 vref. The weight below one corrects for the followers' slope against
+* amplitude and for the pulsed current that they carry into the ratio network,
+* which lowers pk against rep. It was set on the whole circuit at tt.
 xr1   rep  vset vss  rppd  w=1u    l=319.6u
-xr2   vx   vset vss  rppd  w=1u    l=404.7u
-xra   vref vx   vss  rppd  w=1u    l=50u
-xrb   vx   vss  vss  rppd  w=1u    l=550u
+xr2   vref vset vss  rppd  w=1u    l=450.5u
 
 * Compensation of both dividers, for an OTA input of 0.3 pF between its two
 * modes, 10 fF of wire and the rppd ends. The mismatch of either mode settles

@@ -261,6 +261,33 @@ class OpenLoop(unittest.TestCase):
         self.assertAlmostEqual(higher["core_hysteresis_mv"], 40, delta=3)
         self.assertAlmostEqual(lower["core_hysteresis_mv"], 40, delta=3)
 
+    def test_split_first_level_counts_once(self):
+        vectors = staircase(gain=2.0, threshold=0.7)
+        glitch = (vectors["time"] > 24e-9) & (vectors["time"] < 26e-9)
+        vectors["vg"] = numpy.where(glitch, vectors["vg"] + 0.03, vectors["vg"])
+        figures = bench.core(vectors)
+        self.assertAlmostEqual(figures["core_gain_vv"], 2.0, delta=0.05)
+        self.assertEqual(figures["core_monotonic"], 1.0)
+
+    def test_level_pulled_up_before_the_staircase_is_dropped(self):
+        vectors = staircase(gain=2.0, threshold=0.7)
+        early = vectors["time"] < 20e-9
+        vectors["vg"] = numpy.where(early, vectors["vg"] + 0.033, vectors["vg"])
+        figures = bench.core(vectors)
+        self.assertAlmostEqual(figures["core_gain_vv"], 2.0, delta=0.05)
+        self.assertEqual(figures["core_monotonic"], 1.0)
+
+    def test_hard_start_below_the_band_is_not_hysteresis(self):
+        vectors = staircase(gain=2.0, threshold=0.7)
+        time, vg = vectors["time"], vectors["vg"]
+        rising = time < 21 * 50e-9
+        # the rising curve stays at rest until the amplitude would reach 0.3 V
+        amplitude = 2.0 * numpy.clip(vg - 0.7, 0, None)
+        amplitude = numpy.where(rising & (amplitude < 0.3), 0.0, amplitude)
+        vectors["tank"] = enveloped(time, amplitude + 1e-4)
+        figures = bench.core(vectors)
+        self.assertLess(figures["core_hysteresis_mv"], 3)
+
     def test_fold_is_not_monotonic(self):
         self.assertEqual(bench.core(staircase(dip=17))["core_monotonic"], 0.0)
 

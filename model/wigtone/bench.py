@@ -107,6 +107,8 @@ def plateaus(time, level, least=20e-9, jump=2e-3):
 def core(vectors, target=0.5, window=15e-9):
     """Open-loop amplitude against vg, from a staircase up and back down.
 
+    Hysteresis is read where the rising curve lies within 30% of the target.
+
     The amplitude of each step is the mean peak of the whole cycles in its last
     15 ns. Where the tank does not oscillate and no whole cycle is found, it is
     the rms of that window times sqrt(2).
@@ -129,6 +131,14 @@ def core(vectors, target=0.5, window=15e-9):
             amplitudes.append(numpy.sqrt(2 * numpy.mean(tank[keep] ** 2)))
     levels, amplitudes = numpy.array(levels), numpy.array(amplitudes)
 
+    # The pre-bias pulse after enable pulls vg away from the first level, so
+    # the staircase starts at its lowest level before the top, and a level
+    # held across the pulse counts once, at its later part.
+    first = int(numpy.argmin(levels[:int(numpy.argmax(levels)) + 1]))
+    levels, amplitudes = levels[first:], amplitudes[first:]
+    keep = numpy.append(numpy.abs(numpy.diff(levels)) > 0.25 * numpy.median(numpy.abs(numpy.diff(levels))), True)
+    levels, amplitudes = levels[keep], amplitudes[keep]
+
     top = int(numpy.argmax(levels))
     up_levels, up = levels[:top + 1], amplitudes[:top + 1]
     down_levels, down = levels[top:][::-1], amplitudes[top:][::-1]
@@ -141,6 +151,13 @@ def core(vectors, target=0.5, window=15e-9):
     gain = (up[crossing] - up[crossing - 1]) / (up_levels[crossing] - up_levels[crossing - 1])
     vg_target = numpy.interp(target, up[crossing - 1:crossing + 1], up_levels[crossing - 1:crossing + 1])
     band = (up > 0.4) & (up < 0.6)
+
+    # Class C starts hard: on the way up the tank jumps from rest to about
+    # 300 mV, and on the way down it fades out below that. The hysteresis that
+    # matters to the loop is the one around the regulated amplitude.
+    regulated = (up > 0.7 * target) & (up < 1.3 * target)
+    if not regulated.any():
+        raise waveform.MeasureError("no rising step lies within 30% of the regulated amplitude")
     slopes = numpy.diff(up) / numpy.diff(up_levels)
     slopes = slopes[band[1:] & band[:-1]]
     oscillating = up > 0.05
@@ -149,7 +166,7 @@ def core(vectors, target=0.5, window=15e-9):
     figures = {
         "core_gain_vv": float(gain),
         "core_vg500_mv": float(1e3 * vg_target),
-        "core_hysteresis_mv": float(1e3 * numpy.max(numpy.abs(numpy.interp(up_levels, down_levels, down) - up))),
+        "core_hysteresis_mv": float(1e3 * numpy.max(numpy.abs(numpy.interp(up_levels, down_levels, down) - up)[regulated])),
         "core_monotonic": float(rising and falling),
     }
     if len(slopes) >= 2:
