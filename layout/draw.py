@@ -56,6 +56,7 @@ STRIP = 0.16
 GATE_TO_STRIP = 0.11
 ACTIV_OVER_CONT = 0.07
 POLY_END = 0.18
+GATE_BAR = 0.38
 
 
 def snap(value):
@@ -272,13 +273,13 @@ class Mos:
             left, right = middle - 0.25, middle + 0.25
         if side == "top":
             y1 = self.top + POLY_END
-            poly = Box(left, y1, right, y1 + 0.38)
+            poly = Box(left, y1, right, y1 + GATE_BAR)
             for index in range(self.ng):
                 gx1, gx2 = self.gate_x(index)
                 c.rect("GatPoly", gx1, self.top, gx2, y1 + 0.01)
         else:
             y2 = self.bottom - POLY_END
-            poly = Box(left, y2 - 0.38, right, y2)
+            poly = Box(left, y2 - GATE_BAR, right, y2)
             for index in range(self.ng):
                 gx1, gx2 = self.gate_x(index)
                 c.rect("GatPoly", gx1, y2 - 0.01, gx2, self.bottom)
@@ -315,6 +316,35 @@ class Mos:
         if y < self.bottom:
             return c.rect("Metal1", x1, y - width, x2, y)
         return c.rect("Metal1", x1, y, x2, y + width)
+
+
+def shared_gate_bar(canvas, below, above):
+    """One contacted poly bar between two rows of devices on the same gate net.
+
+    The rows below face the bar with their tops and the rows above with their
+    bottoms, each POLY_END away. The rows may differ in length; one bar and one
+    cut array span both, since overlapping bars would give uneven contacts.
+    Returns the Metal1 over the bar.
+    """
+    c = canvas
+    y1 = below[0].top + POLY_END
+    y2 = y1 + GATE_BAR
+    assert all(abs(unit.top + POLY_END - y1) < 1e-6 for unit in below)
+    assert all(abs(unit.bottom - POLY_END - y2) < 1e-6 for unit in above)
+    edges = []
+    for unit in below:
+        for index in range(unit.ng):
+            gx1, gx2 = unit.gate_x(index)
+            c.rect("GatPoly", gx1, unit.top, gx2, y1 + 0.01)
+            edges += [gx1, gx2]
+    for unit in above:
+        for index in range(unit.ng):
+            gx1, gx2 = unit.gate_x(index)
+            c.rect("GatPoly", gx1, y2 - 0.01, gx2, unit.bottom)
+            edges += [gx1, gx2]
+    poly = c.rect("GatPoly", min(edges), y1, max(edges), y2)
+    c.cuts("Cont", poly.x1 + 0.09, poly.y1 + 0.09, poly.x2 - 0.09, poly.y2 - 0.09)
+    return c.rect("Metal1", poly.x1, poly.y1 + 0.04, poly.x2, poly.y2 - 0.04)
 
 
 # ------------------------------------------------------------------------------

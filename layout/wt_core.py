@@ -41,9 +41,9 @@ def bent_length(device):
 
 # The pair row sits on the axis x = 0 with the gate caps to either side and the
 # tank buses above it. The tail mirror and the tail cap follow below, with the
-# V-to-I, pMOS turn-around and pre-bias to the left and the pulse logic to the
-# right. A channel under the tail cap carries vg, the pulses and the supplies
-# across, and the loop and delay caps fill the bottom.
+# pre-bias switch, V-to-I, pre-bias and pMOS turn-around down the left and the
+# pulse logic to the right. A channel under the tail cap carries vg, the pulses
+# and the supplies across, and the loop and delay caps fill the bottom.
 
 UNIT_GAP = 0.6
 
@@ -72,12 +72,16 @@ ISLAND_Y = (2.0, 5.8)
 RB_X = 38.85                                    # inner edge of the Rb body
 RB_Y = -14.5
 
-# 22 units of xmt and 2 of xmr, all alike
-MIRROR_UNIT = dict(w=SIZES["xmr"]["w"] / 2, l=SIZES["xmr"]["l"], ng=SIZES["xmr"]["ng"] // 2)
-assert SIZES["xmt"] == dict(w=22 * MIRROR_UNIT["w"], l=MIRROR_UNIT["l"], ng=22 * MIRROR_UNIT["ng"])
-MIRROR_COLUMNS = 8
-MIRROR_ROW_Y = (-12.0, -20.0, -28.0)
-REFERENCE_UNITS = ((1, 3), (1, 4))              # (row, column) of xmr
+# 22 units of xmt and 4 of xmr, all alike, in four centred rows. Rows 0 and 1
+# share one nref gate bar, as do rows 2 and 3, and the top row's sources use
+# the pair's tie, so the four rows fit between that tie and the tail cap.
+MIRROR_ROWS = (6, 7, 7, 6)                      # units a row, bottom up
+REFERENCE_UNITS = ((1, 2), (1, 4), (2, 2), (2, 4))
+MIRROR_UNIT = dict(w=SIZES["xmr"]["w"] / len(REFERENCE_UNITS), l=SIZES["xmr"]["l"],
+                   ng=SIZES["xmr"]["ng"] // len(REFERENCE_UNITS))
+TAIL_UNITS = sum(MIRROR_ROWS) - len(REFERENCE_UNITS)
+assert SIZES["xmr"]["ng"] % len(REFERENCE_UNITS) == 0
+assert SIZES["xmt"] == dict(w=TAIL_UNITS * MIRROR_UNIT["w"], l=MIRROR_UNIT["l"], ng=TAIL_UNITS * MIRROR_UNIT["ng"])
 NREF_X = (-36.4, -35.8)
 VSS_SPINE_X = 37.0
 
@@ -88,6 +92,8 @@ TAIL_STRAPS = (-25.0, 0.0, 25.0)                # centres of the tail straps
 TAIL_STRAP_WIDTH = 10.0
 
 VG_RISER_X = 39.1
+PULSE_X = (-40.6, -40.0)                        # pulse riser from the pre-bias switch
+VDD_RISER_X = (-82.6, -82.0)
 
 # channel under the tail cap, top to bottom
 VDD_LINE = (-86.0, -85.4)
@@ -222,52 +228,68 @@ def gate_network(c):
 # Tail mirror and tail cap
 # ------------------------------------------------------------------------------
 
+def mirror_rows():
+    """Bottom of each mirror row, bottom up."""
+    finger = MIRROR_UNIT["w"] / MIRROR_UNIT["ng"]
+    bar = 2 * draw.POLY_END + draw.GATE_BAR
+    top = PAIR_TIE_Y - 0.5 - finger
+    middle = top - bar - finger
+    lower = middle - 2.0 - finger
+    return [lower - bar - finger, lower, middle, top]
+
+
 def mirror(c):
-    """xmt and xmr as 24 equal units, xmr in the middle of the middle row."""
+    """xmt and xmr as 26 equal units, xmr placed about the centre of the middle rows."""
     spec = MIRROR_UNIT
     length = draw.mos_length(spec["l"], spec["ng"])
-    x0 = -(MIRROR_COLUMNS * length + (MIRROR_COLUMNS - 1) * UNIT_GAP) / 2
-    for row, y in enumerate(MIRROR_ROW_Y):
-        units = []
-        for column in range(MIRROR_COLUMNS):
-            unit = Mos(c, "nmos", x0 + column * (length + UNIT_GAP), y, spec["w"], spec["l"], spec["ng"])
-            units.append(unit)
-        reference = [column for r, column in REFERENCE_UNITS if r == row]
+    rows = []
+    for count, y in zip(MIRROR_ROWS, mirror_rows()):
+        x0 = -(count * length + (count - 1) * UNIT_GAP) / 2
+        rows.append([Mos(c, "nmos", x0 + column * (length + UNIT_GAP), y, spec["w"], spec["l"], spec["ng"])
+                     for column in range(count)])
 
-        # sources on the row's substrate tie
-        ptap(c, -35.5, y - 1.5, 71.0)
-        c.rect("Metal1", -VSS_SPINE_X - 0.3, y - 1.4, VSS_SPINE_X + 0.3, y - 0.6)
+    # substrate ties under row 0 and between rows 1 and 2, sources onto them
+    for y in (rows[0][0].bottom - 1.5, rows[2][0].bottom - 1.5):
+        ptap(c, -35.5, y, 71.0)
+        c.rect("Metal1", -VSS_SPINE_X - 0.3, y + 0.1, VSS_SPINE_X + 0.3, y + 0.9)
         for side in (-1, 1):
-            vias(c, "Metal1", "Metal2", side * VSS_SPINE_X - 0.3, y - 1.4, side * VSS_SPINE_X + 0.3, y - 0.6)
+            vias(c, "Metal1", "Metal2", side * VSS_SPINE_X - 0.3, y + 0.1, side * VSS_SPINE_X + 0.3, y + 0.9)
+    for row, units in enumerate(rows):
         for unit in units:
-            unit.extend("S", y - 0.4, 0.3)
+            if row % 2:
+                unit.extend("S", unit.top + 0.4, 0.3)
+            else:
+                unit.extend("S", unit.bottom - 0.4, 0.3)
 
-        # nref gates, one bar along the row, out to the nref riser
-        bars = [unit.gate_bar("top") for unit in units]
-        for left, right in zip(bars, bars[1:]):
-            c.rect("Metal1", left.x2, left.y1, right.x1, left.y2)
-        c.rect("Metal1", NREF_X[0], bars[0].y1, bars[0].x1, bars[0].y2)
-        vias(c, "Metal1", "Metal3", NREF_X[0], bars[0].y1, NREF_X[1], bars[0].y2)
+    # nref gate bars, out to the nref riser
+    bars = [draw.shared_gate_bar(c, rows[0], rows[1]), draw.shared_gate_bar(c, rows[2], rows[3])]
+    for bar in bars:
+        c.rect("Metal1", NREF_X[0], bar.y1, bar.x1, bar.y2)
+        vias(c, "Metal1", "Metal3", NREF_X[0], bar.y1, NREF_X[1], bar.y2)
 
-        # drains, tail up to the tail plate, nref onto the gate bar
+    # drains, tail up to the tail grid, nref in Metal1 onto the gate bar
+    for row, units in enumerate(rows):
+        bar = bars[row // 2]
+        reference = [column for r, column in REFERENCE_UNITS if r == row]
         straps = []
         for column, unit in enumerate(units):
-            strap = unit.strap("D", y + 2.6, y + 4.7)
-            straps.append(strap)
             if column in reference:
-                c.rect("Metal2", strap.x1, strap.y1, strap.x2, bars[column].y2)
-                c.cuts("Via1", strap.x1 + 0.05, bars[column].y1 + 0.05, strap.x2 - 0.05, bars[column].y2 - 0.05)
-            else:
-                c.via("Metal2", "TopMetal1", strap)
-        c.rect("TopMetal1", straps[0].x1, y + 2.6, straps[-1].x2, y + 4.7)
-        for left, right in zip(reference, reference[1:]):
-            c.rect("Metal2", straps[left].x2, straps[left].y1, straps[right].x1, straps[left].y2)
+                y = unit.top if row % 2 == 0 else unit.bottom
+                for index in unit.strips("D"):
+                    x = unit.strip_x(index)
+                    c.rect("Metal1", x - draw.STRIP / 2, min(y, bar.yc), x + draw.STRIP / 2, max(y, bar.yc))
+                continue
+            strap = unit.strap("D", unit.bottom + 1.45, unit.bottom + 3.55)
+            c.via("Metal2", "TopMetal1", strap)
+            straps.append(strap)
+        c.rect("TopMetal1", straps[0].x1, straps[0].y1, straps[-1].x2, straps[0].y2)
 
     # vss spines from the lowest tie to the pair's tie and on to the channel
     for side in (-1, 1):
         x = side * VSS_SPINE_X
         c.vwire("Metal2", x, VSS_LINE[0], PAIR_TIE_Y + 0.9, 0.6)
         vias(c, "Metal1", "Metal2", x - 0.3, PAIR_TIE_Y + 0.1, x + 0.3, PAIR_TIE_Y + 0.9)
+    return {"nref_top": bars[-1].y2}
 
 
 def tail(c):
@@ -292,75 +314,101 @@ def tail(c):
 
 TURN = size("xmpd", "xmpm")
 TURN_UNIT = dict(w=TURN["w"] / 2, l=TURN["l"], ng=TURN["ng"] // 2)
-TURN_X = -70.0
-TURN_Y = -33.0
+TURN_ROWS = (("xmpm", "xmpd"), ("xmpd", "xmpm"))   # a cross-coupled quad, bottom row first
+TURN_X = -78.0
+TURN_Y = -81.0
+BIAS_X = -70.0                                  # left edge of xmv and xmrp
 VI_Y = -41.0
 VG_LEFT = (-41.6, -41.1)
+NVI_X = (-64.5, -63.9)
 PREBIAS_Y = -52.0
 SWITCH_X = -79.0
+SWITCH_Y = -33.0
 
 
 def turn_around(c):
-    """xmpd, xmpm, xmpm, xmpd on one gate bar, nvi; with xmip in the same well."""
+    """xmpd and xmpm, two units each, on one nvi gate bar between the rows."""
     spec = TURN_UNIT
+    finger = spec["w"] / spec["ng"]
     length = draw.mos_length(spec["l"], spec["ng"])
-    units = []
-    for index, name in enumerate(("xmpd", "xmpm", "xmpm", "xmpd")):
-        unit = Mos(c, "pmos", TURN_X + index * (length + UNIT_GAP), TURN_Y, spec["w"], spec["l"], spec["ng"])
-        units.append((name, unit))
+    bar_height = 2 * draw.POLY_END + draw.GATE_BAR
+    rows = []
+    for row, names in enumerate(TURN_ROWS):
+        y = TURN_Y + row * (finger + bar_height)
+        rows.append([(name, Mos(c, "pmos", TURN_X + column * (length + UNIT_GAP), y, spec["w"], spec["l"], spec["ng"]))
+                     for column, name in enumerate(names)])
+    lower = [unit for _, unit in rows[0]]
+    upper = [unit for _, unit in rows[1]]
+    left, right = lower[0].left, lower[-1].right
+    bottom, top = lower[0].bottom, upper[0].top
 
-    # one pSD over the units, so the gaps between them meet pSD.b
-    c.rect("pSD", units[0][1].left - 0.18, TURN_Y - 0.3, units[-1][1].right + 0.18, TURN_Y + spec["w"] / spec["ng"] + 0.3)
+    # one pSD over both rows and the bar, so no pSD.b gaps are left
+    c.rect("pSD", left - 0.18, bottom - 0.3, right + 0.18, top + 0.3)
 
-    # well, its tie along the top and the sources up to it
-    tie_y = TURN_Y + 6.0
-    ntap(c, SWITCH_X - 1.5, tie_y, units[-1][1].right - SWITCH_X + 2.3)
-    c.rect("Metal1", -82.6, tie_y + 0.1, SWITCH_X - 1.4, tie_y + 0.9)
-    c.rect("NWell", SWITCH_X - 2.0, TURN_Y - 1.0, units[-1][1].right + 1.2, tie_y + 1.4)
-    for _, unit in units:
-        unit.extend("S", tie_y + 0.3, 0.3)
+    # well, a tie under and over the quad, and the sources out to them
+    ties = (bottom - 2.0, top + 1.0)
+    for y in ties:
+        ntap(c, left - 1.0, y, right - left + 1.8)
+        c.rect("Metal1", VDD_RISER_X[0], y + 0.1, left - 0.9, y + 0.9)
+        vias(c, "Metal1", "Metal3", VDD_RISER_X[0], y + 0.1, VDD_RISER_X[1], y + 0.9)
+    c.rect("NWell", left - 1.5, ties[0] - 0.4, right + 1.2, ties[1] + 1.4)
+    for unit in lower:
+        unit.extend("S", ties[0] + 0.7, 0.3)
+    for unit in upper:
+        unit.extend("S", ties[1] + 0.3, 0.3)
 
-    # nvi gate bar; the diode units drop their drains onto it
-    bars = [unit.gate_bar("bottom") for _, unit in units]
-    for left, right in zip(bars, bars[1:]):
-        c.rect("Metal1", left.x2, left.y1, right.x1, left.y2)
+    # nvi gate bar; the diode units run their drain strips onto it in Metal1,
+    # which keeps Metal2 off their source strips
+    bar = draw.shared_gate_bar(c, lower, upper)
     straps = {}
-    for (name, unit), bar in zip(units, bars):
-        strap = unit.strap("D", TURN_Y + 0.6, TURN_Y + 2.8)
-        if name == "xmpd":
-            c.rect("Metal2", strap.x1, bar.y1, strap.x2, strap.y2)
-            c.cuts("Via1", strap.x1 + 0.05, bar.y1 + 0.05, strap.x2 - 0.05, bar.y2 - 0.05)
-        straps.setdefault(name, []).append(strap)
+    for row, units in enumerate(rows):
+        for name, unit in units:
+            if name == "xmpd":
+                for index in unit.strips("D"):
+                    x = unit.strip_x(index)
+                    y = unit.bottom if row else unit.top
+                    c.rect("Metal1", x - draw.STRIP / 2, min(y, bar.yc), x + draw.STRIP / 2, max(y, bar.yc))
+                continue
+            if row:
+                strap = unit.strap("D", unit.bottom + 0.6, unit.bottom + 2.8)
+            else:
+                strap = unit.strap("D", unit.top - 2.8, unit.top - 0.6)
+            straps.setdefault(name, []).append(strap)
 
-    # nref across to the mirror
+    # nref: the lower xmpm up to the upper one on Metal3, then across to the mirror
     first, second = straps["xmpm"]
-    c.rect("Metal2", first.x2, first.y1, second.x1, first.y2)
-    vias(c, "Metal2", "Metal3", second.x1, first.y1 + 0.4, second.x2, first.y2 - 0.4)
-    c.rect("Metal3", second.x1, TURN_Y + 1.5, NREF_X[1], TURN_Y + 1.9)
-    c.rect("Metal3", NREF_X[0], TURN_Y + 1.5, NREF_X[1], MIRROR_ROW_Y[0] + 5.52)
-    return {"nvi_bar": bars[0], "tie": tie_y}
+    joint = Box(second.x1, first.yc - 0.3, second.x1 + 0.6, second.yc + 0.3)
+    vias(c, "Metal2", "Metal3", first.x2 - 0.6, first.y1, first.x2, first.y2)
+    c.rect("Metal3", first.x2 - 0.6, joint.y1, joint.x2, joint.y1 + 0.6)
+    c.rect("Metal3", joint.x1, joint.y1, joint.x2, joint.y2)
+    vias(c, "Metal2", "Metal3", second.x1, second.y1, second.x1 + 0.6, second.y2)
+    c.rect("Metal3", second.x1, joint.y2 - 0.6, NREF_X[1], joint.y2)
+    return {"nvi": bar, "nref": Box(NREF_X[0], joint.y2 - 0.6, NREF_X[1], joint.y2)}
 
 
 def v_to_i(c, turn):
-    """xmv with xrv under its source; vg at the gate bar, nvi up to the turn-around."""
-    device = Mos(c, "nmos", TURN_X, VI_Y, *mos("xmv"))
+    """xmv with xrv beside its source; vg at the gate bar, nvi down to the turn-around."""
+    device = Mos(c, "nmos", BIAS_X, VI_Y, *mos("xmv"))
     gate = device.gate_bar("bottom")
     svi = device.extend("S", VI_Y + 5.4, 0.3)
     drain = device.strap("D", VI_Y + 2.2, VI_Y + 4.4)
 
-    # nvi riser onto the diode strap of the first xmpd unit
-    bar = turn["nvi_bar"]
-    c.rect("Metal2", -67.3, drain.y1, -66.7, bar.y2)
+    # nvi down onto the turn-around's gate bar
+    bar = turn["nvi"]
+    vias(c, "Metal2", "Metal3", NVI_X[0], drain.y1, NVI_X[1], drain.y2)
+    c.rect("Metal3", NVI_X[0], bar.y1, NVI_X[1], drain.y2)
+    vias(c, "Metal1", "Metal3", NVI_X[0], bar.y1, NVI_X[1], bar.y2)
 
     # degeneration, svi at the top, vss at the bottom
-    x = -60.5
-    y = svi.y1 - 3.63
-    c.pcell("rppd", {"w": um(SIZES["xrv"]["w"]), "l": um(SIZES["xrv"]["l"]), "b": 0}, x, y)
-    c.rect("Metal1", svi.x2 - 0.1, svi.y1, x + 0.98, svi.y2)
-    c.rect("Metal1", x + 0.1, VI_Y - 2.9, x + 0.9, y - 0.13)
+    resistor = SIZES["xrv"]
+    x = -52.5
+    y = svi.y1 - resistor["l"] - 0.13
+    c.pcell("rppd", {"w": um(resistor["w"]), "l": um(resistor["l"]), "b": 0}, x, y)
+    c.rect("Metal1", svi.x2 - 0.1, svi.y1, x + resistor["w"] - 0.02, svi.y2)
+    c.rect("Metal1", x + 0.1, VI_Y - 2.9, x + resistor["w"] - 0.1, y - 0.13)
 
     # substrate tie, and vg along the gate bar to the riser
-    ptap(c, TURN_X - 0.5, VI_Y - 3.2, 12.0)
+    ptap(c, BIAS_X - 0.5, VI_Y - 3.2, 23.0)
     c.rect("Metal2", SWITCH_X + 0.4, VG_LEFT[0], -VG_RISER_X + 0.4, VG_LEFT[1])
     c.cuts("Via1", gate.x1 + 0.05, gate.y1 + 0.05, gate.x2 - 0.05, gate.y2 - 0.05)
     vias(c, "Metal2", "Metal4", -VG_RISER_X - 0.4, VG_LEFT[0], -VG_RISER_X + 0.4, VG_LEFT[1])
@@ -368,7 +416,7 @@ def v_to_i(c, turn):
 
 def pre_bias(c):
     """xmrp (vg diode), xrrp, xmrs switched by pulse; vss tie below."""
-    device = Mos(c, "nmos", TURN_X, PREBIAS_Y, *mos("xmrp"))
+    device = Mos(c, "nmos", BIAS_X, PREBIAS_Y, *mos("xmrp"))
     gate = device.gate_bar("bottom")
     srp = device.extend("S", PREBIAS_Y + 5.4, 0.3)
     drain = device.strap("D", PREBIAS_Y + 0.4, PREBIAS_Y + 2.6)
@@ -393,30 +441,37 @@ def pre_bias(c):
     c.rect("Metal2", srs_pad.x1, srs_pad.y1, xd + 0.11, srs_pad.y2)
     c.cuts("Via1", xd - 0.095, srs_pad.y1 + 0.055, xd + 0.095, srs_pad.y2 - 0.055)
 
-    # pulse down to the channel
-    c.rect("Metal1", pulse.x2 - 0.1, pulse.y1, -47.2, pulse.y2)
-    vias(c, "Metal1", "Metal2", -47.8, pulse.y1, -47.2, pulse.y2)
-    c.rect("Metal2", -47.8, PULSE_LINE[0], -47.2, pulse.y2)
-    vias(c, "Metal2", "Metal3", -47.8, PULSE_LINE[0], -47.2, PULSE_LINE[1])
+    # pulse across to its riser, clear of the turn-around, and down to the channel
+    c.rect("Metal1", pulse.x2 - 0.1, pulse.y1, PULSE_X[1], pulse.y2)
+    vias(c, "Metal1", "Metal2", PULSE_X[0], pulse.y1, PULSE_X[1], pulse.y2)
+    c.rect("Metal2", PULSE_X[0], PULSE_LINE[0], PULSE_X[1], pulse.y2)
+    vias(c, "Metal2", "Metal3", PULSE_X[0], PULSE_LINE[0], PULSE_X[1], PULSE_LINE[1])
 
-    ptap(c, TURN_X - 0.5, PREBIAS_Y - 3.0, 23.0)
+    ptap(c, BIAS_X - 0.5, PREBIAS_Y - 3.0, 23.0)
 
 
 def pre_bias_switch(c):
-    """xmip from ipre onto vg, gate pulseb, in the turn-around well."""
-    device = Mos(c, "pmos", SWITCH_X, TURN_Y, *mos("xmip"))
+    """xmip from ipre onto vg, gate pulseb, in a well of its own."""
+    device = Mos(c, "pmos", SWITCH_X, SWITCH_Y, *mos("xmip"))
     gate = device.gate_bar("bottom")
-    vg = device.strap("S", TURN_Y + 0.4, TURN_Y + 2.0)
-    ipre = device.strap("D", TURN_Y + 2.4, TURN_Y + 4.4)
+    vg = device.strap("S", SWITCH_Y + 0.4, SWITCH_Y + 2.0)
+    ipre = device.strap("D", SWITCH_Y + 2.4, SWITCH_Y + 4.4)
     c.rect("Metal2", CORE_LEFT, ipre.y1, ipre.x2, ipre.y2)
     c.rect("Metal2", vg.x1 + 0.3, VG_LEFT[0], vg.x1 + 0.9, vg.y2)
+
+    # well and its tie
+    tie = SWITCH_Y + 6.0
+    ntap(c, SWITCH_X - 1.5, tie, 3.5)
+    c.rect("Metal1", VDD_RISER_X[0], tie + 0.1, SWITCH_X - 1.4, tie + 0.9)
+    vias(c, "Metal1", "Metal3", VDD_RISER_X[0], tie + 0.1, VDD_RISER_X[1], tie + 0.9)
+    c.rect("NWell", SWITCH_X - 2.0, SWITCH_Y - 1.0, SWITCH_X + 2.5, tie + 1.4)
 
     # pulseb down to the channel
     c.rect("Metal1", -81.2, gate.y1, gate.x1 + 0.1, gate.y2)
     vias(c, "Metal1", "Metal2", -81.2, gate.y1, -80.6, gate.y2)
     c.rect("Metal2", -81.2, PULSEB_LINE[0], -80.6, gate.y2)
     vias(c, "Metal2", "Metal3", -81.2, PULSEB_LINE[0], -80.6, PULSEB_LINE[1])
-    return Box(CORE_LEFT, ipre.y1, CORE_LEFT + 1.0, ipre.y2)
+    return {"ipre": Box(CORE_LEFT, ipre.y1, CORE_LEFT + 1.0, ipre.y2), "tie": tie}
 
 
 # ------------------------------------------------------------------------------
@@ -462,7 +517,7 @@ def pulse_logic(c):
     vias(c, "Metal1", "Metal2", out.x1, out.y1, out.x2, out.y1 + 0.4)
     c.rect("Metal2", out.x1 - 0.09, PULSE_LINE[0], out.x2 + 0.09, out.y1 + 0.4)
     vias(c, "Metal2", "Metal3", out.x1 - 0.09, PULSE_LINE[0], out.x2 + 0.09, PULSE_LINE[1])
-    c.rect("Metal3", -47.8, PULSE_LINE[0], out.x2 + 0.09, PULSE_LINE[1])
+    c.rect("Metal3", PULSE_X[0], PULSE_LINE[0], out.x2 + 0.09, PULSE_LINE[1])
     c.rect("Metal3", -81.2, PULSEB_LINE[0], 53.0, PULSEB_LINE[1])
 
     # supplies down to the channel
@@ -554,25 +609,21 @@ def channel(c):
         c.vwire("Metal4", side * VG_RISER_X, VG_LINE[0], RB_Y - 0.13, 0.6)
 
 
-def left_supplies(c, turn):
-    """vdd from the well tie and vss from the ties, down to the channel."""
-    tie = turn["tie"]
-    vias(c, "Metal1", "Metal3", -82.6, tie + 0.1, -82.0, tie + 0.9)
-    c.rect("Metal3", -82.6, VDD_LINE[0], -82.0, tie + 0.9)
-    c.rect("Metal1", -72.6, PREBIAS_Y - 2.9, TURN_X + 0.5, PREBIAS_Y - 2.1)
-    c.rect("Metal1", -72.6, VI_Y - 3.1, TURN_X + 0.5, VI_Y - 2.3)
+def left_supplies(c, switch):
+    """vdd up the left edge to the well ties; the ties of xmv and xmrp onto the vss spine."""
+    c.rect("Metal3", VDD_RISER_X[0], VDD_LINE[0], VDD_RISER_X[1], switch["tie"] + 0.9)
     for y in (PREBIAS_Y - 2.9, VI_Y - 3.1):
-        vias(c, "Metal1", "Metal2", -72.6, y, -72.0, y + 0.8)
-    c.rect("Metal2", -72.6, VSS_LINE[0], -72.0, VI_Y - 2.3)
+        c.rect("Metal1", BIAS_X + 22.0, y, -VSS_SPINE_X + 0.3, y + 0.8)
+        vias(c, "Metal1", "Metal2", -VSS_SPINE_X - 0.3, y, -VSS_SPINE_X + 0.3, y + 0.8)
 
 
-def ports(c, buses, ipre, logic):
+def ports(c, buses, switch, logic):
     for net in ("lp", "ln"):
         c.label("TopMetal1", net, buses[net])
     c.label("Metal4", "vg", Box(CORE_LEFT, VG_LINE[0], CORE_LEFT + 1.0, VG_LINE[1]))
-    c.label("Metal2", "ipre", ipre)
+    c.label("Metal2", "ipre", switch["ipre"])
     c.label("Metal2", "en", logic["en"])
-    c.label("Metal3", "vdd", Box(-82.6, VDD_LINE[0], -81.6, VDD_LINE[1]))
+    c.label("Metal3", "vdd", Box(VDD_RISER_X[0], VDD_LINE[0], VDD_RISER_X[0] + 1.0, VDD_LINE[1]))
     c.label("Metal2", "vss", Box(CORE_LEFT, VSS_LINE[0], CORE_LEFT + 1.0, VSS_LINE[1]))
 
 
@@ -586,18 +637,19 @@ def build(path):
     pair_wiring(c, units)
     buses = tank_buses(c)
     gate_network(c)
-    mirror(c)
+    nref = mirror(c)
     tail(c)
     turn = turn_around(c)
+    c.rect("Metal3", NREF_X[0], turn["nref"].y1, NREF_X[1], nref["nref_top"])
     v_to_i(c, turn)
     pre_bias(c)
-    ipre = pre_bias_switch(c)
+    switch = pre_bias_switch(c)
     logic = pulse_logic(c)
     bridge = loop_cap(c)
     delay_cap(c, bridge)
     channel(c)
-    left_supplies(c, turn)
-    ports(c, buses, ipre, logic)
+    left_supplies(c, switch)
+    ports(c, buses, switch, logic)
     c.write(path)
 
 
