@@ -7,9 +7,9 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all setup build layout extract pictures signoff check test clean
+.PHONY: all main setup build layout extract pictures signoff check test seeds crossings clean
 
-all: signoff
+all: main
 
 # ------------------------------------------------------------------------------
 # Build
@@ -45,6 +45,15 @@ pictures: layout
 	$(KLAYOUT) -r layout/snapshot.py
 
 # ------------------------------------------------------------------------------
+# Main job
+# ------------------------------------------------------------------------------
+
+# the whole circuit at typical on its balance point: amplitude (amp_mv),
+# frequency (f_mhz), LO swing (lo_mv) and power (power_mw)
+main: build
+	signoff sim signoff/wigtone.toml amp --corner tt --samples 0 --out build/signoff/main
+
+# ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
 
@@ -58,6 +67,29 @@ signoff: build
 	echo "Pending (signoff/pending):"; \
 	grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Runs outside CI, recorded in the datasheet
+# ------------------------------------------------------------------------------
+
+SIM := signoff sim signoff/wigtone.toml
+
+# start-up with the seeded noise at 0.1, 1 and 10 times its level
+seeds: build
+	$(SIM) startup --corner tt --at seed_level=1n,10n,100n --out build/signoff/seeds
+
+# each block's shortest bench at the crossings that the ranges allow: slow and
+# cold at both supplies, fast and hot at the low supply, and the typical
+# transistors at both temperature ends
+crossings: build
+	$(SIM) buffer   --corner ss_cold --at vdd=1.32 --out build/signoff/cross_buffer_ss
+	$(SIM) buffer   --corner ff_hot  --at vdd=1.08 --out build/signoff/cross_buffer_ff
+	$(SIM) detector --corner ff_hot  --at vdd=1.08 --out build/signoff/cross_detector_ff
+	$(SIM) detector --corner tt      --at temp=-40,85 --out build/signoff/cross_detector_tt
+	$(SIM) ota      --corner ff_hot  --at vdd=1.08 --out build/signoff/cross_ota_ff
+	$(SIM) bias     --corner ff_hot  --at vdd=1.08 --out build/signoff/cross_bias_ff
+	$(SIM) startup  --corner ff_hot  --at vdd=1.08 --out build/signoff/cross_startup_ff
+	$(SIM) startup  --corner ss_cold --at vdd=1.32 --out build/signoff/cross_startup_ss
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * The including deck sets code, vtune, vreference, seed_level, en_start,
-* enable_at, step_up_at and step_down_at, and brings in the blocks and the top
+* enable_at, step_at and step_ratio, and brings in the blocks and the top
 * level. en starts at en_start and rises at enable_at.
 
 .include coil.sp
@@ -21,9 +21,8 @@ rsup  vsup vdd  0.2
 iiref vdd  iref 20u
 riref vdd  iref 1meg
 
-* a 10% step up and back, in 10 ns
-vvref vrefs 0   pwl(0 {vreference} {step_up_at} {vreference} {step_up_at+10n} {1.1*vreference}
-+                   {step_down_at} {1.1*vreference} {step_down_at+10n} {vreference})
+* one step of vref by step_ratio, in 10 ns
+vvref vrefs 0   pwl(0 {vreference} {step_at} {vreference} {step_at+10n} {step_ratio*vreference})
 rvref vrefs vref 50
 
 vvt   vts  0    {vtune}

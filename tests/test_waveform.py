@@ -80,15 +80,17 @@ class Envelope(unittest.TestCase):
         self.assertAlmostEqual(settle, 720e-9, delta=2e-9)
 
     def test_startup_reports_a_late_drift(self):
-        time = sampled(2e-6, 24)
+        time = sampled(4e-6, 16)
         settled = numpy.where(time > 100e-9, 0.5, 1e-3)
         drifting = settled * (1 + 0.05 * (time - 1e-6) / 1e-6 * (time > 1e-6))
         en = numpy.where(time > 50e-9, 1.2, 0.0)
         flat = bench.startup({"time": time, "tank": enveloped(time, settled), "en": en})
         rising = bench.startup({"time": time, "tank": enveloped(time, drifting), "en": en})
+        falling = bench.startup({"time": time, "tank": enveloped(time, 2 * settled - drifting), "en": en})
         self.assertLess(abs(flat["final_drift_pct"]), 0.2)
-        # windows centred 1.9 and 1.4 us: (1.045 - 1.020) / 1.045
-        self.assertAlmostEqual(rising["final_drift_pct"], 100 * 0.025 / 1.045, delta=0.1)
+        # windows centred 3.9 and 1.9 us: (1.145 - 1.045) / 1.145
+        self.assertAlmostEqual(rising["final_drift_pct"], 100 * 0.1 / 1.145, delta=0.1)
+        self.assertAlmostEqual(falling["final_drift_pct"], -100 * 0.1 / 0.855, delta=0.1)
 
     def test_envelope_outside_at_the_end_fails(self):
         time = sampled(1e-6, 30)
@@ -101,55 +103,109 @@ def step_envelope(time, up, down, base, overshoot_up, overshoot_down, tau=200e-9
     """Envelope of a second-order response to a +10% step at 'up' and back at 'down'."""
 
     def response(t, overshoot):
+        t = numpy.maximum(t, 0.0)
         damping = -numpy.log(overshoot) / numpy.sqrt(numpy.pi ** 2 + numpy.log(overshoot) ** 2)
         natural = 1 / tau
         ringing = natural * numpy.sqrt(1 - damping ** 2)
         decay = numpy.exp(-damping * natural * t)
         shape = 1 - decay * (numpy.cos(ringing * t) + damping / numpy.sqrt(1 - damping ** 2) * numpy.sin(ringing * t))
-        return numpy.where(t > 0, shape, 0.0)
+        return shape
 
     step = 0.1 * base
     return base + step * response(time - up, overshoot_up) - step * response(time - down, overshoot_down)
 
 
+def one_step(time, moment, base, ratio, envelope):
+    """Vectors of one step run: vref steps by ratio at moment."""
+    vref = numpy.where(time > moment, ratio * 0.25, 0.25)
+    return {"time": time, "tank": enveloped(time, envelope), "vref": vref}
+
+
+def second_order_runs(overshoot_up, overshoot_down, moment=1e-6, stop=4e-6):
+    time = sampled(stop, 24)
+    rising = step_envelope(time, moment, 1.0, 0.5, overshoot_up, 0.5)
+    falling = 0.55 - (step_envelope(time, moment, 1.0, 0.5, overshoot_down, 0.5) - 0.5)
+    return one_step(time, moment, 0.5, 1.1, rising), one_step(time, moment, 0.55, 1 / 1.1, falling)
+
+
 class Step(unittest.TestCase):
 
-    def run_step(self, overshoot_up, overshoot_down):
-        time = sampled(8e-6, 24)
-        up, down = 2e-6, 5e-6
-        tank = enveloped(time, step_envelope(time, up, down, 0.5, overshoot_up, overshoot_down))
-        vref = numpy.where((time > up) & (time < down), 0.275, 0.25)
-        return bench.step({"time": time, "tank": tank, "vref": vref, "en": numpy.ones_like(time)})
-
     def test_overshoot_up_worse(self):
-        figures = self.run_step(0.12, 0.04)
+        figures = bench.steps(*second_order_runs(0.12, 0.04))
         self.assertAlmostEqual(figures["overshoot_up_pct"], 12, delta=0.5)
         self.assertAlmostEqual(figures["overshoot_down_pct"], 4, delta=0.5)
         self.assertAlmostEqual(figures["overshoot_pct"], 12, delta=0.5)
 
     def test_overshoot_down_worse(self):
-        figures = self.run_step(0.04, 0.12)
+        figures = bench.steps(*second_order_runs(0.04, 0.12))
         self.assertAlmostEqual(figures["overshoot_pct"], 12, delta=0.5)
 
     def test_levels_and_drift(self):
-        figures = self.run_step(0.05, 0.05)
+        figures = bench.steps(*second_order_runs(0.05, 0.05))
         self.assertAlmostEqual(figures["amp_before_mv"], 500, delta=1)
         self.assertAlmostEqual(figures["amp_high_mv"], 550, delta=1)
         self.assertLess(figures["drift_up_pct"], 0.5)
         self.assertLess(figures["ripple_pct"], 0.5)
 
     def test_ripple_of_known_modulation(self):
-        time = sampled(8e-6, 24)
-        envelope = step_envelope(time, 2e-6, 5e-6, 0.5, 0.05, 0.05) * (1 + 0.01 * numpy.sin(2 * numpy.pi * 20e6 * time))
-        vref = numpy.where((time > 2e-6) & (time < 5e-6), 0.275, 0.25)
-        figures = bench.step({"time": time, "tank": enveloped(time, envelope), "vref": vref, "en": numpy.ones_like(time)})
-        self.assertAlmostEqual(figures["ripple_pct"], 2.0, delta=0.2)
+        rising, falling = second_order_runs(0.05, 0.05)
+        time = rising["time"]
+        rising["tank"] = rising["tank"] * (1 + 0.01 * numpy.sin(2 * numpy.pi * 20e6 * time))
+        self.assertAlmostEqual(bench.steps(rising, falling)["ripple_pct"], 2.0, delta=0.2)
 
     def test_flat_envelope_fails(self):
-        time = sampled(8e-6, 24)
-        vref = numpy.where((time > 2e-6) & (time < 5e-6), 0.275, 0.25)
+        rising, falling = second_order_runs(0.05, 0.05)
+        rising["tank"] = enveloped(rising["time"], 0.5)
         with self.assertRaises(waveform.MeasureError):
-            bench.step({"time": time, "tank": enveloped(time, 0.5), "vref": vref, "en": numpy.ones_like(time)})
+            bench.steps(rising, falling)
+
+    def test_runs_swapped_fail(self):
+        rising, falling = second_order_runs(0.05, 0.05)
+        with self.assertRaises(waveform.MeasureError):
+            bench.steps(falling, rising)
+
+    def test_missing_vref_fails(self):
+        rising, falling = second_order_runs(0.05, 0.05)
+        del falling["vref"]
+        with self.assertRaises(waveform.MeasureError):
+            bench.steps(rising, falling)
+
+
+def first_order_runs(tau_up, tau_down, moment=1e-6, stop=5e-6):
+    time = sampled(stop, 24)
+    rise = numpy.where(time > moment, 1 - numpy.exp(-(time - moment) / tau_up), 0.0)
+    fall = numpy.where(time > moment, 1 - numpy.exp(-(time - moment) / tau_down), 0.0)
+    return (one_step(time, moment, 0.5, 1.1, 0.5 + 0.05 * rise),
+            one_step(time, moment, 0.55, 1 / 1.1, 0.55 - 0.05 * fall))
+
+
+class TimeConstant(unittest.TestCase):
+
+    def test_known_time_constants(self):
+        figures = bench.steps(*first_order_runs(0.6e-6, 0.3e-6))
+        self.assertAlmostEqual(figures["tau_up_ns"], 600, delta=15)
+        self.assertAlmostEqual(figures["tau_down_ns"], 300, delta=15)
+
+    def test_windows_take_the_slower_step_either_way(self):
+        self.assertAlmostEqual(bench.steps(*first_order_runs(0.8e-6, 0.4e-6))["windows_tau"], 4e-6 / 0.8e-6, delta=0.15)
+        self.assertAlmostEqual(bench.steps(*first_order_runs(0.4e-6, 0.8e-6))["windows_tau"], 4e-6 / 0.8e-6, delta=0.15)
+
+    def test_short_window_shows_as_drift_at_the_end(self):
+        settled = bench.steps(*first_order_runs(0.3e-6, 0.3e-6))
+        cut = bench.steps(*first_order_runs(0.3e-6, 1.5e-6))
+        self.assertLess(settled["drift_end_pct"], 1)
+        self.assertGreater(cut["drift_end_pct"], 1.5)
+
+    def test_time_mean_of_uneven_steps(self):
+        time = sampled(100e-9)
+        ramp = 2.0 * time / 100e-9
+        self.assertAlmostEqual(waveform.time_mean(time, ramp, 20e-9, 60e-9), 0.8, delta=1e-6)
+        self.assertAlmostEqual(waveform.time_mean(time, -ramp, 20e-9, 60e-9), -0.8, delta=1e-6)
+
+    def test_time_mean_outside_the_run_fails(self):
+        time = sampled(100e-9)
+        with self.assertRaises(waveform.MeasureError):
+            waveform.time_mean(time, time, 50e-9, 150e-9)
 
 
 class Inputs(unittest.TestCase):

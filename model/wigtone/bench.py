@@ -50,14 +50,15 @@ def amp(vectors):
 def startup(vectors):
     """Settling from the 50% point of en, against the mean of the last 200 ns.
 
-    final_drift_pct is how far that mean lies from the one 500 ns earlier, so a
-    run that ends before the slow loop has settled says so.
+    final_drift_pct is how far that mean lies from the one 2 us earlier, more
+    than a time constant of the steady loop, so a run that ends before the slow
+    loop has settled says so.
     """
     time, tank = vectors["time"], vectors["tank"]
     start = enable_time(vectors)
     settle, final = waveform.settle_time(time, tank, start, 200e-9)
     stop = time[-1]
-    earlier = waveform.mean_peak(time, tank, stop - 700e-9, stop - 500e-9)
+    earlier = waveform.mean_peak(time, tank, stop - 2.2e-6, stop - 2e-6)
     figures = {"settle_ns": 1e9 * settle, "final_mv": 1e3 * final,
                "final_drift_pct": 100 * (final - earlier) / final}
     if "vg" in vectors:
@@ -67,26 +68,39 @@ def startup(vectors):
     return figures
 
 
-def step(vectors):
+def steps(rising, falling):
+    """Figures of the 10% reference step up and of the step back, each from its own run."""
+    up, down = _one_step(rising, 1), _one_step(falling, -1)
+    return {
+        "overshoot_pct": max(up["overshoot_pct"], down["overshoot_pct"]),
+        "overshoot_up_pct": up["overshoot_pct"],
+        "overshoot_down_pct": down["overshoot_pct"],
+        "ripple_pct": max(up["ripple_pct"], down["ripple_pct"]),
+        "drift_up_pct": up["drift_pct"],
+        "drift_down_pct": down["drift_pct"],
+        "drift_end_pct": max(up["tail_drift_pct"], down["tail_drift_pct"]),
+        "tau_up_ns": 1e9 * up["tau"],
+        "tau_down_ns": 1e9 * down["tau"],
+        "windows_tau": min(up["window"] / up["tau"], down["window"] / down["tau"]),
+        "amp_before_mv": 1e3 * up["initial"],
+        "amp_high_mv": 1e3 * up["final"],
+    }
+
+
+def _one_step(vectors, direction):
+    """Response of one run to its single reference step, which must go the given way."""
     time, tank = vectors["time"], vectors["tank"]
     if "vref" not in vectors:
-        raise waveform.MeasureError("the step bench wrote no vref vector")
-    vref = vectors["vref"]
-    middle = 0.5 * (vref.min() + vref.max())
-    up = waveform.crossing_time(time, vref, middle)
-    down = waveform.crossing_time(time, -vref, -middle, up)
-    rising = waveform.step_response(time, tank, up, down)
-    falling = waveform.step_response(time, tank, down, time[-1])
-    return {
-        "overshoot_pct": max(rising["overshoot_pct"], falling["overshoot_pct"]),
-        "overshoot_up_pct": rising["overshoot_pct"],
-        "overshoot_down_pct": falling["overshoot_pct"],
-        "ripple_pct": max(rising["ripple_pct"], falling["ripple_pct"]),
-        "drift_up_pct": rising["drift_pct"],
-        "drift_down_pct": falling["drift_pct"],
-        "amp_before_mv": 1e3 * rising["initial"],
-        "amp_high_mv": 1e3 * rising["final"],
-    }
+        raise waveform.MeasureError("the step run wrote no vref vector")
+    vref = direction * vectors["vref"]
+    if vref[-1] - vref[0] < 0.05 * abs(vref[0]):
+        raise waveform.MeasureError(f"vref does not step {'up' if direction > 0 else 'down'} by 10%")
+    moment = waveform.crossing_time(time, vref, 0.5 * (vref[0] + vref[-1]))
+    response = waveform.step_response(time, tank, moment, time[-1])
+    if direction * (response["final"] - response["initial"]) < 0:
+        raise waveform.MeasureError("the amplitude moves against the reference step")
+    response["window"] = time[-1] - moment
+    return response
 
 
 def plateaus(time, level, least=20e-9, jump=2e-3):
@@ -174,7 +188,7 @@ def core(vectors, target=0.5, window=15e-9):
     return figures
 
 
-BENCHES = {"amp": amp, "startup": startup, "step": step, "core": core}
+BENCHES = {"startup": startup, "core": core}
 
 
 def main(argv):

@@ -19,6 +19,10 @@ FAILURES = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\
                       r".*could not find a valid modelname.*|.*unable to open.*)$")
 
 
+# vref holds still unless a bench steps it
+STILL_REFERENCE = {"step_at": 1, "step_ratio": 1}
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -43,6 +47,7 @@ def whole_circuit(corner, parameters):
     harness = (BENCHES / "harness.sp").read_text()
     harness = re.sub(r"(?im)^\.include\s+(\S+)", lambda match: f".include {BENCHES / match[1]}", harness)
     lines = [f".include {corner.header}", f".include {corner.netlist}", f".include {ROOT / 'ip' / 'wigtone.sp'}"]
+    parameters = {**STILL_REFERENCE, **parameters}
     lines += [f".param {name}={value}" for name, value in parameters.items()]
     return "\n".join(lines) + "\n" + harness
 

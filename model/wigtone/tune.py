@@ -26,7 +26,7 @@ TRIES = 4
 def regulated(corner, code=4, vtune=0.6):
     """vg, amplitude and frequency at the end of one regulated run from enable."""
     parameters = dict(code=code, vtune=vtune, vreference=0.25, seed_level="10n", en_start=0,
-                      enable_at="20n", step_up_at=1, step_down_at=2)
+                      enable_at="20n", step_at=1, step_ratio=1)
     control = ("save lp ln xdut.vg\ntran 2p 700n 0 7p\n"
                "let tank = v(lp) - v(ln)\nlet vg = v(xdut.vg)\nset filetype=binary\nwrite WAVES tank vg")
     _, waves = spice.run(corner.folder, "regulate", "wigtone tune: regulated vg",
@@ -40,7 +40,7 @@ def regulated(corner, code=4, vtune=0.6):
 def kicked_frequency(corner, code, vtune, vg, attempt=0):
     """Frequency and amplitude of a 20 ns run with en high, vg held near its regulated value and a kick."""
     parameters = dict(code=code, vtune=vtune, vreference=0.25, seed_level="10n", en_start=corner.vdd,
-                      enable_at="1", step_up_at=1, step_down_at=2)
+                      enable_at="1", step_at=1, step_ratio=1)
     body = spice.whole_circuit(corner, parameters) + f"{KICK}\n.ic v(xdut.vg)={vg:.6f}\n"
     control = ("save lp ln\ntran 1p 20n 0 3.5p\n"
                "let tank = v(lp) - v(ln)\nset filetype=binary\nwrite WAVES tank")

@@ -107,6 +107,17 @@ def harmonic(time, signal, fundamental, order, start, stop):
     return float(2 * abs(numpy.trapezoid(v * phase, t)) / (t[-1] - t[0]))
 
 
+def time_mean(time, signal, start, stop):
+    """Mean over [start, stop] weighted by time, since a transient's steps are uneven."""
+    time, signal = _checked(time, signal)
+    slack = 1e-9 * (time[-1] - time[0])
+    if start < time[0] - slack or stop > time[-1] + slack or stop <= start:
+        raise MeasureError(f"the window {start:g} to {stop:g} s is not inside the run")
+    start, stop = max(start, time[0]), min(stop, time[-1])
+    grid = numpy.union1d(time[(time > start) & (time < stop)], [start, stop])
+    return float(numpy.trapezoid(numpy.interp(grid, time, signal), grid) / (stop - start))
+
+
 def crossing_time(time, signal, level, after=0.0):
     """First time after 'after' at which the signal rises through level."""
     edges = rising_crossings(time, signal, level)
@@ -146,6 +157,10 @@ def step_response(time, signal, step, end, before=500e-9, final_window=200e-9):
     the step's own direction. Ripple is the peak-to-peak envelope over the
     'before' window as a share of its mean, and drift the change of the
     envelope across that window as a share of the step, both in percent.
+    tail_drift is the same change over the 'before' window that ends at 'end',
+    so a window too short for the loop shows. tau is the time from the step
+    until the envelope, averaged over nine cycles, first covers 63.2% of the
+    change: the loop's time constant where the response is first order.
     """
     starts, ends, peaks = cycle_peaks(time, signal)
     ahead = (starts >= step - before) & (ends <= step)
@@ -158,15 +173,28 @@ def step_response(time, signal, step, end, before=500e-9, final_window=200e-9):
     if abs(change) < 1e-3 * initial:
         raise MeasureError("the envelope did not move with the step")
     extreme = peaks[after].max() if change > 0 else peaks[after].min()
-    tenth = max(3, ahead.sum() // 10)
-    drift = peaks[ahead][-tenth:].mean() - peaks[ahead][:tenth].mean()
+    tail = (starts >= end - before) & (ends <= end)
+    if tail.sum() < 10:
+        raise MeasureError("too few cycles at the end of the step's window")
+    covered = numpy.convolve((peaks[after] - initial) / change, numpy.ones(9) / 9, mode="valid")
+    reached = numpy.nonzero(covered >= 1 - numpy.exp(-1))[0]
+    if not len(reached):
+        raise MeasureError("the envelope never covers 63% of the step")
     return {
         "overshoot_pct": float(100 * (extreme - final) / change),
         "ripple_pct": float(100 * numpy.ptp(peaks[ahead]) / initial),
-        "drift_pct": float(100 * abs(drift) / abs(change)),
+        "drift_pct": float(100 * abs(_drift(peaks[ahead])) / abs(change)),
+        "tail_drift_pct": float(100 * abs(_drift(peaks[tail])) / abs(change)),
+        "tau": float(ends[after][reached[0] + 8] - step),
         "initial": float(initial),
         "final": float(final),
     }
+
+
+def _drift(peaks):
+    """Mean of the last tenth of the peaks less the mean of the first tenth."""
+    tenth = max(3, len(peaks) // 10)
+    return peaks[-tenth:].mean() - peaks[:tenth].mean()
 
 
 # ------------------------------------------------------------------------------

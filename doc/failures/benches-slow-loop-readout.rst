@@ -1,0 +1,36 @@
+Benches: amplitude read before the steady loop settled
+======================================================
+
+Observed
+--------
+
+The amp bench read the amplitude 0.9 to 1.0 us after enable and the startup
+bench took its final value at 1.8 to 2.0 us. The start window closes about
+0.6 us after enable, and the window's end leaves a move of about 12 mV at tt
+that the steady loop takes back with a time constant of up to 1.35 us, so both
+benches read part of the way along that move. The step bench watched each step
+for 5 us, under four time constants at the slowest steady crossover.
+
+Cause
+-----
+
+The steady loop crosses at 125 to 240 kHz (OTA bench), a time constant of 0.7
+to 1.35 us, while the benches were sized for the start window's crossover.
+
+Fix
+---
+
+The amp bench finds the steady loop's balance point instead of waiting for it.
+en is high from the operating point, so the OTA runs at its steady current, vg
+is held by a source, and a secant moves vg until the current that the source
+takes settles at zero. The first held runs read the current at 150 ns and found
+it still falling from 870 nA (tt, extracted core): the tank starts from no
+swing, so the OTA starts off balance and its mirror node settles with a time
+constant near 100 ns. The held runs now last 300 ns, start vfb at vset, and
+extrapolate the current from three 50 ns windows as one exponential.
+
+The startup bench runs for 7.5 us, five steady time constants after the window,
+and its drift guard compares the final amplitude with the one 2 us earlier. The
+step up and the step back run side by side, each from its own balance point,
+and each step is watched for 7 us. The step's own 63% time constant is printed,
+and the row step_windows holds each window to five of them.
