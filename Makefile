@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all main setup build layout extract pictures signoff check test seeds crossings clean
+.PHONY: all main setup build layout extract pictures signoff check test seeds vref crossings clean
 
 all: main
 
@@ -77,6 +77,10 @@ SIM := signoff sim signoff/wigtone.toml
 # start-up with the seeded noise at 0.1, 1 and 10 times its level
 seeds: build
 	$(SIM) startup --corner tt --at seed_level=1n,10n,100n --out build/signoff/seeds
+
+# amp at ff_hot behind a vref source of 1 mohm and of the harness's 50 ohm
+vref: build
+	$(SIM) amp --corner ff_hot --samples 0 --at vref_ohms=1m,50 --out build/signoff/vref
 
 # each block's shortest bench at the crossings that the ranges allow: slow and
 # cold at both supplies, fast and hot at the low supply, and the typical

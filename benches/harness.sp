@@ -3,8 +3,8 @@
 * ------------------------------------------------------------------------------
 
 * The including deck sets code, vtune, vreference, seed_level, en_start,
-* enable_at, step_at and step_ratio, and brings in the blocks and the top
-* level. en starts at en_start and rises at enable_at.
+* enable_at, step_at, step_ratio and vref_ohms, and brings in the blocks and
+* the top level. en starts at en_start and rises at enable_at.
 
 .include coil.sp
 .include mixer_quad.sp
@@ -23,7 +23,7 @@ riref vdd  iref 1meg
 
 * one step of vref by step_ratio, in 10 ns
 vvref vrefs 0   pwl(0 {vreference} {step_at} {vreference} {step_at+10n} {step_ratio*vreference})
-rvref vrefs vref 50
+rvref vrefs vref {vref_ohms}
 
 vvt   vts  0    {vtune}
 rvt   vts  vtn  1k

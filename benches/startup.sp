@@ -4,7 +4,7 @@ wigtone startup bench: settling of the amplitude from enable
 * ------------------------------------------------------------------------------
 
 .param code=4 vtune=0.6 vreference=0.25 seed_level=10n
-.param en_start=0 enable_at=20n step_at=1 step_ratio=1
+.param en_start=0 enable_at=20n step_at=1 step_ratio=1 vref_ohms=50
 
 .include blocks.sp
 .include harness.sp

@@ -114,19 +114,37 @@ def met(spec, value):
     return ("min" not in spec or value >= spec["min"]) and ("max" not in spec or value <= spec["max"])
 
 
+def corner_of(where, corners):
+    """The corner that a values.csv place names (a corner, or a corner's sample)."""
+    for corner in sorted(corners, key=len, reverse=True):
+        if where == corner or where.startswith(corner + "_") or where.startswith(corner + " "):
+            return corner
+    raise ResultsError(f"{where!r} names no corner of the limits")
+
+
 def results_table(values, label):
-    specs = tomllib.loads(LIMITS.read_text())["spec"]
-    lines = ["| Row | Limit | Worst figure | Corner | Met | Run | View |", "|---|---|---|---|---|---|---|"]
-    for spec in specs:
-        if spec["name"] not in values:
-            lines.append(f"| {spec['name']} | {limit_text(spec)} {spec.get('unit', '')} | not measured | | no | "
-                         f"{label} | |")
-            continue
-        where, value, unit, netlist = worst(spec, values[spec["name"]])
-        view = "model" if spec["figure"].startswith("pn.") else netlist
-        verdict = "yes" if met(spec, value) else ("no, stretch" if spec.get("stretch") else "no")
-        lines.append(f"| {spec['name']} | {limit_text(spec)} {unit} | {value:g} {unit} | {where} | {verdict} | "
-                     f"{label} | {view} |")
+    """A line per locked row: its limit, its worst figure at each corner, and whether it holds."""
+    limits = tomllib.loads(LIMITS.read_text())
+    corners = [corner["name"] for corner in limits["corner"]]
+    lines = ["| Row | Limit | " + " | ".join(corners) + " | Met | Run | View |",
+             "|---|---|" + "---|" * len(corners) + "---|---|---|"]
+    for spec in limits["spec"]:
+        found = values.get(spec["name"], [])
+        cells, views, holds = [], set(), bool(found)
+        for corner in corners:
+            here = [entry for entry in found if corner_of(entry[0], corners) == corner]
+            if not here:
+                cells.append("not run" if corner in spec.get("corners", corners) else "")
+                holds = holds and corner not in spec.get("corners", corners)
+                continue
+            entry = worst(spec, here)
+            views.add(entry[3])
+            holds = holds and met(spec, entry[1])
+            cells.append(f"{entry[1]:g} {entry[2]}")
+        view = "model" if spec["figure"].startswith("pn.") else ", ".join(sorted(views))
+        verdict = "yes" if holds else ("no, stretch" if spec.get("stretch") else "no")
+        lines.append(f"| {spec['name']} | {limit_text(spec)} {spec.get('unit', '')} | " + " | ".join(cells)
+                     + f" | {verdict} | {label} | {view} |")
     return "\n".join(lines)
 
 

@@ -50,6 +50,18 @@ class Times(unittest.TestCase):
             results.bench_times(self.folder)
 
 
+class Corners(unittest.TestCase):
+
+    def test_samples_belong_to_their_corner(self):
+        corners = ["tt", "ss_cold", "ff_hot"]
+        self.assertEqual(results.corner_of("ss_cold", corners), "ss_cold")
+        self.assertEqual(results.corner_of("ff_hot_sample_7", corners), "ff_hot")
+
+    def test_unknown_place_fails(self):
+        with self.assertRaises(results.ResultsError):
+            results.corner_of("nokit_hot", ["tt", "ss_cold"])
+
+
 class Values(unittest.TestCase):
 
     def setUp(self):

@@ -36,3 +36,21 @@ class Runs(unittest.TestCase):
     def test_missing_value_fails(self):
         with self.assertRaises(spice.SimulationError):
             spice.measured("vout = 1.0\n", "gain")
+
+
+class Harness(unittest.TestCase):
+
+    corner = type("Corner", (), {"header": Path("header.spice"), "netlist": Path("cells.spice")})()
+
+    def test_defaults_and_own_values(self):
+        deck = spice.whole_circuit(self.corner, {"vreference": 0.25, "step_at": "1.2e-06"}, environment={})
+        self.assertIn(".param vref_ohms=50", deck)
+        self.assertIn(".param step_at=1.2e-06", deck)
+        self.assertNotIn(".param step_at=1\n", deck)
+
+    def test_run_parameter_overrides(self):
+        deck = spice.whole_circuit(self.corner, {"seed_level": "10n"},
+                                   environment={"SIGNOFF_VREF_OHMS": "1m", "SIGNOFF_SEED_LEVEL": "100n"})
+        self.assertIn(".param vref_ohms=1m", deck)
+        self.assertIn(".param seed_level=100n", deck)
+        self.assertNotIn(".param seed_level=10n", deck)

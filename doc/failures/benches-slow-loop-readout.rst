@@ -34,3 +34,10 @@ and its drift guard compares the final amplitude with the one 2 us earlier. The
 step up and the step back run side by side, each from its own balance point,
 and each step is watched for 7 us. The step's own 63% time constant is printed,
 and the row step_windows holds each window to five of them.
+
+The first step runs found the balance point at a 7 ps step and then ran the
+closed loop at 10 ps. The amplitude then drifted by 7% and 18% of the step over
+the 500 ns before each step (tt, schematic of the other blocks). At 10 ps the
+swing at a given vg is 1.9% smaller than at 7 ps (496.8 against 506.2 mV at vg
+= 615.5 mV), so the loop's balance moves to vg = 620.0 mV, where it settles at
+509.4 mV. The step bench now searches at the step of its own run.

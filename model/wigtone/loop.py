@@ -148,9 +148,9 @@ def operating_vset(corner, **times):
     return spice.measured(text, "v(xdut.vset)")
 
 
-def hold_run(corner, vg, vset, attempt, name="hold", **times):
+def hold_run(corner, vg, vset, attempt, name="hold", maxstep="7p", **times):
     """Settled held current (A, into the source) at vg, and the amp figures there."""
-    control = (f"save lp ln xmix.gp xmix.gn vsup vsup#branch vhold#branch\ntran 2p {HOLD_STOP:.4e} 0 7p\n"
+    control = (f"save lp ln xmix.gp xmix.gn vsup vsup#branch vhold#branch\ntran 2p {HOLD_STOP:.4e} 0 {maxstep}\n"
                "let tank = v(lp) - v(ln)\nlet lo = v(xmix.gp) - v(xmix.gn)\nlet psup = -v(vsup) * i(vsup)\n"
                "let held = i(vhold)\nset filetype=binary\nwrite WAVES tank lo psup held v(lp)")
     _, waves = spice.run(corner.folder, f"{name}{attempt}", f"wigtone {name}: vg held at {vg:.4f} V",
@@ -167,10 +167,15 @@ def hold_run(corner, vg, vset, attempt, name="hold", **times):
     return settled(*means), figures
 
 
-def find(corner, name="hold", **times):
-    """Balance point at this corner and sample, the figures there, and vset; prints the search."""
+def find(corner, name="hold", maxstep="7p", **times):
+    """Balance point at this corner and sample, the figures there, and vset; prints the search.
+
+    The search must use the largest step of the run that starts from it. At
+    10 ps the swing at a given vg is 1.9% smaller than at 7 ps, which moves the
+    balance by 4.5 mV of vg at tt.
+    """
     vset = operating_vset(corner, **times)
-    vg, figures, trials = balance(lambda vg, attempt: hold_run(corner, vg, vset, attempt, name, **times),
+    vg, figures, trials = balance(lambda vg, attempt: hold_run(corner, vg, vset, attempt, name, maxstep, **times),
                                   guess(corner.vdd))
     for number, (v, i, found) in enumerate(trials):
         print(f"# {name} {number}: vg {1e3 * v:.2f} mV, settled current {1e9 * i:.2f} nA, "
@@ -213,7 +218,7 @@ def step_run(corner, direction):
     corner.folder = corner.folder / direction
     corner.folder.mkdir(exist_ok=True)
     reference, ratio = STEPS[direction]
-    vg, vset, _ = find(corner, direction, vreference=reference)
+    vg, vset, _ = find(corner, direction, "10p", vreference=reference)
     moment = RELEASE + STEP_SETTLE
     control = (f"save lp ln vref xdut.vg\ntran 2p {moment + STEP_WINDOW:.4e} 0 10p\n"
                "let tank = v(lp) - v(ln)\nlet vg = v(xdut.vg)\nset filetype=binary\nwrite WAVES tank vg v(vref)")

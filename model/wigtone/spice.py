@@ -19,8 +19,8 @@ FAILURES = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\
                       r".*could not find a valid modelname.*|.*unable to open.*)$")
 
 
-# vref holds still unless a bench steps it
-STILL_REFERENCE = {"step_at": 1, "step_ratio": 1}
+# vref holds still unless a bench steps it, behind 50 ohm
+HARNESS = {"step_at": 1, "step_ratio": 1, "vref_ohms": 50}
 
 
 class SimulationError(RuntimeError):
@@ -42,12 +42,18 @@ class Corner:
             raise SimulationError(f"{missing} is not set; run this through signoff") from None
 
 
-def whole_circuit(corner, parameters):
-    """The cells, the top level and the bench harness, with the given .params."""
+def whole_circuit(corner, parameters, environment=os.environ):
+    """The cells, the top level and the bench harness, with the given .params.
+
+    A parameter that signoff sets for the run (signoff sim --at name=value)
+    overrides the bench's own.
+    """
     harness = (BENCHES / "harness.sp").read_text()
     harness = re.sub(r"(?im)^\.include\s+(\S+)", lambda match: f".include {BENCHES / match[1]}", harness)
     lines = [f".include {corner.header}", f".include {corner.netlist}", f".include {ROOT / 'ip' / 'wigtone.sp'}"]
-    parameters = {**STILL_REFERENCE, **parameters}
+    parameters = {**HARNESS, **parameters}
+    parameters.update({name: environment[f"SIGNOFF_{name.upper()}"] for name in parameters
+                       if f"SIGNOFF_{name.upper()}" in environment})
     lines += [f".param {name}={value}" for name, value in parameters.items()]
     return "\n".join(lines) + "\n" + harness
 
