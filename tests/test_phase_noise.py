@@ -119,24 +119,6 @@ class Squegging(unittest.TestCase):
             phase_noise.squegging_bound(250.0, 2e-12, 0.006, 0.02)
 
 
-class Choices(unittest.TestCase):
-
-    def test_largest_coefficient_in_either_order(self):
-        self.assertEqual(pn.largest([20e6, -35e6]), -35e6)
-        self.assertEqual(pn.largest([-35e6, 20e6]), -35e6)
-        self.assertEqual(pn.largest([35e6, -20e6]), 35e6)
-
-    def test_steepest_kvco_in_either_order(self):
-        rising = {0.1: 2300e6, 0.6: 2400e6, 1.1: 2450e6}
-        falling = {0.1: 2300e6, 0.6: 2350e6, 1.1: 2450e6}
-        self.assertAlmostEqual(pn.kvco(rising)[0] / 1e6, 200.0)
-        self.assertAlmostEqual(pn.kvco(falling)[0] / 1e6, 200.0)
-
-    def test_kvco_of_a_falling_curve_fails(self):
-        with self.assertRaises(Exception):
-            pn.kvco({0.1: 2400e6, 0.6: 2390e6, 1.1: 2450e6})
-
-
 class Groups(unittest.TestCase):
 
     def setUp(self):

@@ -10,11 +10,10 @@ import numpy
 
 from . import frequency, isf, phase_noise, raw, spice, tune, waveform
 
-CODE = 4
-VTUNE = 0.6
+START_CODE = 4
+START_VTUNE = 0.6
 VREF = 0.25
 OFFSETS = (1e5, 1e6)
-TUNES = (0.1, 0.6, 1.1)
 BOLTZMANN = 1.380649e-23
 
 NOTE = ("note: the pn figures are a model estimate (ISF by charge injection, quasi-static .noise at "
@@ -55,6 +54,19 @@ SLOW = ("tail", "gp", "gn")
 AMFM_STEP = 0.012
 AMFM_STOP = 80e-9
 AMFM_WINDOW = (50e-9, 80e-9)
+AMFM_TRIES = 3
+
+# The coefficient falls by about 1.2% for each 1% of amplitude at tt and
+# ff_hot, so a pair is kept only within 3% of the regulated amplitude.
+NEAR = 0.03
+
+SWEEP = (0.1, 0.3, 0.5, 0.7, 0.9, 1.1)
+REFINE = 0.1
+MILLIVOLT = 1e-3
+
+# Gear integration reads the frequency low by about k h^2 (tune.py gives 0.34%
+# at 7 ps), so the pair runs' frequencies are scaled back up by that share.
+READ_LOW = 0.0034 * (STEP / 7e-12) ** 2
 
 SQUEG_AMPLITUDE = 0.04
 SQUEG_TAIL = 0.01
@@ -67,7 +79,7 @@ MARGIN_CAP = 1000.0
 # ------------------------------------------------------------------------------
 
 
-def kicked(corner, vg, vtune=VTUNE):
+def kicked(corner, code, vtune, vg):
     """Whole circuit with en high from t = 0, vg held at its regulated value and a kick.
 
     vg is held by a source rather than set once, because the slow loop would
@@ -75,19 +87,19 @@ def kicked(corner, vg, vtune=VTUNE):
     phase ramp to the reading. The loop crosses far below the offset, and its
     own noise is the separate loop term.
     """
-    parameters = dict(code=CODE, vtune=vtune, vreference=VREF, seed_level="10n", en_start=corner.vdd,
-                      enable_at="1", step_up_at=1, step_down_at=2)
+    parameters = dict(code=code, vtune=vtune, vreference=VREF, seed_level="10n", en_start=corner.vdd,
+                      enable_at="1", step_at=1, step_ratio=1)
     return spice.whole_circuit(corner, parameters) + f"{tune.KICK}\nvhold xdut.vg 0 dc {vg:.6f}\n{UNIFORM}"
 
 
-def pins(corner):
+def pins(corner, code, vtune):
     """Whole circuit on ideal pins with the mixer load, for the DC decks. The
     bench resistors are noiseless, because their noise is not the IP's.
 
     At ss_cold the operating point from zero starts on a singular matrix in
     the detector's dividers, so every node gets a shunt of 1 Tohm.
     """
-    bits = [(CODE >> bit) & 1 for bit in range(3)]
+    bits = [(code >> bit) & 1 for bit in range(3)]
     return f""".include {corner.header}
 .options rshunt=1e12
 .include {corner.netlist}
@@ -102,7 +114,7 @@ ven   en   0    {corner.vdd}
 vb0   b0   0    {bits[0] * corner.vdd}
 vb1   b1   0    {bits[1] * corner.vdd}
 vb2   b2   0    {bits[2] * corner.vdd}
-vvt   vtn  0    {VTUNE}
+vvt   vtn  0    {vtune}
 vmb   vmb  0    0.75
 vmc   vmc  0    0.3
 xmix  lop  lon  vmb  vmc  mixer_quad
@@ -117,9 +129,9 @@ rin   nin  0    1k noisy=0
 # ------------------------------------------------------------------------------
 
 
-def measure_isf(corner, vg):
-    return isf.measure(corner.folder, kicked(corner, vg), "v(lp) - v(ln)", SAVED, INJECTED, LEAD, SPACING, LAG,
-                       STEP, CHECK, CHECKED)
+def measure_isf(corner, code, vtune, vg):
+    return isf.measure(corner.folder, kicked(corner, code, vtune, vg), "v(lp) - v(ln)", SAVED, INJECTED, LEAD,
+                       SPACING, LAG, STEP, CHECK, CHECKED)
 
 
 def node_isf(gamma):
@@ -131,50 +143,224 @@ def node_isf(gamma):
 
 
 # ------------------------------------------------------------------------------
-# AM-to-FM coefficient and Kvco
+# Bank code
 # ------------------------------------------------------------------------------
 
 
-def amfm(corner, vg):
-    """AM-to-FM coefficient at each vtune, the frequency there, and dA/dvg.
+def select_code(ranges):
+    """The code that the tune bench picks from each code's (low, high) frequency, and its band margin."""
+    if not ranges:
+        raise waveform.MeasureError("no bank code was measured")
+    for code, (low, high) in ranges.items():
+        if not high > low:
+            raise waveform.MeasureError(f"code {code}: frequency does not rise with vtune")
+    found = tune.margins(ranges)
+    chosen = tune.best(found)
+    return chosen, found[chosen]
 
-    vg is moved by AMFM_STEP either way, which moves the amplitude by about 5%,
-    as vref moved by 5% would through the loop.
+
+def bank_code(corner, vg):
+    """Code and band margin by the tune bench's own runs, from the same start vg."""
+    ranges = {code: tuple(tune.near_regulation(corner, code, vtune, vg)[0] for vtune in tune.VTUNE)
+              for code in tune.CODES}
+    return select_code(ranges)
+
+
+# ------------------------------------------------------------------------------
+# AM-to-FM pairs
+# ------------------------------------------------------------------------------
+
+
+def pair_figures(down, up, target):
+    """AM-to-FM coefficient, frequency at the target amplitude, dA/dvg and mean
+    amplitude of one pair of runs, each given as (frequency, amplitude).
+
+    The frequency is carried to the target amplitude along the pair's own
+    coefficient, since a 3% amplitude miss at 125 MHz/V moves it by 2 MHz.
     """
-    found = {}
-    for vtune in TUNES:
-        for sign in (-1, 1):
-            name = f"amfm_vt{int(round(10 * vtune)):02d}_{'up' if sign > 0 else 'down'}"
-            control = (f"save lp ln\ntran 2p {AMFM_STOP:.6e} 0 {STEP:.3e}\nlet tank = v(lp) - v(ln)\n"
-                       "set filetype=binary\nwrite WAVES tank")
-            _, waves = spice.run(corner.folder, name, f"wigtone pn: {name}",
-                                 kicked(corner, vg + sign * AMFM_STEP, vtune), control)
-            found[vtune, sign] = (waveform.frequency(waves["time"], waves["tank"], *AMFM_WINDOW),
-                                  waveform.mean_peak(waves["time"], waves["tank"], *AMFM_WINDOW))
-    coefficient, tuned = {}, {}
-    for vtune in TUNES:
-        (f_low, a_low), (f_high, a_high) = found[vtune, -1], found[vtune, 1]
-        if a_high - a_low < 1e-3:
-            raise waveform.MeasureError(f"vtune {vtune}: the amplitude does not rise with vg")
-        coefficient[vtune] = (f_high - f_low) / (a_high - a_low)
-        tuned[vtune] = (f_high + f_low) / 2
-    (_, a_low), (_, a_high) = found[VTUNE, -1], found[VTUNE, 1]
-    return coefficient, tuned, (a_high - a_low) / (2 * AMFM_STEP)
+    values = numpy.array([*down, *up, target], dtype=float)
+    if not numpy.all(numpy.isfinite(values)) or numpy.any(values <= 0):
+        raise waveform.MeasureError("a pair run gave no positive frequency and amplitude")
+    (f_low, a_low), (f_high, a_high) = down, up
+    f_low, f_high = f_low / (1 - READ_LOW), f_high / (1 - READ_LOW)
+    if a_high - a_low < 1e-3:
+        raise waveform.MeasureError("the amplitude does not rise with vg")
+    coefficient = (f_high - f_low) / (a_high - a_low)
+    amplitude = (a_high + a_low) / 2
+    tuned = (f_high + f_low) / 2 + coefficient * (target - amplitude)
+    return {"coefficient": coefficient, "frequency": tuned,
+            "plant": (a_high - a_low) / (2 * AMFM_STEP), "amplitude": amplitude}
+
+
+def aimed(vg, amplitude, plant, target):
+    """vg that brings the amplitude to the target along the slope dA/dvg."""
+    if not plant > 0:
+        raise waveform.MeasureError("the amplitude does not rise with vg")
+    return vg + (target - amplitude) / plant
+
+
+def amfm_pair(corner, code, vtune, vg, target, attempt=0):
+    """Figures of one pair of runs with vg held AMFM_STEP either side of vg.
+
+    The step moves the amplitude by about 5%, as vref moved by 5% would
+    through the loop.
+    """
+    found = []
+    for sign, side in ((-1, "down"), (1, "up")):
+        name = f"amfm_c{code}_vt{round(1e3 * vtune):04d}_{attempt}_{side}"
+        control = (f"save lp ln\ntran 2p {AMFM_STOP:.6e} 0 {STEP:.3e}\nlet tank = v(lp) - v(ln)\n"
+                   "set filetype=binary\nwrite WAVES tank")
+        _, waves = spice.run(corner.folder, name, f"wigtone pn: {name}",
+                             kicked(corner, code, vtune, vg + sign * AMFM_STEP), control)
+        if "tank" not in waves:
+            raise waveform.MeasureError(f"{name} wrote no tank voltage")
+        found.append((waveform.frequency(waves["time"], waves["tank"], *AMFM_WINDOW),
+                      waveform.mean_peak(waves["time"], waves["tank"], *AMFM_WINDOW)))
+    try:
+        return pair_figures(*found, target)
+    except waveform.MeasureError as error:
+        raise waveform.MeasureError(f"code {code}, vtune {vtune:.3f} V: {error}") from None
+
+
+def amfm_point(corner, code, vtune, vg, target):
+    """Pair figures within NEAR of the target amplitude, and the vg aimed at it.
+
+    A pair that lands further off is repeated with vg moved along its own
+    slope, up to AMFM_TRIES pairs in all.
+    """
+    for attempt in range(AMFM_TRIES):
+        figures = amfm_pair(corner, code, vtune, vg, target, attempt)
+        vg = aimed(vg, figures["amplitude"], figures["plant"], target)
+        if abs(figures["amplitude"] - target) <= NEAR * target:
+            return dict(figures, vg=vg)
+    raise waveform.MeasureError(f"code {code}, vtune {vtune:.3f} V: {1e3 * figures['amplitude']:.0f} mV after "
+                                f"{AMFM_TRIES} pairs, not within {100 * NEAR:.0f}% of {1e3 * target:.0f} mV")
+
+
+# ------------------------------------------------------------------------------
+# Band
+# ------------------------------------------------------------------------------
+
+
+def band_edges(vtunes, frequencies):
+    """vtune at the low and high band edge, by linear interpolation of the frequency over vtune."""
+    vtunes, frequencies = _curve(vtunes, frequencies)
+    if numpy.any(numpy.diff(frequencies) <= 0):
+        raise waveform.MeasureError("the frequency does not rise with vtune")
+    for edge in tune.BAND:
+        if not frequencies[0] <= edge <= frequencies[-1]:
+            raise waveform.MeasureError(
+                f"the sweep from {vtunes[0]:.3f} to {vtunes[-1]:.3f} V spans {frequencies[0] / 1e6:.1f} to "
+                f"{frequencies[-1] / 1e6:.1f} MHz and does not cross {edge / 1e6:g} MHz")
+    return tuple(float(numpy.interp(edge, frequencies, vtunes)) for edge in tune.BAND)
+
+
+def in_band(vtunes, values, low, high):
+    """The points strictly between low and high with both edges added, and
+    the values there, interpolated linearly at the edges."""
+    vtunes, values = _curve(vtunes, values)
+    if not vtunes[0] <= low < high <= vtunes[-1]:
+        raise waveform.MeasureError(f"the band edges {low:.3f} and {high:.3f} V are out of order or "
+                                    "outside the sweep")
+    inside = (vtunes > low) & (vtunes < high)
+    points = numpy.concatenate(([low], vtunes[inside], [high]))
+    return points, numpy.interp(points, vtunes, values)
+
+
+def largest(vtunes, values):
+    """vtune and value of the entry of largest magnitude, sign kept."""
+    vtunes, values = _curve(vtunes, values)
+    index = int(numpy.argmax(numpy.abs(values)))
+    return float(vtunes[index]), float(values[index])
+
+
+def worst(points):
+    """Band edges, and the vtune and value of the AM-to-FM coefficient of
+    largest magnitude between them, from {vtune: pair figures}."""
+    vtunes = sorted(points)
+    low, high = band_edges(vtunes, [points[vtune]["frequency"] for vtune in vtunes])
+    vtune, value = largest(*in_band(vtunes, [points[vtune]["coefficient"] for vtune in vtunes], low, high))
+    return low, high, vtune, value
+
+
+def refinement(measured, centre, span=tune.VTUNE):
+    """The points REFINE either side of centre, to the millivolt, that lie in span and are not measured yet."""
+    found = []
+    for vtune in (centre - REFINE, centre + REFINE):
+        vtune = round(vtune, 3)
+        inside = span[0] - MILLIVOLT / 2 <= vtune <= span[1] + MILLIVOLT / 2
+        if inside and all(abs(vtune - done) >= MILLIVOLT / 2 for done in measured):
+            found.append(vtune)
+    return found
 
 
 def kvco(tuned):
-    """Steepest secant of the frequency over vtune, and each secant."""
-    slopes = [(tuned[high] - tuned[low]) / (high - low) for low, high in zip(TUNES[:-1], TUNES[1:])]
+    """Steepest secant of the frequency over vtune, and each secant, from {vtune: frequency}."""
+    vtunes = sorted(tuned)
+    if len(vtunes) < 2:
+        raise waveform.MeasureError("Kvco needs two or more points")
+    slopes = [(tuned[high] - tuned[low]) / (high - low) for low, high in zip(vtunes[:-1], vtunes[1:])]
     if min(slopes) <= 0:
         raise waveform.MeasureError("the frequency does not rise with vtune")
     return max(slopes), slopes
 
 
-def largest(values):
-    """The entry of largest magnitude, sign kept."""
-    if not values:
-        raise ValueError("no value to choose from")
-    return max(values, key=abs)
+def _curve(vtunes, values):
+    vtunes = numpy.asarray(vtunes, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if vtunes.ndim != 1 or vtunes.shape != values.shape or len(vtunes) < 2:
+        raise waveform.MeasureError("vtune and values must be equal rows of two or more points")
+    if not (numpy.all(numpy.isfinite(vtunes)) and numpy.all(numpy.isfinite(values))):
+        raise waveform.MeasureError("a vtune or value is not finite")
+    if numpy.any(numpy.diff(vtunes) <= 0):
+        raise waveform.MeasureError("vtune does not rise from point to point")
+    return vtunes, values
+
+
+# ------------------------------------------------------------------------------
+# Sweep
+# ------------------------------------------------------------------------------
+
+
+def start_vg(aimed_vgs, vtune):
+    """vg to start a point from, on the line through the aimed vg of the two
+    measured points that bracket vtune, or of the two nearest beyond them."""
+    if not aimed_vgs:
+        raise waveform.MeasureError("no measured point to start from")
+    vtunes = sorted(aimed_vgs)
+    if len(vtunes) == 1:
+        return aimed_vgs[vtunes[0]]
+    index = min(max(int(numpy.searchsorted(vtunes, vtune)), 1), len(vtunes) - 1)
+    low, high = vtunes[index - 1], vtunes[index]
+    return aimed_vgs[low] + (aimed_vgs[high] - aimed_vgs[low]) * (vtune - low) / (high - low)
+
+
+def amfm_sweep(corner, code, vg, target):
+    """Pair figures at each vtune of SWEEP, then at REFINE either side of the
+    largest coefficient inside the band.
+
+    Each point starts from the vg that its neighbours aimed at the target, so
+    that the pairs follow the regulated amplitude along the sweep and are
+    seldom repeated.
+    """
+    points = {}
+
+    def measure(vtune):
+        start = start_vg({done: figures["vg"] for done, figures in points.items()}, vtune) if points else vg
+        figures = amfm_point(corner, code, vtune, start, target)
+        points[vtune] = figures
+        label = f"vt{round(1e3 * vtune):04d}"
+        print(f"amfm_{label}_mhz_per_v = {figures['coefficient'] / 1e6:.2f}")
+        print(f"f_{label}_mhz = {figures['frequency'] / 1e6:.3f}")
+        print(f"amp_{label}_mv = {1e3 * figures['amplitude']:.1f}")
+
+    for vtune in SWEEP:
+        measure(vtune)
+
+    _, _, centre, _ = worst(points)
+    for vtune in refinement(points, centre):
+        measure(vtune)
+    return points
 
 
 # ------------------------------------------------------------------------------
@@ -231,14 +417,14 @@ def group(device, core):
 # ------------------------------------------------------------------------------
 
 
-def sampled_noise(corner, state, gammas, frequency_hz):
+def sampled_noise(corner, code, vtune, state, gammas, frequency_hz):
     """White and slow noise at the sampled phases, the tail node's capacitance
     and the tail mirror's current.
 
     The coil is coupled to the held tank nodes through DC blocks, so it carries
     no current at the held DC levels and only its noise reaches them.
     """
-    body = pins(corner) + "xcoil cl   cn   vdd  coil\ncbp   lp   cl   1\ncbn   ln   cn   1\n"
+    body = pins(corner, code, vtune) + "xcoil cl   cn   vdd  coil\ncbp   lp   cl   1\ncbn   ln   cn   1\n"
 
     def extra(phase):
         return ["alter @vhtail[acmag] = 1", "ac lin 1 100meg 100meg",
@@ -280,7 +466,7 @@ hout  out  0    vr2  1
 # ------------------------------------------------------------------------------
 
 
-def loop_noise(corner, state, amplitude):
+def loop_noise(corner, code, vtune, state, amplitude):
     """Open-loop noise at vg from the loop's blocks, and the loop's forward gain
     from the differential amplitude to vg, at OFFSETS.
 
@@ -295,7 +481,7 @@ def loop_noise(corner, state, amplitude):
     """
     peak = corner.vdd + amplitude / 2
     levels = {name: float(numpy.mean(state[name])) for name in ("vg", "vfb", "vset")}
-    body = pins(corner) + f"vhlp  lp   0    dc {peak:.6f} ac 0.5\nvhln  ln   0    dc {peak:.6f} ac 0.5\n"
+    body = pins(corner, code, vtune) + f"vhlp  lp   0    dc {peak:.6f} ac 0.5\nvhln  ln   0    dc {peak:.6f} ac 0.5\n"
     body += "iprobe 0   xdut.vfb dc 0 ac 1u\n"
     for name in ("vfb", "vset"):
         body += f"lforce{name} xdut.{name} force{name} 100\nvforce{name} force{name} 0 {levels[name]:.6f}\n"
@@ -432,12 +618,38 @@ def main():
     print(NOTE)
     offsets = numpy.array(OFFSETS)
 
-    vg, regulated_amplitude, _ = tune.regulated(corner, CODE, VTUNE)
+    # bank code, as the tune bench picks it
+    vg, regulated_amplitude, _ = tune.regulated(corner, START_CODE, START_VTUNE)
+    print(f"pn_start_vg_mv = {1e3 * vg:.2f}")
+    print(f"pn_start_regulated_mv = {1e3 * regulated_amplitude:.2f}")
+    code, margin = bank_code(corner, vg)
+    print(f"pn_code = {code}")
+    print(f"pn_band_margin_mhz = {margin / 1e6:.3f}")
+
+    # AM-to-FM and Kvco over the band
+    points = amfm_sweep(corner, code, vg, regulated_amplitude)
+    low, high, vtune, conversion = worst(points)
+    vtune = round(vtune, 3)
+    print(f"pn_vtune_low_v = {low:.3f}")
+    print(f"pn_vtune_high_v = {high:.3f}")
+    print(f"amfm_vtune_v = {vtune:.3f}")
+    print(f"amfm_mhz_per_v = {conversion / 1e6:.2f}")
+    measured = sorted(points)
+    band_vtunes, band_frequencies = in_band(measured, [points[done]["frequency"] for done in measured], low, high)
+    steepest, _ = kvco(dict(zip(band_vtunes, band_frequencies)))
+    print(f"kvco_mhz_per_v = {steepest / 1e6:.1f}")
+    print(f"kvco_mean_mhz_per_v = {(tune.BAND[1] - tune.BAND[0]) / (high - low) / 1e6:.1f}")
+    plant = float(numpy.interp(vtune, measured, [points[done]["plant"] for done in measured]))
+    print(f"plant_gain_vv = {plant:.3f}")
+
+    # regulated point at the worst vtune
+    if (code, vtune) != (START_CODE, START_VTUNE):
+        vg, regulated_amplitude, _ = tune.regulated(corner, code, vtune)
     print(f"pn_vg_mv = {1e3 * vg:.2f}")
     print(f"pn_regulated_mv = {1e3 * regulated_amplitude:.2f}")
 
     # ISF
-    found = measure_isf(corner, vg)
+    found = measure_isf(corner, code, vtune, vg)
     amplitude, frequency_hz = found["amplitude"], found["frequency"]
     tail_level = float(numpy.mean(found["state"]["tail"]))
     gammas = node_isf(found["gamma"])
@@ -453,30 +665,19 @@ def main():
     for name, value in found["linearity"].items():
         print(f"isf_{name}_linearity_pct = {100 * value:.2f}")
 
-    # AM-to-FM and Kvco
-    coefficient, tuned, plant = amfm(corner, vg)
-    for vtune, value in coefficient.items():
-        print(f"amfm_vt{int(round(10 * vtune)):02d}_mhz_per_v = {value / 1e6:.2f}")
-    conversion = largest(list(coefficient.values()))
-    print(f"amfm_mhz_per_v = {conversion / 1e6:.2f}")
-    steepest, slopes = kvco(tuned)
-    print(f"kvco_low_mhz_per_v = {slopes[0] / 1e6:.1f}")
-    print(f"kvco_high_mhz_per_v = {slopes[1] / 1e6:.1f}")
-    print(f"kvco_mhz_per_v = {steepest / 1e6:.1f}")
-    print(f"plant_gain_vv = {plant:.3f}")
-
     # device and tank noise
     ratio = rppd_check(corner)
     print(f"rppd_noise_ratio = {ratio:.3f}")
     if not 0.9 < ratio < 1.1:
         raise phase_noise.NoiseError(f"rppd gives {ratio:.3f} of 4kT/R in .noise, so no noise figure is trusted")
     core = core_devices(corner.netlist.read_text())
-    white, slow, tail_capacitance, tail_current = sampled_noise(corner, found["state"], gammas, frequency_hz)
+    white, slow, tail_capacitance, tail_current = sampled_noise(corner, code, vtune, found["state"], gammas,
+                                                                frequency_hz)
     terms, flicker, reference = isf_terms(white, slow, gammas, core)
     print(f"pn_tail_ma = {1e3 * tail_current:.3f}")
 
     # slow nodes
-    loop_white, loop_flicker, forward = loop_noise(corner, found["state"], amplitude)
+    loop_white, loop_flicker, forward = loop_noise(corner, code, vtune, found["state"], amplitude)
     loop_gain = -forward * plant
     shaping = plant ** 2 / numpy.abs(1 + loop_gain) ** 2
     print(f"loop_gain_1mhz = {abs(loop_gain[-1]):.4f}")
