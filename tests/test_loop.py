@@ -106,8 +106,8 @@ class Settled(unittest.TestCase):
 class Guess(unittest.TestCase):
 
     def test_guess_follows_the_supply(self):
-        self.assertAlmostEqual(loop.guess(1.20), 0.61)
-        self.assertAlmostEqual(loop.guess(1.14), 0.665)
+        self.assertAlmostEqual(loop.guess(1.20), 0.6155)
+        self.assertAlmostEqual(loop.guess(1.14), (0.729 + 0.6155) / 2)
         self.assertGreater(loop.guess(1.08), loop.guess(1.32))
 
     def test_hold_lines_release_at_the_given_time(self):

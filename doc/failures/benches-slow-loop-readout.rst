@@ -25,9 +25,15 @@ en is high from the operating point, so the OTA runs at its steady current, vg
 is held by a source, and a secant moves vg until the current that the source
 takes settles at zero. The first held runs read the current at 150 ns and found
 it still falling from 870 nA (tt, extracted core): the tank starts from no
-swing, so the OTA starts off balance and its mirror node settles with a time
-constant near 100 ns. The held runs now last 300 ns, start vfb at vset, and
-extrapolate the current from three 50 ns windows as one exponential.
+swing, so the OTA starts off balance and its mirror node settles over several
+hundred ns. Starting vfb alone at vset did not help: the detector's peak node
+still started at its no-swing level, vfb jumped to 0.57 V as the swing arrived
+and took 300 ns to come back, and the held current settled at +30 nA where an
+extrapolation from 300 ns had read zero (1.5 mV of vg, tt, 10 ps step). The
+held runs now start both vfb and the peak node at the levels of a balanced
+loop (vfb at vset, the peak node at vset over the network's ratio), and the
+held current then lies within 2 nA of its final value after 50 ns. Each held
+run lasts 200 ns and extrapolates the current from three 50 ns windows.
 
 The startup bench runs for 7.5 us, five steady time constants after the window,
 and its drift guard compares the final amplitude with the one 2 us earlier. The

@@ -17,10 +17,12 @@ into the vg capacitor. A secant on that current finds the point.
 i_hold falls as vg rises (a larger amplitude raises vfb and the OTA pulls vg
 down), so a rising current is a reversed loop and stops the search.
 
-The tank starts from no swing, so the OTA starts far off balance, and its
+The tank starts from no swing, so the detector's peak node and the ratio
+network start far from their swing's levels and the OTA off balance, and its
 mirror node (0.55 um nMOS at 1.7 uA, with the idle window halves' gates on it)
-then settles with a time constant near 90 ns. vfb starts at vset's operating
-point to keep that first step small, and the held current is read in three
+then settles over several hundred ns. The peak node and vfb therefore start
+at the levels that a balanced loop gives them (vfb at vset), which leaves the
+held current within 2 nA of its final value after 50 ns. It is read in three
 equal windows and extrapolated to its settled value as one exponential.
 """
 
@@ -34,12 +36,13 @@ from . import bench, spice, tune, waveform
 
 # Regulated vg of the typical devices at the three supplies of the corners, the
 # search's first guess
-GUESS = ((1.08, 0.72), (1.20, 0.61), (1.32, 0.49))
+GUESS = ((1.08, 0.729), (1.20, 0.6155), (1.32, 0.5014))
 
-HOLD_STOP = 300e-9       # each held run
+HOLD_STOP = 200e-9       # each held run
 HOLD_WINDOW = 50e-9      # three windows of this length end the run
+PEAK_RATIO = (319.6 + 450.5) / 450.5   # wt_detector's pk over vfb, xrd1 and xrd2
 SETTLED = 2e-9           # A, windows that differ by less are taken as settled
-RELEASE = 450e-9         # the step run lets vg go here
+RELEASE = 200e-9         # the step run lets vg go here
 NOMINAL_SLOPE = -20e-6   # A/V, held current against vg at tt, for the second trial
 FIRST_STEP = 2e-3        # least move to the second trial, for a usable secant
 LARGEST_MOVE = 60e-3     # a secant move is clipped to this
@@ -135,9 +138,9 @@ def parameters(corner):
 
 
 def deck(corner, vg, vset, release=None, **times):
-    """The whole circuit with en high, vg held, vfb started at vset and a kick across the tank."""
+    """The whole circuit with en high, vg held, the detector started balanced and a kick across the tank."""
     return (spice.whole_circuit(corner, {**parameters(corner), **times}) + tune.KICK + "\n"
-            + held(vg, release) + f".ic v(xdut.vfb)={vset:.6f}\n")
+            + held(vg, release) + f".ic v(xdut.vfb)={vset:.6f} v(xdut.xdet.pk)={PEAK_RATIO * vset:.6f}\n")
 
 
 def operating_vset(corner, **times):
@@ -202,7 +205,7 @@ def amp(corner):
 # a time constant of 1.35 us, so 7 us is five of them and a little more. The
 # step's own time constant is printed (tau_up_ns, tau_down_ns), and the windows
 # in its units (windows_tau).
-STEP_SETTLE = 0.6e-6
+STEP_SETTLE = 0.8e-6
 STEP_WINDOW = 7e-6
 REFERENCE = 0.25
 STEPS = {"up": (REFERENCE, 1.1), "down": (1.1 * REFERENCE, 1 / 1.1)}
@@ -212,7 +215,7 @@ def step_run(corner, direction):
     """One reference step on the closed loop, from its own balance point.
 
     vg is held at the balance point until the OTA has settled, then let go, and
-    the step follows after 600 ns of closed loop.
+    the step follows after 800 ns of closed loop.
     """
     corner = copy.copy(corner)
     corner.folder = corner.folder / direction
