@@ -49,6 +49,17 @@ class Balance(unittest.TestCase):
             measure, _ = plant(0.50, transconductance)
             self.assertAlmostEqual(loop.balance(measure, 0.53)[0], 0.50, delta=0.2e-3)
 
+    def test_noisy_current_found(self):
+        clean, calls = plant(0.6169)
+        scatter = [8e-9, -8e-9, 6e-9, -5e-9, 7e-9, -7e-9]
+
+        def measure(vg, attempt):
+            current, figures = clean(vg, attempt)
+            return current + scatter[attempt], figures
+
+        vg, _, _ = loop.balance(measure, 0.6155)
+        self.assertAlmostEqual(vg, 0.6169, delta=0.6e-3)
+
     def test_quiet_tank_moves_vg_up(self):
         measure, calls = plant(0.66, threshold=0.60)
         vg, _, _ = loop.balance(measure, 0.57)
@@ -91,8 +102,9 @@ class Settled(unittest.TestCase):
         self.assertAlmostEqual(loop.settled(*self.windows(20e-9, 1000e-9, 120e-9)), 20e-9, delta=0.5e-9)
         self.assertAlmostEqual(loop.settled(*self.windows(20e-9, -1000e-9, 120e-9)), 20e-9, delta=0.5e-9)
 
-    def test_settled_current_kept(self):
-        self.assertEqual(loop.settled(40e-9, 40.5e-9, 40.2e-9), 40.2e-9)
+    def test_noisy_settled_current_averaged(self):
+        self.assertAlmostEqual(loop.settled(139.6e-9, 152.4e-9, 146.1e-9), 149.25e-9, delta=1e-12)
+        self.assertAlmostEqual(loop.settled(-9.5e-9, -9.6e-9, -17.1e-9), -13.35e-9, delta=1e-12)
 
     def test_growing_current_fails(self):
         with self.assertRaises(waveform.MeasureError):

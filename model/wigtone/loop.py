@@ -41,7 +41,7 @@ GUESS = ((1.08, 0.729), (1.20, 0.6155), (1.32, 0.5014))
 HOLD_STOP = 200e-9       # each held run
 HOLD_WINDOW = 50e-9      # three windows of this length end the run
 PEAK_RATIO = (319.6 + 450.5) / 450.5   # wt_detector's pk over vfb, xrd1 and xrd2
-SETTLED = 2e-9           # A, windows that differ by less are taken as settled
+NOISE = 20e-9            # A, window means scatter by up to this with the tank noise and mismatch
 RELEASE = 200e-9         # the step run lets vg go here
 NOMINAL_SLOPE = -20e-6   # A/V, held current against vg at tt, for the second trial
 FIRST_STEP = 2e-3        # least move to the second trial, for a usable secant
@@ -66,8 +66,10 @@ def balance(measure, first, tries=TRIES, tolerance=TOLERANCE):
 
     measure(vg, attempt) returns (held current, figures), where figures holds
     at least "amplitude" (V). Returns (vg, figures, trials): each figure is
-    interpolated at vg between the two trials that the last secant used, and
-    trials lists (vg, current, figures).
+    interpolated at vg between the two trials nearest it, and trials lists
+    (vg, current, figures). The zero comes from a straight line fitted to the
+    last three trials, because the held current scatters by some nA and a
+    secant through two close trials can take the wrong sign from that.
     """
     trials = []
     vg = first
@@ -82,36 +84,45 @@ def balance(measure, first, tries=TRIES, tolerance=TOLERANCE):
             move = -current / NOMINAL_SLOPE
             vg += numpy.sign(move) * numpy.clip(abs(move), FIRST_STEP, LARGEST_MOVE)
             continue
-        (v1, i1, f1), (v2, i2, f2) = _pair(live)
-        if v1 == v2 or i1 == i2:
+        recent = live[-3:]
+        levels = numpy.array([trial[0] for trial in recent])
+        currents = numpy.array([trial[1] for trial in recent])
+        if numpy.ptp(levels) == 0 or numpy.ptp(currents) == 0:
             raise waveform.MeasureError("the held current does not change with vg")
-        slope = (i2 - i1) / (v2 - v1)
-        if slope > 0:
+        slope, offset = numpy.polyfit(levels, currents, 1)
+        if slope >= 0:
             raise waveform.MeasureError(f"the held current rises with vg ({slope:.3g} A/V): the loop's sign is reversed")
-        found = v2 - i2 / slope
-        if abs(found - v2) <= tolerance:
-            share = (found - v2) / (v2 - v1)
-            return float(found), {name: f2[name] + (f2[name] - f1[name]) * share for name in f2}, trials
-        vg = float(v2 + numpy.clip(found - v2, -LARGEST_MOVE, LARGEST_MOVE))
+        found = -offset / slope
+        near = sorted(live, key=lambda trial: abs(trial[0] - found))
+        if abs(found - near[0][0]) <= tolerance:
+            return float(found), _interpolated(near, found), trials
+        vg = float(near[0][0] + numpy.clip(found - near[0][0], -LARGEST_MOVE, LARGEST_MOVE))
     raise waveform.MeasureError(f"no balance point within {1e3 * tolerance:.1f} mV of vg after {tries} runs: "
                                 + ", ".join(f"{1e3 * v:.1f} mV -> {1e9 * i:.1f} nA" for v, i, _ in trials))
 
 
-def _pair(live):
-    """The two trials for the next secant: the last one and, where the current
-    has changed sign, the nearest one across zero, else the one before it."""
-    last = live[-1]
-    across = [trial for trial in live[:-1] if numpy.sign(trial[1]) != numpy.sign(last[1])]
-    other = min(across, key=lambda trial: abs(trial[0] - last[0])) if across else live[-2]
-    return other, last
+def _interpolated(near, vg):
+    """Figures at vg, on the line through the nearest trial and the nearest one at another vg."""
+    first = near[0]
+    others = [trial for trial in near[1:] if trial[0] != first[0]]
+    if not others:
+        return dict(first[2])
+    second = others[0]
+    share = (vg - first[0]) / (second[0] - first[0])
+    return {name: first[2][name] + (second[2][name] - first[2][name]) * share for name in first[2]}
 
 
 def settled(first, second, third):
-    """Final value of a quantity that settles as one exponential, from its means
-    over three equal, adjacent windows."""
+    """Final value of the held current from its means over three equal,
+    adjacent windows.
+
+    Where both changes lie within the current's noise, the mean of the last two
+    windows is taken. A larger change must shrink as one exponential does, and
+    is extrapolated.
+    """
     early, late = second - first, third - second
-    if abs(late) < SETTLED:
-        return third
+    if abs(early) <= NOISE and abs(late) <= NOISE:
+        return (second + third) / 2
     ratio = late / early if early else numpy.inf
     if not 0 < ratio < 0.9:
         raise waveform.MeasureError(f"the held current does not settle as one exponential "
