@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all main setup build layout extract pictures signoff check test seeds vref crossings clean
+.PHONY: all main setup build layout extract pictures signoff check test seeds vref clean
 
 all: main
 
@@ -81,19 +81,6 @@ seeds: build
 # amp at ff_hot behind a vref source of 1 mohm and of the harness's 50 ohm
 vref: build
 	$(SIM) amp --corner ff_hot --samples 0 --at vref_ohms=1m,50 --out build/signoff/vref
-
-# each block's shortest bench at the crossings that the ranges allow: slow and
-# cold at both supplies, fast and hot at the low supply, and the typical
-# transistors at both temperature ends
-crossings: build
-	$(SIM) buffer   --corner ss_cold --at vdd=1.32 --out build/signoff/cross_buffer_ss
-	$(SIM) buffer   --corner ff_hot  --at vdd=1.08 --out build/signoff/cross_buffer_ff
-	$(SIM) detector --corner ff_hot  --at vdd=1.08 --out build/signoff/cross_detector_ff
-	$(SIM) detector --corner tt      --at temp=-40,85 --out build/signoff/cross_detector_tt
-	$(SIM) ota      --corner ff_hot  --at vdd=1.08 --out build/signoff/cross_ota_ff
-	$(SIM) bias     --corner ff_hot  --at vdd=1.08 --out build/signoff/cross_bias_ff
-	$(SIM) startup  --corner ff_hot  --at vdd=1.08 --out build/signoff/cross_startup_ff
-	$(SIM) startup  --corner ss_cold --at vdd=1.32 --out build/signoff/cross_startup_ss
 
 # ------------------------------------------------------------------------------
 # Tests

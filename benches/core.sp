@@ -3,12 +3,13 @@ wigtone core bench: open-loop amplitude against vg
 * core.sp    Open-loop amplitude against vg, up and down
 * ------------------------------------------------------------------------------
 
-* The loop is opened at vg, which a 100 ohm source steps from 0.35 V to 0.75 V
-* and back in 20 mV steps. The tank carries every block but the OTA.
+* The loop is opened at vg, which a 100 ohm source steps up by 0.4 V and back
+* in 20 mV steps, from 0.35 V, or from 0.45 V at the low supply, where code 7
+* needs more than 0.75 V for 500 mV. The tank carries every block but the OTA.
 
 .param code=0 vtune=0.1 seed_level=10n
 .param bit0='code - 2*floor(code/2)' bit1='floor(code/2) - 2*floor(code/4)' bit2='floor(code/4)'
-.param vg_low=0.35 vg_step=20m dwell=30n settle=300n
+.param vg_low={vdd < 1.14 ? 0.45 : 0.35} vg_step=20m dwell=30n settle=300n
 
 .include ../ip/wt_core.sp
 .include ../ip/wt_bank.sp

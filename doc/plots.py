@@ -28,6 +28,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 BAND = (2400, 2483.5)
 SIZE = (6.0, 3.4)
 DPI = 90
+FLOOR = -140             # dBc/Hz, bottom of the phase-noise bars
 
 
 def envelope(path):
@@ -132,13 +133,13 @@ def phase_noise(spec):
     width = 0.27
     for index, corner in enumerate(CORNERS):
         figures = logged(spec / "pn" / corner / "command.log")
-        axes.bar(numpy.arange(len(terms)) + (index - 1) * width, [figures[term] for term in terms], width,
-                 bottom=0, label=corner)
+        axes.bar(numpy.arange(len(terms)) + (index - 1) * width, [figures[term] - FLOOR for term in terms], width,
+                 bottom=FLOOR, label=corner)
     axes.axhline(-112, color="k", linewidth=0.8)
     axes.set_xticks(numpy.arange(len(terms)))
-    axes.set_xticklabels([term[3:-4] for term in terms], rotation=30, fontsize=8)
+    axes.set_xticklabels([term[3:-4].replace("1mhz", "total") for term in terms], rotation=30, fontsize=8)
     axes.set_ylabel("dBc/Hz at 1 MHz")
-    axes.set_ylim(-140, -100)
+    axes.set_ylim(FLOOR, -100)
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3, axis="y")
     save(figure, "phase_noise.png")

@@ -110,6 +110,10 @@ class Settled(unittest.TestCase):
         with self.assertRaises(waveform.MeasureError):
             loop.settled(10e-9, 40e-9, 100e-9)
 
+    def test_far_current_steers_either_sign(self):
+        self.assertEqual(loop.settled(396.4e-9, 432.3e-9, 465.8e-9), 465.8e-9)
+        self.assertEqual(loop.settled(-396.4e-9, -432.3e-9, -465.8e-9), -465.8e-9)
+
     def test_ringing_current_fails(self):
         with self.assertRaises(waveform.MeasureError):
             loop.settled(10e-9, 60e-9, 30e-9)

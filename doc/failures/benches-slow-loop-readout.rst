@@ -47,3 +47,10 @@ the 500 ns before each step (tt, schematic of the other blocks). At 10 ps the
 swing at a given vg is 1.9% smaller than at 7 ps (496.8 against 506.2 mV at vg
 = 615.5 mV), so the loop's balance moves to vg = 620.0 mV, where it settles at
 509.4 mV. The step bench now searches at the step of its own run.
+
+With the peak node started balanced, the first whole CI run still stopped 38
+of the 63 amp runs: the three window means of a settled held current scatter
+by up to 15 nA (seeded tank noise and mismatch), and the extrapolation took
+that scatter for a slope and refused it. Window means within 20 nA of each
+other are now averaged, and the zero comes from a line fitted to the last three
+held runs rather than from a secant through two close ones.

@@ -1,5 +1,5 @@
-Phase noise at tt: out of reach in three attempts
-=================================================
+Phase noise: out of reach in three attempts
+===========================================
 
 Observed
 --------
@@ -56,10 +56,33 @@ in the 500 ns before each step) does not allow, or with a quieter ratio
 network at several times the detector's current. The tail reference term sits
 near the thermal floor of a weak-inversion mirror at 0.4 mA.
 
+Judged over the band
+--------------------
+
+The pn bench was then changed to judge each corner at the bank code that the
+tune bench selects and at the largest AM-to-FM coefficient inside that code's
+band, which a sweep of vtune finds. This moved the worst case. In the CI run of
+2026-12-23 (extracted core and bank, model estimate) the corners give the
+following figures.
+
+=======  ====  ===============  =========  ==========  ==========  ==========
+Corner   Code  Band (vtune, V)  AM-to-FM   Loop        Tail ref.   Total
+=======  ====  ===============  =========  ==========  ==========  ==========
+tt       6     0.682 to 0.870   91.1       -112.0      -116.1      -109.7
+ss_cold  4     0.450 to 0.625   115.8      -111.0      -114.3      -108.6
+ff_hot   7     0.786 to 0.989   109.1      -108.6      -114.4      -107.0
+=======  ====  ===============  =========  ==========  ==========  ==========
+
+The coefficient is in MHz/V and the terms in dBc/Hz at 1 MHz. At every
+corner the selected band now lies on or next to the varactor's steep C-V
+transition, so ss_cold and ff_hot, which met -112 dBc/Hz at code 4 and
+vtune 0.6 V, miss it as well. The loop term is the largest at every corner.
+
 Status
 ------
 
-The row stays unmet in signoff/pending with the best figure of attempt 2,
--106.4 dBc/Hz at tt. Meeting it needs a change of the architecture: a varactor
+The row stays unmet in signoff/pending at all three corners, at -109.7
+(tt), -108.6 (ss_cold) and -107.0 dBc/Hz (ff_hot) in the CI run of
+2026-12-23. Meeting it needs a change of the architecture: a varactor
 arrangement with less AM-to-FM conversion at the same tuning range, or a slow
 loop with a lower crossover and a longer step bench.

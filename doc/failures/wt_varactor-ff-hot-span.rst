@@ -28,9 +28,11 @@ Fix
 The varactors were widened to w = 450 um with 2.5 um fingers (ng = 180), which
 gives about 600 fF of swing-averaged span a side at ff_hot. The bank step was
 cut to 150 fF at tt (LSB capacitors of 177 fF) and the fixed capacitance was
-set to 0.99 pF across the tank, so the best codes at the three corners (2, 4
-and 5) sit near the middle of the code range. The best code now holds the band
-with 43.8 MHz to spare at ff_hot, 50.6 MHz at ss_cold and 69.7 MHz at tt.
+set to 0.99 pF across the tank, so the best codes of the tank bench at the
+three corners (2, 4 and 5) sit near the middle of the code range. On the whole
+circuit, with the extracted core and bank and the wire loads, the tune bench
+selects codes 6 (tt), 4 (ss_cold) and 7 (ff_hot), which hold the band with
+70.1, 59.4 and 49.6 MHz to spare (CI run of 2026-12-23).
 
 Runs
 ----

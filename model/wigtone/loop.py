@@ -10,7 +10,7 @@ the start window's operating point. Here en is high from the operating point,
 so the start window's timer has run out and the OTA is at its steady current.
 The bench holds vg with a source and reads the current that the source takes
 from vg: at the balance point it is zero, because the OTA then puts no current
-into the vg capacitor. A secant on that current finds the point.
+into the vg capacitor. A line fitted to the held runs finds the point.
 
     i_hold(vg) = i_ota(vfb(A(vg)) - vset) + i_leak(vg),   balance: i_hold = 0
 
@@ -22,8 +22,8 @@ network start far from their swing's levels and the OTA off balance, and its
 mirror node (0.55 um nMOS at 1.7 uA, with the idle window halves' gates on it)
 then settles over several hundred ns. The peak node and vfb therefore start
 at the levels that a balanced loop gives them (vfb at vset), which leaves the
-held current within 2 nA of its final value after 50 ns. It is read in three
-equal windows and extrapolated to its settled value as one exponential.
+held current near its final value after 50 ns. It is read in three equal
+windows, and averaged, or extrapolated as one exponential where it still moves.
 """
 
 import concurrent.futures
@@ -42,10 +42,11 @@ HOLD_STOP = 200e-9       # each held run
 HOLD_WINDOW = 50e-9      # three windows of this length end the run
 PEAK_RATIO = (319.6 + 450.5) / 450.5   # wt_detector's pk over vfb, xrd1 and xrd2
 NOISE = 20e-9            # A, window means scatter by up to this with the tank noise and mismatch
+FAR = 150e-9             # A, a held current beyond this lies over 5 mV of vg from the balance
 RELEASE = 200e-9         # the step run lets vg go here
 NOMINAL_SLOPE = -20e-6   # A/V, held current against vg at tt, for the second trial
-FIRST_STEP = 2e-3        # least move to the second trial, for a usable secant
-LARGEST_MOVE = 60e-3     # a secant move is clipped to this
+FIRST_STEP = 2e-3        # least move to the second trial, for a usable slope
+LARGEST_MOVE = 60e-3     # a move is clipped to this
 TOLERANCE = 0.5e-3       # vg to 0.5 mV, the figures then come from the two nearest runs
 QUIET = 0.2              # below this amplitude (V) the kick did not start the tank
 TRIES = 6
@@ -117,12 +118,15 @@ def settled(first, second, third):
     adjacent windows.
 
     Where both changes lie within the current's noise, the mean of the last two
-    windows is taken. A larger change must shrink as one exponential does, and
-    is extrapolated.
+    windows is taken. Far from the balance point the last window is taken, since
+    there the current only steers the next trial. Otherwise the change must
+    shrink as one exponential does, and is extrapolated.
     """
     early, late = second - first, third - second
     if abs(early) <= NOISE and abs(late) <= NOISE:
         return (second + third) / 2
+    if min(first, second, third) > FAR or max(first, second, third) < -FAR:
+        return third
     ratio = late / early if early else numpy.inf
     if not 0 < ratio < 0.9:
         raise waveform.MeasureError(f"the held current does not settle as one exponential "
