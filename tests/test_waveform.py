@@ -344,6 +344,25 @@ class OpenLoop(unittest.TestCase):
         figures = bench.core(vectors)
         self.assertLess(figures["core_hysteresis_mv"], 3)
 
+    def test_start_from_rest_across_the_target_leaves_the_gain(self):
+        vectors = staircase(gain=2.0, threshold=0.7)
+        time, vg = vectors["time"], vectors["vg"]
+        rising = time < 21 * 50e-9
+        # the rising curve stays at rest until the amplitude would reach 0.55 V,
+        # so two rising steps straddle 0.5 V from 0 to 0.56 V
+        amplitude = 2.0 * numpy.clip(vg - 0.7, 0, None)
+        amplitude = numpy.where(rising & (amplitude < 0.55), 0.0, amplitude)
+        vectors["tank"] = enveloped(time, amplitude + 1e-4)
+        figures = bench.core(vectors)
+        self.assertAlmostEqual(figures["core_gain_vv"], 2.0, delta=0.05)
+        self.assertAlmostEqual(figures["core_vg500_mv"], 950, delta=3)
+
+    def test_gain_of_the_falling_curve_either_way(self):
+        steeper = bench.core(staircase(gain=4.0, threshold=0.8))
+        flatter = bench.core(staircase(gain=1.25, threshold=0.6))
+        self.assertAlmostEqual(steeper["core_gain_vv"], 4.0, delta=0.1)
+        self.assertAlmostEqual(flatter["core_gain_vv"], 1.25, delta=0.04)
+
     def test_fold_is_not_monotonic(self):
         self.assertEqual(bench.core(staircase(dip=17))["core_monotonic"], 0.0)
 

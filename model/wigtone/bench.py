@@ -121,7 +121,9 @@ def plateaus(time, level, least=20e-9, jump=2e-3):
 def core(vectors, target=0.5, window=15e-9):
     """Open-loop amplitude against vg, from a staircase up and back down.
 
-    Hysteresis is read where the rising curve lies within 30% of the target.
+    The gain at the target and the vg that gives it come from the falling
+    curve; hysteresis is read where the rising curve lies within 30% of the
+    target.
 
     The amplitude of each step is the mean peak of the whole cycles in its last
     15 ns. Where the tank does not oscillate and no whole cycle is found, it is
@@ -160,11 +162,18 @@ def core(vectors, target=0.5, window=15e-9):
         raise waveform.MeasureError("vg does not climb and then fall step by step")
     if not up.min() < target < up.max():
         raise waveform.MeasureError(f"the rising curve never crosses {target:g} V")
+    if not down.min() < target < down.max():
+        raise waveform.MeasureError(f"the falling curve never crosses {target:g} V")
 
-    crossing = int(numpy.nonzero(up > target)[0][0])
-    gain = (up[crossing] - up[crossing - 1]) / (up_levels[crossing] - up_levels[crossing - 1])
-    vg_target = numpy.interp(target, up[crossing - 1:crossing + 1], up_levels[crossing - 1:crossing + 1])
-    band = (up > 0.4) & (up < 0.6)
+    # The gain is read on the falling curve. Each of its steps starts from an
+    # oscillating tank and settles within the dwell, while a rising step can
+    # start the tank from rest: where that start lies near the target, the
+    # dwell ends with the tank still growing, and two rising steps straddle
+    # the target with one of them short (ff_hot code 7: 3, 257 and 520 mV).
+    crossing = int(numpy.nonzero(down > target)[0][0])
+    gain = (down[crossing] - down[crossing - 1]) / (down_levels[crossing] - down_levels[crossing - 1])
+    vg_target = numpy.interp(target, down[crossing - 1:crossing + 1], down_levels[crossing - 1:crossing + 1])
+    band = (down > 0.4) & (down < 0.6)
 
     # Class C starts hard: on the way up the tank jumps from rest to about
     # 300 mV, and on the way down it fades out below that. The hysteresis that
@@ -172,7 +181,7 @@ def core(vectors, target=0.5, window=15e-9):
     regulated = (up > 0.7 * target) & (up < 1.3 * target)
     if not regulated.any():
         raise waveform.MeasureError("no rising step lies within 30% of the regulated amplitude")
-    slopes = numpy.diff(up) / numpy.diff(up_levels)
+    slopes = numpy.diff(down) / numpy.diff(down_levels)
     slopes = slopes[band[1:] & band[:-1]]
     oscillating = up > 0.05
     rising = numpy.all(numpy.diff(up[oscillating]) > 0)
