@@ -54,3 +54,14 @@ by up to 15 nA (seeded tank noise and mismatch), and the extrapolation took
 that scatter for a slope and refused it. Window means within 20 nA of each
 other are now averaged, and the zero comes from a line fitted to the last three
 held runs rather than from a secant through two close ones.
+
+In the second whole CI run the step bench held the balance point for 800 ns of
+closed loop before each step, and the amplitude still drifted by 1.28% of the
+step before the step down at tt (the row allows 1%). At ff_hot the same deck
+gave 1.32% up and 1.14% down: vg fell by 0.44 mV over the 800 ns, an
+exponential with the loop's time constant of about 1 us from a balance point
+known to about 0.7 mV of vg, the held current's scatter divided by its slope
+(16.6 nA/mV). The closed loop now runs for 2 us before the step, and the drift
+is 0.08 and 0.03% at tt, 0.32 and 0.20% at ss_cold and 0.29 and 0.31% at
+ff_hot, up and down (``signoff sim signoff/wigtone.toml step`` at each corner,
+extracted core and bank).

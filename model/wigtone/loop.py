@@ -219,8 +219,12 @@ def amp(corner):
 # core_plant_gain allows (1.9 V/V, 0.38 V/V at vfb) takes it to about 118 kHz,
 # a time constant of 1.35 us, so 7 us is five of them and a little more. The
 # step's own time constant is printed (tau_up_ns, tau_down_ns), and the windows
-# in its units (windows_tau).
-STEP_SETTLE = 0.8e-6
+# in its units (windows_tau). Before the step the closed loop runs for 2 us,
+# about two of its time constants: the balance point is known to about 1 mV of
+# vg, from the held current's scatter, and after 800 ns the amplitude still
+# moved by 0.64 mV over the 500 ns before the step down (tt, CI run of
+# 2026-12-23), 1.28% of the step.
+STEP_SETTLE = 2.0e-6
 STEP_WINDOW = 7e-6
 REFERENCE = 0.25
 STEPS = {"up": (REFERENCE, 1.1), "down": (1.1 * REFERENCE, 1 / 1.1)}
@@ -230,7 +234,7 @@ def step_run(corner, direction):
     """One reference step on the closed loop, from its own balance point.
 
     vg is held at the balance point until the OTA has settled, then let go, and
-    the step follows after 800 ns of closed loop.
+    the step follows after STEP_SETTLE of closed loop.
     """
     corner = copy.copy(corner)
     corner.folder = corner.folder / direction
