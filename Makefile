@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all main setup build layout extract pictures signoff check test seeds vref clean
+.PHONY: all main setup build layout extract pictures signoff check test seeds vref plots clean
 
 all: main
 
@@ -81,6 +81,11 @@ seeds: build
 # amp at ff_hot behind a vref source of 1 mohm and of the harness's 50 ohm
 vref: build
 	$(SIM) amp --corner ff_hot --samples 0 --at vref_ohms=1m,50 --out build/signoff/vref
+
+# the datasheet's curves from the last whole sign-off run (doc/plots.py)
+plots:
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/plots.py build/signoff/wigtone
 
 # ------------------------------------------------------------------------------
 # Tests

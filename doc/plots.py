@@ -79,6 +79,7 @@ def steps(spec):
     axes.set_xlabel("time from the reference step (us)")
     axes.set_ylabel("tank peak (mV, differential)")
     axes.set_xlim(-0.5, 7)
+    axes.set_ylim(450, 600)
     axes.legend(ncol=3, fontsize=7)
     axes.grid(alpha=0.3)
     save(figure, "steps.png")
