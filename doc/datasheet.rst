@@ -59,8 +59,8 @@ The pins of the top level ``wigtone`` are listed in the following table.
 3 Electrical characteristics
 ----------------------------
 
-Every figure below comes from the CI run of 2026-12-23 (``make check`` on a
-clean clone), with the core and the bank simulated from their extracted
+Every figure below comes from the CI run of 2026-12-23, 19:09 UTC (``make check``
+on a clean clone), with the core and the bank simulated from their extracted
 layouts and the other blocks as schematics, unless a line names another run.
 The phase-noise figures are estimates of the model in ``model/wigtone/pn.py``.
 The figures are listed in the following table.
@@ -107,13 +107,13 @@ The figures are listed in the following table.
    * - Overshoot of a 10% vref step (%)
      - at most 15
      - 0.96
-     - 1.19
-     - not measured
+     - 1.23
+     - 0.82
    * - Ripple (%)
      - at most 2
-     - 0.30
+     - 0.18
      - 0.27
-     - not measured
+     - 0.18
    * - Phase noise at 1 MHz (dBc/Hz, model)
      - at most -112
      - -109.7
@@ -128,8 +128,24 @@ The figures are listed in the following table.
 4 Typical curves
 ----------------
 
+The envelope of the tank from enable, at each corner (startup bench, CI run of 2026-12-23, 19:09 UTC,
+extracted core and bank), is shown in the following figure.
+
+.. image:: startup.png
+
+The envelope around a 10% reference step up and the step back, each from its
+own balance point (step bench, same run), is shown in the following figure.
+
+.. image:: steps.png
+
+The open-loop amplitude against vg at tt, up and back down in 20 mV steps
+(core bench, same run), is shown in the following figure. The rising curves
+jump where the tank starts from rest within a step's dwell.
+
+.. image:: open_loop.png
+
 The frequency range of each bank code over vtune 0.1 to 1.1 V (tune bench,
-CI run of 2026-12-23), with the band edges, is shown in the following figure.
+same run), with the band edges, is shown in the following figure.
 
 .. image:: tuning.png
 
@@ -138,9 +154,8 @@ with the specification's limit, are shown in the following figure.
 
 .. image:: phase_noise.png
 
-The curves are drawn by ``doc/plots.py`` from the run's folder. Its startup,
-step and open-loop curves wait for a whole run in which every bench gives its
-waveforms.
+The curves are drawn by ``doc/plots.py`` from the run's folder
+(``make plots``).
 
 5 Runs outside CI
 -----------------
@@ -165,7 +180,7 @@ The runs that are make targets outside CI are listed in the following table.
 --------------
 
 Phase noise misses -112 dBc/Hz at every corner in the model estimate, by 2.3
-to 5.0 dB. The step bench was not measured at ff_hot in the CI run of
-2026-12-23, the core bench not at ss_cold code 7, and the drift before the
-step down was 1.28% of the step at tt. Each stands in ``signoff/pending``
-with its reason.
+to 5.0 dB, and stands in ``signoff/pending`` with its reason. The drawn core's
+wiring misses the project's own 720 fF budget at 757.5 fF, also listed. The
+start-up time changes by 24 ns over a hundredfold change of the seed level
+(``make seeds``), against the 10 ns that the design review asks for (R6).

@@ -32,7 +32,7 @@ listed in the following table.
      - core bench, vg stepped up and down in 20 mV steps at codes 0 and 7 and
        vtune 0.1 and 1.1 V: rows core_single_valued, core_hysteresis and
        core_plant_gain
-     - core_single_valued and core_hysteresis met where run (hysteresis at most 12.3 mV); core_plant_gain 2.3 to 3.6 V/V except 13.2 V/V at ff_hot code 7 vtune 0.1 V, listed; ss_cold code 7 not measured, listed.
+     - Met at every corner, codes 0 and 7 and vtune 0.1 and 1.1 V (CI run of 2026-12-23, 19:09 UTC): single-valued everywhere, hysteresis 2.2 to 12.3 mV, plant gain 1.99 to 3.38 V/V, read on the falling staircase (failure note "Benches: open-loop gain read across the tank's start from rest").
    * - R2
      - With the loop crossing at 1 to 3 MHz, OTA and network noise reaches
        1 MHz offset through the varactor's AM-to-FM conversion.
@@ -113,13 +113,13 @@ listed in the following table.
        drifts by less than 1% of the step over 500 ns.
      - ota bench: rows ota_margin_steady and ota_margin_window; step bench:
        rows step_drift_up and step_drift_down
-     - ota_pm_slow_hi_deg 82.3 to 83.1 and ota_pm_fast_hi_deg 73.7 to 74.1 degrees, met; step_drift_up 0.30 and 0.16%, met; step_drift_down 1.28% at tt, missed and listed; ff_hot not measured, listed.
+     - ota_pm_slow_hi_deg 82.3 to 83.1 and ota_pm_fast_hi_deg 73.7 to 74.1 degrees, met (CI run of 2026-12-23); step_drift_up 0.08, 0.32 and 0.29% and step_drift_down 0.03, 0.20 and 0.31% (tt, ss_cold, ff_hot), met (CI run of 2026-12-23, 19:09 UTC), after 2 us of closed loop before each step.
    * - R12
      - CI time argued from the longest run.
      - medium
      - CI budgeted in runs and time steps.
      - the run table of the README
-     - 66.6 minutes wall for make check, 547 CPU-minutes of benches (README run table).
+     - 86.3 minutes wall for make check on 8 cores and 641 CPU-minutes (CI run of 2026-12-23, 19:09 UTC, README run table); the step bench spans 48 minutes of it.
    * - R13
      - A varactor gate-bias resistor adds noise.
      - medium
@@ -261,4 +261,4 @@ cases are listed in the following table.
        each from its own balance point, watched for 7 us.
      - step bench: rows step_windows (five of the step's own time
        constants) and step_drift_end
-     - step_windows 7.4 and 7.3 at tt and ss_cold; ff_hot not measured, listed.
+     - Met at every corner (CI run of 2026-12-23, 19:09 UTC): the step's time constant is 940, 947 and 992 ns (tt, ss_cold, ff_hot), step_windows 7.4, 7.4 and 7.0, step_drift_end at most 0.04%, overshoot 0.96, 1.23 and 0.82%.
