@@ -52,9 +52,48 @@ class Cycles(unittest.TestCase):
         tank = 0.05 + enveloped(time, 0.25)
         self.assertAlmostEqual(waveform.mean_peak(time, tank, 0, 50e-9), 0.25, delta=0.002)
 
+    def test_peak_of_coarse_samples(self):
+        # ten uneven points a cycle, where a parabola through the top three
+        # samples reads up to 1% low, depending on where they fall
+        time = sampled(100e-9, 10)
+        starts, _, peaks = waveform.cycle_peaks(time, enveloped(time, 0.5, 0.3))
+        inside = starts > 5e-9
+        self.assertAlmostEqual(peaks[inside].mean(), 0.5, delta=1e-4)
+        self.assertLess(numpy.ptp(peaks[inside]), 2e-4)
+
+    def test_coarse_peak_follows_the_envelope(self):
+        time = sampled(100e-9, 12)
+        small = waveform.mean_peak(time, enveloped(time, 0.25), 10e-9, 100e-9)
+        large = waveform.mean_peak(time, enveloped(time, 0.5), 10e-9, 100e-9)
+        self.assertAlmostEqual(large / small, 2.0, delta=0.005)
+
     def test_frequency(self):
         time = sampled(100e-9)
         self.assertAlmostEqual(waveform.frequency(time, enveloped(time, 0.5), 0, 100e-9) / F0, 1.0, delta=1e-4)
+
+    def test_trapezoidal_frequency(self):
+        # an ideal LC tank at 2.44 GHz, 10 ps steps: read 2435.24 MHz
+        step = 10e-12
+        read = 2 * numpy.arctan(numpy.pi * F0 * step) / (2 * numpy.pi * step)
+        self.assertAlmostEqual(read / 1e6, 2435.24, delta=0.02)
+        self.assertAlmostEqual(waveform.trapezoidal(read, step) / F0, 1.0, delta=1e-9)
+        self.assertGreater(waveform.trapezoidal(read, 2 * step), F0 * 1.005)
+
+    def test_trapezoidal_past_nyquist_fails(self):
+        with self.assertRaises(waveform.MeasureError):
+            waveform.trapezoidal(30e9, 20e-12)
+        with self.assertRaises(waveform.MeasureError):
+            waveform.trapezoidal(-F0, 10e-12)
+
+    def test_uniform_step(self):
+        time = numpy.concatenate([[0.0, 0.3e-12], numpy.arange(1, 2001) * 10e-12])
+        self.assertAlmostEqual(waveform.uniform_step(time, 1e-9, 20e-9), 10e-12, delta=1e-18)
+        with self.assertRaises(waveform.MeasureError):
+            waveform.uniform_step(time, 0.0, 20e-9)
+        with self.assertRaises(waveform.MeasureError):
+            waveform.uniform_step(sampled(20e-9), 1e-9, 20e-9)
+        with self.assertRaises(waveform.MeasureError):
+            waveform.uniform_step(time, 30e-9, 40e-9)
 
     def test_second_harmonic(self):
         time = sampled(50e-9, 80)

@@ -25,8 +25,11 @@ def rising_crossings(time, signal, level=0.0):
 def cycle_peaks(time, signal):
     """Per cycle between rising zero crossings: (start, end, peak), peak = (max - min) / 2.
 
-    Each extreme is refined by a parabola through its sample and the two
-    neighbours, because a transient keeps only a few tens of points a cycle.
+    Each extreme is refined by the sinusoid of the cycle's own period through
+    its sample and the two neighbours, because a transient keeps only ten to
+    forty points a cycle. A parabola there reads a peak that depends on where
+    the samples fall, which shows as false ripple of 0.1 to 0.2% at 30 to 40 ps
+    steps.
     """
     time, signal = _checked(time, signal)
     edges = rising_crossings(time, signal)
@@ -40,8 +43,9 @@ def cycle_peaks(time, signal):
     if not (counts >= 3).any():
         raise MeasureError("no cycle holds three samples")
 
-    highest = _refined(time, signal, _last_of_each(cycle, index, signal[index]))
-    lowest = _refined(time, signal, _last_of_each(cycle, index, -signal[index]))
+    omega = 2 * numpy.pi / numpy.diff(edges)
+    highest = _refined(time, signal, _last_of_each(cycle, index, signal[index]), omega, 1)
+    lowest = _refined(time, signal, _last_of_each(cycle, index, -signal[index]), omega, -1)
     used = numpy.nonzero(counts >= 3)[0]
     peaks = (highest[used] - lowest[used]) / 2
     return edges[used], edges[used + 1], peaks
@@ -56,18 +60,26 @@ def _last_of_each(cycle, index, value):
     return found
 
 
-def _refined(time, signal, index):
-    """Extreme of the parabola through each sample and its neighbours."""
+def _refined(time, signal, index, omega, sign):
+    """Extreme of c + a cos(w t) + b sin(w t) through each sample and its
+    neighbours, w being the angular frequency of the sample's cycle; the
+    sample itself where the fitted extreme lies outside the three samples."""
+    omega = omega[:len(index)]
     index = numpy.clip(index, 1, len(signal) - 2)
-    before, middle, after = signal[index - 1], signal[index], signal[index + 1]
-    early, late = time[index - 1] - time[index], time[index + 1] - time[index]
-    slope_before, slope_after = (before - middle) / early, (after - middle) / late
-    curve = (slope_before - slope_after) / (early - late)
-    slope = slope_before - curve * early
+    offsets = numpy.stack([time[index - 1], time[index], time[index + 1]], axis=1) - time[index][:, None]
+    angles = omega[:, None] * offsets
+    basis = numpy.stack([numpy.ones_like(angles), numpy.cos(angles), numpy.sin(angles)], axis=2)
+    values = numpy.stack([signal[index - 1], signal[index], signal[index + 1]], axis=1)
+    middle = signal[index]
     with numpy.errstate(divide="ignore", invalid="ignore"):
-        vertex = -slope / (2 * curve)
-        value = middle - slope ** 2 / (4 * curve)
-    usable = (curve != 0) & (vertex >= early) & (vertex <= late)
+        usable = numpy.abs(numpy.linalg.det(basis)) > 1e-12
+        solved = numpy.zeros((len(index), 3))
+        if usable.any():
+            solved[usable] = numpy.linalg.solve(basis[usable], values[usable][:, :, None])[:, :, 0]
+        level, cosine, sine = solved.T
+        vertex = numpy.arctan2(sign * sine, sign * cosine) / omega
+        value = level + sign * numpy.hypot(cosine, sine)
+    usable &= (vertex >= offsets[:, 0]) & (vertex <= offsets[:, 2]) & numpy.isfinite(value)
     return numpy.where(usable, value, middle)
 
 
@@ -90,6 +102,30 @@ def frequency(time, signal, start, stop):
     if len(edges) < 3:
         raise MeasureError(f"fewer than three rising crossings between {start:g} and {stop:g} s")
     return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def uniform_step(time, start, stop, tolerance=1e-3):
+    """The time step inside [start, stop], which must be one fixed step."""
+    time = numpy.asarray(time, dtype=float)
+    inside = time[(time >= start) & (time <= stop)]
+    if len(inside) < 3:
+        raise MeasureError(f"fewer than three samples between {start:g} and {stop:g} s")
+    steps = numpy.diff(inside)
+    step = float(numpy.median(steps))
+    if step <= 0 or numpy.max(numpy.abs(steps - step)) > tolerance * step:
+        raise MeasureError(f"the time step between {start:g} and {stop:g} s is not uniform "
+                           f"({1e12 * steps.min():.3g} to {1e12 * steps.max():.3g} ps)")
+    return step
+
+
+def trapezoidal(frequency, step):
+    """Frequency of an LC tank whose trapezoidal integration at a fixed step
+    reads the given frequency. The rule maps s to (2/h) tanh(s h/2), so a
+    resonance at w is read at (2/h) atan(w h/2), low by (w h)^2/12."""
+    phase = numpy.pi * frequency * step
+    if not 0 < phase < numpy.pi / 2:
+        raise MeasureError(f"a frequency of {frequency:g} Hz at a {step:g} s step has no trapezoidal original")
+    return float(numpy.tan(phase) / (numpy.pi * step))
 
 
 def harmonic(time, signal, fundamental, order, start, stop):
