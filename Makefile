@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all main setup build layout extract pictures signoff check test seeds vref plots clean
+.PHONY: all main setup build layout extract pictures signoff check test seeds vref plots results clean
 
 all: main
 
@@ -58,12 +58,16 @@ main: build
 # ------------------------------------------------------------------------------
 
 # Every configuration runs whole. SIGNOFF OPEN exits 0 and lists what is
-# pending, so the open rows are printed after the verdicts.
+# pending, so the open rows are printed after the verdicts. scripts/cputime.py
+# samples the CPU time of every process of the run for the README's run table.
 signoff: build
-	@status=0; \
+	@rm -f build/cputime.stop; \
+	$(PYTHON) scripts/cputime.py build/cputime.csv build/cputime.stop & \
+	status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; \
+	touch build/cputime.stop; wait; \
 	echo "Pending (signoff/pending):"; \
 	grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'; \
 	exit $$status
@@ -73,6 +77,10 @@ signoff: build
 # ------------------------------------------------------------------------------
 
 SIM := signoff sim signoff/wigtone.toml
+
+# the README's tables from the last whole sign-off run
+results:
+	$(PYTHON) scripts/results.py build/signoff/wigtone build/cputime.csv "$(RUN)"
 
 # start-up with the seeded noise at 0.1, 1 and 10 times its level
 seeds: build

@@ -19,6 +19,7 @@ wigtone core bench: open-loop amplitude against vg
 .include ../ip/wt_bias.sp
 .include coil.sp
 .include mixer_quad.sp
+.include seed.sp
 
 * ------------------------------------------------------------------------------
 * Sources
@@ -83,8 +84,8 @@ xcoil lp   ln   vdd  coil
 cfb   vfb  0    110f
 cst   vset 0    110f
 riota vdd  iota 100k
-cwlp  lp   0    200f
-cwln  ln   0    200f
+cwlp  lp   0    100f
+cwln  ln   0    100f
 
 vmb   vmbs 0    0.75
 rmb   vmbs vmb  100
@@ -92,16 +93,21 @@ vmc   vmcs 0    0.3
 rmc   vmcs vmc  10
 xmix  lop  lon  vmb  vmc  mixer_quad
 
-iseed lp   ln   dc 0 trrandom(2 200p 0 {seed_level} 0)
+xseed lp   ln   seed level={seed_level}
 
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
 
+* Trapezoidal integration holds the envelope where gear damps it, so the run
+* can take 40 ps steps (ten a cycle). The kit's reltol of 1e-4 would hold the
+* step near 17 ps by the truncation error, so the run takes ngspice's 1e-3.
+.options method=trap reltol=1e-3
+
 .control
 set num_threads=1
 save lp ln vg en
-tran 2p 1.55u 0 10p
+tran 2p 1.55u 0 40p
 
 let tank = v(lp) - v(ln)
 set filetype=binary

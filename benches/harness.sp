@@ -8,6 +8,7 @@
 
 .include coil.sp
 .include mixer_quad.sp
+.include seed.sp
 
 .param bit0='code - 2*floor(code/2)' bit1='floor(code/2) - 2*floor(code/4)' bit2='floor(code/4)'
 
@@ -55,7 +56,9 @@ vmc   vmcs 0    0.3
 rmc   vmcs vmc  10
 xmix  lop  lon  vmb  vmc  mixer_quad
 
-* seeded noise across the tank for the whole run, since a seed given once
-* decays in the tank before the pair has gain; a new level every 200 ps keeps
-* the solver's breakpoints few
-iseed lp   ln   dc 0 trrandom(2 200p 0 {seed_level} 0)
+* Seeded noise across the tank for the whole run, since a seed given once
+* decays in the tank before the pair has gain. Runs that start the tank with
+* a kick set seed_level to 0 and go without it.
+.if (seed_level > 0)
+xseed lp   ln   seed level={seed_level}
+.endif

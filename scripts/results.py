@@ -3,25 +3,26 @@
 # results.py    README tables from one sign-off run
 # ------------------------------------------------------------------------------
 
-"""Usage: python3 scripts/results.py RUN_FOLDER LABEL
+"""Usage: python3 scripts/results.py RUN_FOLDER CPU_CSV LABEL
 
-Prints the results table (every locked row, with its limit, its worst figure
-and where it was met) and the run table (CPU and wall time of each bench) of
-the signoff run in RUN_FOLDER, for the README. LABEL names the run.
-
-A run's time is taken from its folder: from the first file written to the
-last. Each run is one single-threaded ngspice process on its own core, so that
-is its CPU time too, except for the step bench, whose two runs share a folder
-pair and are counted apart.
+Prints the results table and the run table of the README. The results table
+lists every locked row with its limit, the figures at each corner from
+signoff's values.csv in RUN_FOLDER/spec, and signoff's own status of the row
+from RUN_FOLDER/report.json. The run table sums, bench by bench, the CPU time
+of the processes that scripts/cputime.py sampled during the run (CPU_CSV).
+LABEL names the run.
 """
 
 import csv
+import json
 import sys
 import tomllib
+from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "wigtone.limits.toml"
+MODEL_FIGURES = ("pn.",)
 
 
 class ResultsError(RuntimeError):
@@ -29,44 +30,7 @@ class ResultsError(RuntimeError):
 
 
 # ------------------------------------------------------------------------------
-# Run times
-# ------------------------------------------------------------------------------
-
-def span(folder):
-    """(first, last) modification time of the files under folder."""
-    times = [path.stat().st_mtime for path in Path(folder).rglob("*") if path.is_file()]
-    if not times:
-        raise ResultsError(f"{folder} holds no files")
-    return min(times), max(times)
-
-
-def run_folders(bench_folder):
-    """The folders of one bench's runs: one per corner and sample, split where
-    a command bench ran parts side by side in subfolders of its own."""
-    folders = []
-    for run in sorted(path for path in Path(bench_folder).iterdir() if path.is_dir()):
-        parts = [path for path in run.iterdir() if path.is_dir()]
-        folders += parts if parts else [run]
-    if not folders:
-        raise ResultsError(f"{bench_folder} holds no runs")
-    return folders
-
-
-def bench_times(spec_folder):
-    """{bench: (CPU seconds, wall seconds, runs)} of the benches under spec_folder."""
-    found = {}
-    for bench in sorted(path for path in Path(spec_folder).iterdir() if path.is_dir()):
-        spans = [span(folder) for folder in run_folders(bench)]
-        cpu = sum(last - first for first, last in spans)
-        wall = max(last for _, last in spans) - min(first for first, _ in spans)
-        found[bench.name] = (cpu, wall, len(spans))
-    if not found:
-        raise ResultsError(f"{spec_folder} holds no bench folders")
-    return found
-
-
-# ------------------------------------------------------------------------------
-# Figures
+# Inputs
 # ------------------------------------------------------------------------------
 
 def read_values(path):
@@ -88,17 +52,50 @@ def read_values(path):
     return rows
 
 
-def worst(spec, values):
-    """The figure of a row that lies nearest its limit or furthest past it."""
-    low, high = spec.get("min"), spec.get("max")
+def read_statuses(path):
+    """{row: (status, text)} of the spec check in signoff's report.json."""
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError(f"{path} is missing")
+    try:
+        report = json.loads(path.read_text())
+        items = report["checks"]["spec"]["items"]
+        return {item["name"]: (item["status"], item.get("text", "")) for item in items}
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise ResultsError(f"{path} holds no spec items ({error})") from None
 
-    def slack(entry):
-        value = entry[1]
-        room = [value - low] if low is not None else []
-        room += [high - value] if high is not None else []
-        return min(room)
 
-    return min(values, key=slack)
+def read_processes(path):
+    """[(folder, command, first, last, cpu seconds)] from scripts/cputime.py's file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError(f"{path} is missing")
+    found = []
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"command", "folder", "first", "last", "cpu_s"} <= set(reader.fieldnames):
+            raise ResultsError(f"{path} lacks the columns command, folder, first, last and cpu_s")
+        for line in reader:
+            try:
+                found.append((line["folder"], line["command"], float(line["first"]), float(line["last"]),
+                              float(line["cpu_s"])))
+            except ValueError:
+                raise ResultsError(f"{path}: a line holds no number ({line})") from None
+    if not found:
+        raise ResultsError(f"{path} lists no process")
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+
+def corner_of(where, corners):
+    """The corner that a values.csv place names (a corner, or a corner's sample or sweep point)."""
+    for corner in sorted(corners, key=len, reverse=True):
+        if where == corner or where.startswith(corner + "_") or where.startswith(corner + " "):
+            return corner
+    raise ResultsError(f"{where!r} names no corner of the limits")
 
 
 def limit_text(spec):
@@ -110,62 +107,74 @@ def limit_text(spec):
     return ", ".join(parts)
 
 
-def met(spec, value):
-    return ("min" not in spec or value >= spec["min"]) and ("max" not in spec or value <= spec["max"])
+def span_text(entries):
+    """One figure, or the least and greatest of several, with the unit."""
+    values = sorted(entry[1] for entry in entries)
+    unit = entries[0][2]
+    if len(values) == 1:
+        return f"{values[0]:g} {unit}"
+    return f"{values[0]:g} to {values[-1]:g} {unit} ({len(values)})"
 
 
-def corner_of(where, corners):
-    """The corner that a values.csv place names (a corner, or a corner's sample)."""
-    for corner in sorted(corners, key=len, reverse=True):
-        if where == corner or where.startswith(corner + "_") or where.startswith(corner + " "):
-            return corner
-    raise ResultsError(f"{where!r} names no corner of the limits")
-
-
-def results_table(values, label):
-    """A line per locked row: its limit, its worst figure at each corner, and whether it holds."""
+def results_table(values, statuses, label):
+    """A line per locked row: its limit, its figures at each corner and signoff's status."""
     limits = tomllib.loads(LIMITS.read_text())
     corners = [corner["name"] for corner in limits["corner"]]
-    lines = ["| Row | Limit | " + " | ".join(corners) + " | Met | Run | View |",
+    lines = ["| Row | Limit | " + " | ".join(corners) + " | Status | Run | View |",
              "|---|---|" + "---|" * len(corners) + "---|---|---|"]
     for spec in limits["spec"]:
         found = values.get(spec["name"], [])
-        cells, views, holds = [], set(), bool(found)
+        cells = []
         for corner in corners:
             here = [entry for entry in found if corner_of(entry[0], corners) == corner]
-            if not here:
-                cells.append("not run" if corner in spec.get("corners", corners) else "")
-                holds = holds and corner not in spec.get("corners", corners)
-                continue
-            entry = worst(spec, here)
-            views.add(entry[3])
-            holds = holds and met(spec, entry[1])
-            cells.append(f"{entry[1]:g} {entry[2]}")
-        view = "model" if spec["figure"].startswith("pn.") else ", ".join(sorted(views))
-        verdict = "yes" if holds else ("no, stretch" if spec.get("stretch") else "no")
+            cells.append(span_text(here) if here else ("not run" if corner in spec.get("corners", corners) else ""))
+        if spec["figure"].startswith(MODEL_FIGURES):
+            view = "model"
+        else:
+            view = ", ".join(sorted({entry[3] for entry in found})) or "none"
+        status = statuses.get(spec["name"], ("not reported", ""))[0]
         lines.append(f"| {spec['name']} | {limit_text(spec)} {spec.get('unit', '')} | " + " | ".join(cells)
-                     + f" | {verdict} | {label} | {view} |")
+                     + f" | {status} | {label} | {view} |")
     return "\n".join(lines)
 
 
-def run_table(times, label):
-    lines = ["| Bench | Runs | CPU time (min) | Wall time (min) |", "|---|---|---|---|"]
-    for bench, (cpu, wall, runs) in times.items():
-        lines.append(f"| {bench} | {runs} | {cpu / 60:.1f} | {wall / 60:.1f} |")
-    total = sum(cpu for cpu, _, _ in times.values())
-    lines.append(f"| all ({label}) | {sum(runs for _, _, runs in times.values())} | {total / 60:.1f} | |")
+def bench_of(folder):
+    """The bench whose run folder holds a process, or None."""
+    parts = Path(folder).parts
+    if "spec" in parts:
+        index = len(parts) - 1 - parts[::-1].index("spec")
+        if index + 1 < len(parts):
+            return parts[index + 1]
+    return None
+
+
+def run_table(processes, label):
+    """CPU minutes, ngspice runs and wall minutes of each bench, and the rest by command."""
+    cpu, runs, first, last = defaultdict(float), defaultdict(int), {}, {}
+    for folder, command, start, stop, seconds in processes:
+        bench = bench_of(folder)
+        name = bench if bench else f"other: {command}"
+        cpu[name] += seconds
+        runs[name] += command == "ngspice"
+        first[name] = min(first.get(name, start), start)
+        last[name] = max(last.get(name, stop), stop)
+    lines = ["| Bench | ngspice runs | CPU time (min) | Wall time (min) |", "|---|---|---|---|"]
+    for name in sorted(cpu, key=lambda name: (name.startswith("other"), name)):
+        lines.append(f"| {name} | {runs[name]} | {cpu[name] / 60:.1f} | {(last[name] - first[name]) / 60:.1f} |")
+    lines.append(f"| all ({label}) | {sum(runs.values())} | {sum(cpu.values()) / 60:.1f} | "
+                 f"{(max(last.values()) - min(first.values())) / 60:.1f} |")
     return "\n".join(lines)
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) != 4:
         print(__doc__.splitlines()[0], file=sys.stderr)
         return 2
-    folder, label = Path(argv[1]), argv[2]
+    folder, processes, label = Path(argv[1]), Path(argv[2]), argv[3]
     try:
-        print(results_table(read_values(folder / "spec" / "values.csv"), label))
+        print(results_table(read_values(folder / "spec" / "values.csv"), read_statuses(folder / "report.json"), label))
         print()
-        print(run_table(bench_times(folder / "spec"), label))
+        print(run_table(read_processes(processes), label))
     except ResultsError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

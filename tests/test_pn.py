@@ -77,25 +77,21 @@ class PairFigures(unittest.TestCase):
 
     def test_rising_pair(self):
         found = pn.pair_figures((2440 * MHZ, 0.47), (2446 * MHZ, 0.53), 0.5)
-        self.assertAlmostEqual(found["coefficient"] * (1 - pn.READ_LOW) / MHZ, 100.0, places=6)
+        self.assertAlmostEqual(found["coefficient"] / MHZ, 100.0, places=6)
         self.assertAlmostEqual(found["plant"], 0.06 / (2 * pn.AMFM_STEP), places=9)
         self.assertAlmostEqual(found["amplitude"], 0.5, places=12)
-        self.assertAlmostEqual(found["frequency"] * (1 - pn.READ_LOW) / MHZ, 2443.0, places=6)
-
-    def test_gear_reading_is_raised_by_about_a_tenth_of_a_percent(self):
-        found = pn.pair_figures((2440 * MHZ, 0.47), (2446 * MHZ, 0.53), 0.5)
-        self.assertAlmostEqual(found["frequency"] / (2443 * MHZ), 1 / (1 - 0.0034 * (4 / 7) ** 2), places=9)
+        self.assertAlmostEqual(found["frequency"] / MHZ, 2443.0, places=6)
 
     def test_falling_pair_keeps_its_sign(self):
         found = pn.pair_figures((2446 * MHZ, 0.47), (2440 * MHZ, 0.53), 0.5)
-        self.assertAlmostEqual(found["coefficient"] * (1 - pn.READ_LOW) / MHZ, -100.0, places=6)
+        self.assertAlmostEqual(found["coefficient"] / MHZ, -100.0, places=6)
 
     def test_frequency_is_carried_to_the_target(self):
         # 100 MHz/V from a mean amplitude of 500 mV to 520 mV adds 2 MHz
         found = pn.pair_figures((2440 * MHZ, 0.47), (2446 * MHZ, 0.53), 0.52)
-        self.assertAlmostEqual(found["frequency"] * (1 - pn.READ_LOW) / MHZ, 2445.0, places=6)
+        self.assertAlmostEqual(found["frequency"] / MHZ, 2445.0, places=6)
         found = pn.pair_figures((2446 * MHZ, 0.47), (2440 * MHZ, 0.53), 0.52)
-        self.assertAlmostEqual(found["frequency"] * (1 - pn.READ_LOW) / MHZ, 2441.0, places=6)
+        self.assertAlmostEqual(found["frequency"] / MHZ, 2441.0, places=6)
 
     def test_amplitude_that_does_not_rise_fails(self):
         for down, up in (((2440 * MHZ, 0.53), (2446 * MHZ, 0.47)), ((2440 * MHZ, 0.5), (2446 * MHZ, 0.5))):
@@ -139,8 +135,7 @@ class StartVg(unittest.TestCase):
 
 class FakePairs:
     """Pairs of a linear plant, A = gain (vg - threshold), with the frequency
-    and coefficient of each vtune given as functions, in MHz and MHz/V, and
-    read low as the integration does."""
+    and coefficient of each vtune given as functions, in MHz and MHz/V."""
 
     def __init__(self, frequency, coefficient, gain=2.5, threshold=lambda vtune: 0.4):
         self.frequency, self.coefficient = frequency, coefficient
@@ -153,7 +148,7 @@ class FakePairs:
         for sign in (-1, 1):
             amplitude = self.gain * (vg + sign * pn.AMFM_STEP - self.threshold(vtune))
             frequency = self.frequency(vtune) + self.coefficient(vtune) * (amplitude - 0.5)
-            runs.append((frequency * MHZ * (1 - pn.READ_LOW), amplitude))
+            runs.append((frequency * MHZ, amplitude))
         return pn.pair_figures(*runs, target)
 
 

@@ -2,7 +2,7 @@
 # test_results.py    Tests of the README tables from a sign-off run
 # ------------------------------------------------------------------------------
 
-import os
+import json
 import shutil
 import sys
 import tempfile
@@ -13,14 +13,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 import results  # noqa: E402
 
-
-def touch(path, moment):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("x")
-    os.utime(path, (moment, moment))
+HEADER = "pid,command,folder,first,last,cpu_s\n"
 
 
-class Times(unittest.TestCase):
+class Files(unittest.TestCase):
 
     def setUp(self):
         self.folder = Path(tempfile.mkdtemp())
@@ -28,29 +24,50 @@ class Times(unittest.TestCase):
     def tearDown(self):
         shutil.rmtree(self.folder)
 
-    def test_cpu_and_wall_of_known_runs(self):
-        touch(self.folder / "amp" / "tt" / "run.sp", 1000)
-        touch(self.folder / "amp" / "tt" / "run.log", 1300)
-        touch(self.folder / "amp" / "ss_cold" / "run.sp", 1100)
-        touch(self.folder / "amp" / "ss_cold" / "run.log", 1200)
-        cpu, wall, runs = results.bench_times(self.folder)["amp"]
-        self.assertEqual((cpu, wall, runs), (400, 300, 2))
+    def write(self, name, text):
+        path = self.folder / name
+        path.write_text(text)
+        return path
 
-    def test_side_by_side_parts_count_apart(self):
-        touch(self.folder / "step" / "tt" / "up" / "a", 0)
-        touch(self.folder / "step" / "tt" / "up" / "b", 600)
-        touch(self.folder / "step" / "tt" / "down" / "a", 0)
-        touch(self.folder / "step" / "tt" / "down" / "b", 500)
-        cpu, wall, runs = results.bench_times(self.folder)["step"]
-        self.assertEqual((cpu, wall, runs), (1100, 600, 2))
+    def test_values_read(self):
+        path = self.write("values.csv", "row,where,value,unit,netlist\namplitude,tt,506.2,mV,extracted\n"
+                          "amplitude,ss_cold,480,mV,extracted\n")
+        self.assertEqual(len(results.read_values(path)["amplitude"]), 2)
 
-    def test_empty_run_fails(self):
-        (self.folder / "amp" / "tt").mkdir(parents=True)
+    def test_missing_files_fail(self):
+        for reader in (results.read_values, results.read_statuses, results.read_processes):
+            with self.assertRaises(results.ResultsError):
+                reader(self.folder / "none")
+
+    def test_garbled_value_fails(self):
         with self.assertRaises(results.ResultsError):
-            results.bench_times(self.folder)
+            results.read_values(self.write("values.csv", "row,where,value,unit,netlist\namplitude,tt,five,mV,x\n"))
+
+    def test_missing_columns_fail(self):
+        with self.assertRaises(results.ResultsError):
+            results.read_values(self.write("values.csv", "row,value\namplitude,500\n"))
+        with self.assertRaises(results.ResultsError):
+            results.read_processes(self.write("cpu.csv", "pid,cpu_s\n1,2\n"))
+
+    def test_statuses_read(self):
+        report = {"checks": {"spec": {"items": [{"name": "amplitude", "status": "pass", "text": "510 mV"}]}}}
+        path = self.write("report.json", json.dumps(report))
+        self.assertEqual(results.read_statuses(path)["amplitude"], ("pass", "510 mV"))
+
+    def test_report_without_spec_fails(self):
+        with self.assertRaises(results.ResultsError):
+            results.read_statuses(self.write("report.json", json.dumps({"checks": {}})))
+        with self.assertRaises(results.ResultsError):
+            results.read_statuses(self.write("report.json", "{not json"))
+
+    def test_empty_or_garbled_process_list_fails(self):
+        with self.assertRaises(results.ResultsError):
+            results.read_processes(self.write("cpu.csv", HEADER))
+        with self.assertRaises(results.ResultsError):
+            results.read_processes(self.write("cpu.csv", HEADER + "1,ngspice,/x,0,1,lots\n"))
 
 
-class Corners(unittest.TestCase):
+class Tables(unittest.TestCase):
 
     def test_samples_belong_to_their_corner(self):
         corners = ["tt", "ss_cold", "ff_hot"]
@@ -61,50 +78,34 @@ class Corners(unittest.TestCase):
         with self.assertRaises(results.ResultsError):
             results.corner_of("nokit_hot", ["tt", "ss_cold"])
 
+    def test_span_of_one_and_of_several(self):
+        self.assertEqual(results.span_text([("tt", 510.0, "mV", "x")]), "510 mV")
+        several = [("tt_1", 520.5, "mV", "x"), ("tt_2", 498.4, "mV", "x"), ("tt", 510.0, "mV", "x")]
+        self.assertEqual(results.span_text(several), "498.4 to 520.5 mV (3)")
 
-class Values(unittest.TestCase):
+    def test_status_and_figures_in_the_table(self):
+        values = {"amplitude": [("tt", 510.0, "mV", "extracted"), ("ss_cold", 495.8, "mV", "extracted")],
+                  "phase_noise": [("tt", -109.7, "dBc/Hz", "extracted")]}
+        table = results.results_table(values, {"amplitude": ("pass", ""), "phase_noise": ("pending", "")}, "run A")
+        line = next(row for row in table.splitlines() if row.startswith("| amplitude |"))
+        self.assertIn("| 510 mV | 495.8 mV | not run | pass | run A | extracted |", line)
+        noise = next(row for row in table.splitlines() if row.startswith("| phase_noise |"))
+        self.assertIn("| pending | run A | model |", noise)
 
-    def setUp(self):
-        self.folder = Path(tempfile.mkdtemp())
+    def test_bench_of_a_run_folder(self):
+        self.assertEqual(results.bench_of("/p/build/signoff/wigtone/spec/amp/tt_3"), "amp")
+        self.assertEqual(results.bench_of("/p/build/signoff/wigtone/spec/step/tt/up"), "step")
+        self.assertIsNone(results.bench_of("/p/build/signoff/wigtone/cells/wt_core"))
 
-    def tearDown(self):
-        shutil.rmtree(self.folder)
-
-    def write(self, text):
-        path = self.folder / "values.csv"
-        path.write_text(text)
-        return path
-
-    def test_rows_read(self):
-        path = self.write("row,where,value,unit,netlist\namplitude,tt,506.2,mV,extracted\namplitude,ss_cold,480,mV,extracted\n")
-        self.assertEqual(len(results.read_values(path)["amplitude"]), 2)
-
-    def test_missing_file_fails(self):
-        with self.assertRaises(results.ResultsError):
-            results.read_values(self.folder / "none.csv")
-
-    def test_garbled_value_fails(self):
-        path = self.write("row,where,value,unit,netlist\namplitude,tt,five,mV,extracted\n")
-        with self.assertRaises(results.ResultsError):
-            results.read_values(path)
-
-    def test_missing_columns_fail(self):
-        with self.assertRaises(results.ResultsError):
-            results.read_values(self.write("row,value\namplitude,500\n"))
-
-    def test_worst_of_a_window_either_order(self):
-        spec = {"min": 450, "max": 550}
-        low, high = ("ss_cold", 460.0, "mV", "x"), ("ff_hot", 530.0, "mV", "x")
-        self.assertEqual(results.worst(spec, [low, high])[0], "ss_cold")
-        self.assertEqual(results.worst(spec, [high, low])[0], "ss_cold")
-
-    def test_worst_of_a_ceiling_either_order(self):
-        spec = {"max": -112}
-        quiet, loud = ("ss_cold", -116.0, "dBc/Hz", "x"), ("tt", -106.4, "dBc/Hz", "x")
-        self.assertEqual(results.worst(spec, [quiet, loud])[0], "tt")
-        self.assertEqual(results.worst(spec, [loud, quiet])[0], "tt")
-        self.assertFalse(results.met(spec, -106.4))
-        self.assertTrue(results.met(spec, -116.0))
+    def test_cpu_and_wall_of_known_processes(self):
+        processes = [("/b/spec/amp/tt", "ngspice", 1000, 1300, 290.0),
+                     ("/b/spec/amp/ss_cold", "ngspice", 1100, 1200, 95.0),
+                     ("/b/spec/amp/tt", "python3", 990, 1310, 5.0),
+                     ("/b/cells/wt_core", "magic", 900, 950, 40.0)]
+        table = results.run_table(processes, "run A")
+        self.assertIn("| amp | 2 | 6.5 | 5.3 |", table)
+        self.assertIn("| other: magic | 0 | 0.7 | 0.8 |", table)
+        self.assertIn("| all (run A) | 2 | 7.2 | 6.8 |", table)
 
 
 if __name__ == "__main__":

@@ -34,16 +34,18 @@ def enable_time(vectors):
 # Benches
 # ------------------------------------------------------------------------------
 
-def amp(vectors):
+def amp(vectors, window=100e-9):
+    """Amplitude, frequency, LO swing and the second harmonic of lp over the
+    last window of the run."""
     time, tank = vectors["time"], vectors["tank"]
-    stop = time[-1]
-    figures = {"amp_mv": 1e3 * waveform.mean_peak(time, tank, stop - 100e-9, stop)}
-    fundamental = waveform.frequency(time, tank, stop - 100e-9, stop)
+    start, stop = time[-1] - window, time[-1]
+    figures = {"amp_mv": 1e3 * waveform.mean_peak(time, tank, start, stop)}
+    fundamental = waveform.frequency(time, tank, start, stop)
     figures["f_mhz"] = fundamental / 1e6
     if "lo" in vectors:
-        figures["lo_mv"] = 1e3 * waveform.mean_peak(time, vectors["lo"], stop - 100e-9, stop)
+        figures["lo_mv"] = 1e3 * waveform.mean_peak(time, vectors["lo"], start, stop)
     if "lp" in vectors:
-        figures["hd2_lp_mv"] = 1e3 * waveform.harmonic(time, vectors["lp"], fundamental, 2, stop - 100e-9, stop)
+        figures["hd2_lp_mv"] = 1e3 * waveform.harmonic(time, vectors["lp"], fundamental, 2, start, stop)
     return figures
 
 
@@ -61,6 +63,8 @@ def startup(vectors):
     earlier = waveform.mean_peak(time, tank, stop - 2.2e-6, stop - 2e-6)
     figures = {"settle_ns": 1e9 * settle, "final_mv": 1e3 * final,
                "final_drift_pct": 100 * (final - earlier) / final}
+    if "lo" in vectors:
+        figures["lo_mv"] = 1e3 * waveform.mean_peak(time, vectors["lo"], stop - 100e-9, stop)
     if "vg" in vectors:
         vg = vectors["vg"]
         settled = vg[time >= time[-1] - 200e-9].mean()

@@ -1,29 +1,29 @@
 # ------------------------------------------------------------------------------
-# loop.py    Balance point of the steady amplitude loop, and the runs from it
+# loop.py    Balance point of the steady amplitude loop, and the closed-loop runs
 # ------------------------------------------------------------------------------
 
 """The amp and step benches start on the steady loop's balance point.
 
 The slow loop settles with a time constant of about a microsecond, so a run
-from enable that reads the amplitude at 1 us reads it before the loop has left
-the start window's operating point. Here en is high from the operating point,
-so the start window's timer has run out and the OTA is at its steady current.
-The bench holds vg with a source and reads the current that the source takes
-from vg: at the balance point it is zero, because the OTA then puts no current
-into the vg capacitor. A line fitted to the held runs finds the point.
+from enable reaches its steady amplitude only after several of them. Here en
+is high from the operating point, so the start window's timer has run out and
+the OTA is at its steady current. The bench holds vg with a source, kicks the
+tank near its regulated swing, and reads the OTA's input difference
+e = vfb - vset once the detector has settled, about 40 ns after the kick. The
+balance point is where e equals the OTA's own offset, the input difference at
+which its output current into vg is zero:
 
-    i_hold(vg) = i_ota(vfb(A(vg)) - vset) + i_leak(vg),   balance: i_hold = 0
+    e(vg) = vfb(A(vg)) - vset,   balance: e = e0,   e0 from two operating points
 
-i_hold falls as vg rises (a larger amplitude raises vfb and the OTA pulls vg
-down), so a rising current is a reversed loop and stops the search.
+e rises with vg (a larger amplitude raises vfb), so a falling e is a reversed
+loop and stops the search. The held current itself would serve as well, but
+the OTA's mirror node, loaded by the idle start-window halves, settles it over
+several hundred ns, while e settles with the detector.
 
-The tank starts from no swing, so the detector's peak node and the ratio
-network start far from their swing's levels and the OTA off balance, and its
-mirror node (0.55 um nMOS at 1.7 uA, with the idle window halves' gates on it)
-then settles over several hundred ns. The peak node and vfb therefore start
-at the levels that a balanced loop gives them (vfb at vset), which leaves the
-held current near its final value after 50 ns. It is read in three equal
-windows, and averaged, or extrapolated as one exponential where it still moves.
+The startup and step benches run the loop closed. They end by count: startup
+once its amplitude has drifted by less than 0.5% over 2 us, each step window
+once it has lasted five and a half of the step's own time constants, both read
+from an envelope probe that draws no current from the tank.
 """
 
 import concurrent.futures
@@ -32,30 +32,45 @@ import sys
 
 import numpy
 
-from . import bench, spice, tune, waveform
+from . import bench, spice, waveform
 
-# Regulated vg of the typical devices at the three supplies of the corners, the
-# search's first guess
-GUESS = ((1.08, 0.729), (1.20, 0.6155), (1.32, 0.5014))
+REFERENCE = 0.25
 
-HOLD_STOP = 200e-9       # each held run
-HOLD_WINDOW = 50e-9      # three windows of this length end the run
+# Regulated vg of the typical devices at the corners' supplies and the two
+# reference levels, the search's first guess (trapezoidal held runs, code 4,
+# vtune 0.6 V)
+GUESS = {0.25: ((1.08, 0.7260), (1.20, 0.6133), (1.32, 0.4997)),
+         0.275: ((1.08, 0.7480), (1.20, 0.6345), (1.32, 0.5195))}
+
+HELD_STEP = 30e-12       # held runs, amplitude within 0.3 mV of a 2 ps run
+LOOP_STEP = 40e-12       # closed-loop runs
 PEAK_RATIO = (319.6 + 450.5) / 450.5   # wt_detector's pk over vfb, xrd1 and xrd2
-NOISE = 20e-9            # A, window means scatter by up to this with the tank noise and mismatch
-FAR = 150e-9             # A, a held current beyond this lies over 5 mV of vg from the balance
-RELEASE = 200e-9         # the step run lets vg go here
-NOMINAL_SLOPE = -20e-6   # A/V, held current against vg at tt, for the second trial
+OFFSET_PROBE = 1e-3      # V, input difference of the second offset point
+
+# held runs: e is read in adjacent windows from LEAST on, and the run ends
+# once two windows agree within SETTLED
+WINDOW = 20e-9
+LEAST = 60e-9
+SETTLED = 50e-6
+WINDOWS = 12
+
+NOMINAL_SLOPE = 0.5      # de/dvg at tt, for the second trial
 FIRST_STEP = 2e-3        # least move to the second trial, for a usable slope
 LARGEST_MOVE = 60e-3     # a move is clipped to this
-TOLERANCE = 0.5e-3       # vg to 0.5 mV, the figures then come from the two nearest runs
+TOLERANCE = 2e-3         # a zero within this of the nearer trial ends the search
 QUIET = 0.2              # below this amplitude (V) the kick did not start the tank
 TRIES = 6
 
 
-def guess(vdd):
-    """The first trial vg, linear in the supply between the corners' values."""
-    supplies, values = zip(*GUESS)
-    return float(numpy.interp(vdd, supplies, values))
+def guess(vdd, reference=REFERENCE):
+    """The first trial vg, linear in the supply and in the reference level."""
+    levels = sorted(GUESS)
+    values = []
+    for level in levels:
+        supplies, found = zip(*GUESS[level])
+        values.append(float(numpy.interp(vdd, supplies, found)))
+    share = (reference - levels[0]) / (levels[1] - levels[0])
+    return values[0] + share * (values[1] - values[0])
 
 
 # ------------------------------------------------------------------------------
@@ -63,79 +78,88 @@ def guess(vdd):
 # ------------------------------------------------------------------------------
 
 def balance(measure, first, tries=TRIES, tolerance=TOLERANCE):
-    """vg at which the held current is zero, and the figures there.
+    """vg at which the balance error is zero, and the figures there.
 
-    measure(vg, attempt) returns (held current, figures), where figures holds
-    at least "amplitude" (V). Returns (vg, figures, trials): each figure is
-    interpolated at vg between the two trials nearest it, and trials lists
-    (vg, current, figures). The zero comes from a straight line fitted to the
-    last three trials, because the held current scatters by some nA and a
-    secant through two close trials can take the wrong sign from that.
+    measure(vg, attempt) returns (error, figures), where figures holds at least
+    "amplitude" (V) and the error rises with vg. Returns (vg, figures, trials):
+    the zero comes from the secant through two trials (the closest pair that
+    brackets it, else the last two), and is accepted once it lies within
+    tolerance of the nearer of them. Each figure is interpolated at vg between
+    those two trials.
     """
     trials = []
     vg = first
     for attempt in range(tries):
-        current, figures = measure(vg, attempt)
-        trials.append((vg, current, figures))
+        error, figures = measure(vg, attempt)
+        trials.append((vg, error, figures))
         if figures["amplitude"] < QUIET:
             vg += LARGEST_MOVE / 2
             continue
         live = [trial for trial in trials if trial[2]["amplitude"] >= QUIET]
         if len(live) < 2:
-            move = -current / NOMINAL_SLOPE
+            move = -error / NOMINAL_SLOPE
             vg += numpy.sign(move) * numpy.clip(abs(move), FIRST_STEP, LARGEST_MOVE)
             continue
-        recent = live[-3:]
-        levels = numpy.array([trial[0] for trial in recent])
-        currents = numpy.array([trial[1] for trial in recent])
-        if numpy.ptp(levels) == 0 or numpy.ptp(currents) == 0:
-            raise waveform.MeasureError("the held current does not change with vg")
-        slope, offset = numpy.polyfit(levels, currents, 1)
-        if slope >= 0:
-            raise waveform.MeasureError(f"the held current rises with vg ({slope:.3g} A/V): the loop's sign is reversed")
-        found = -offset / slope
-        near = sorted(live, key=lambda trial: abs(trial[0] - found))
+        pair = _pair(live)
+        if pair is None:
+            # the error has saturated on one side, so vg moves on by the largest step
+            vg = live[-1][0] - numpy.sign(live[-1][1]) * LARGEST_MOVE
+            continue
+        earlier, latest = pair
+        slope = (latest[1] - earlier[1]) / (latest[0] - earlier[0])
+        if slope <= 0:
+            raise waveform.MeasureError(f"the balance error falls as vg rises ({slope:.3g} V/V): "
+                                        "the loop's sign is reversed")
+        found = latest[0] - latest[1] / slope
+        near = sorted((earlier, latest), key=lambda trial: abs(trial[0] - found))
         if abs(found - near[0][0]) <= tolerance:
             return float(found), _interpolated(near, found), trials
         vg = float(near[0][0] + numpy.clip(found - near[0][0], -LARGEST_MOVE, LARGEST_MOVE))
-    raise waveform.MeasureError(f"no balance point within {1e3 * tolerance:.1f} mV of vg after {tries} runs: "
-                                + ", ".join(f"{1e3 * v:.1f} mV -> {1e9 * i:.1f} nA" for v, i, _ in trials))
+    raise waveform.MeasureError(f"no balance point within {1e3 * tolerance:.1f} mV of a trial after {tries} runs: "
+                                + ", ".join(f"{1e3 * v:.1f} mV -> {1e3 * e:.3f} mV" for v, e, _ in trials))
 
 
-def _interpolated(near, vg):
-    """Figures at vg, on the line through the nearest trial and the nearest one at another vg."""
-    first = near[0]
-    others = [trial for trial in near[1:] if trial[0] != first[0]]
-    if not others:
-        return dict(first[2])
-    second = others[0]
+def _pair(live):
+    """The two trials for the secant: the closest pair on either side of the
+    zero where the trials bracket it, else the last two, or None where those
+    show the same error."""
+    below = [trial for trial in live if trial[1] < 0]
+    above = [trial for trial in live if trial[1] >= 0]
+    if below and above:
+        return max(below, key=lambda trial: trial[1]), min(above, key=lambda trial: trial[1])
+    earlier, latest = live[-2], live[-1]
+    if earlier[0] == latest[0] or earlier[1] == latest[1]:
+        return None
+    return earlier, latest
+
+
+def _interpolated(pair, vg):
+    """Figures at vg, on the line through the two trials."""
+    first, second = pair
     share = (vg - first[0]) / (second[0] - first[0])
     return {name: first[2][name] + (second[2][name] - first[2][name]) * share for name in first[2]}
 
 
-def settled(first, second, third):
-    """Final value of the held current from its means over three equal,
-    adjacent windows.
-
-    Where both changes lie within the current's noise, the mean of the last two
-    windows is taken. Far from the balance point the last window is taken, since
-    there the current only steers the next trial. Otherwise the change must
-    shrink as one exponential does, and is extrapolated.
-    """
-    early, late = second - first, third - second
-    if abs(early) <= NOISE and abs(late) <= NOISE:
-        return (second + third) / 2
-    if min(first, second, third) > FAR or max(first, second, third) < -FAR:
-        return third
-    ratio = late / early if early else numpy.inf
-    if not 0 < ratio < 0.9:
-        raise waveform.MeasureError(f"the held current does not settle as one exponential "
-                                    f"({1e9 * first:.1f}, {1e9 * second:.1f}, {1e9 * third:.1f} nA)")
-    return third + late * ratio / (1 - ratio)
+def settled_difference(time, difference, edges, window=WINDOW, tolerance=SETTLED):
+    """Mean input difference over the last window of whole cycles, once it
+    agrees with the window before within tolerance."""
+    edges = numpy.asarray(edges, dtype=float)
+    stop = edges[edges <= time[-1]][-1]
+    cycles = max(3, int(round(window * len(edges) / (edges[-1] - edges[0]))))
+    if len(edges) < 2 * cycles + 1:
+        raise waveform.MeasureError("the held run holds too few cycles for two windows")
+    last = numpy.nonzero(edges <= stop)[0][-1]
+    middle, first = edges[last - cycles], edges[last - 2 * cycles]
+    early = waveform.time_mean(time, difference, first, middle)
+    late = waveform.time_mean(time, difference, middle, stop)
+    if abs(late - early) > tolerance:
+        raise waveform.MeasureError(f"the input difference still moves by {1e6 * (late - early):.0f} uV "
+                                    f"between its last two windows")
+    return late
 
 
 # ------------------------------------------------------------------------------
-# Runs
+# Decks
 # ------------------------------------------------------------------------------
 
 def held(vg, release=None):
@@ -147,56 +171,111 @@ def held(vg, release=None):
             ".model hold sw vt=0.5 vh=0.1 ron=1 roff=1e12\n")
 
 
-def parameters(corner):
-    return dict(code=4, vtune=0.6, vreference=0.25, seed_level="10n", en_start=corner.vdd,
-                enable_at=1, step_at=1, step_ratio=1)
+# the stop rules read this; it only senses the tank nodes
+PROBE = """benv  env  0    v = (v(lp) - v(ln))^2
+renv  env  envf 1k
+cenv  envf 0    20p
+"""
+
+
+def parameters(corner, **times):
+    found = dict(code=4, vtune=0.6, vreference=REFERENCE, seed_level=0, en_start=corner.vdd,
+                 enable_at=1, step_at=1, step_ratio=1)
+    found.update(times)
+    return found
 
 
 def deck(corner, vg, vset, release=None, **times):
-    """The whole circuit with en high, vg held, the detector started balanced and a kick across the tank."""
-    return (spice.whole_circuit(corner, {**parameters(corner), **times}) + tune.KICK + "\n"
+    """The whole circuit with en high, vg held, the detector started balanced
+    and a kick across the tank, which starts it, so no seed is needed."""
+    return (spice.whole_circuit(corner, parameters(corner, **times)) + spice.KICK + "\n"
             + held(vg, release) + f".ic v(xdut.vfb)={vset:.6f} v(xdut.xdet.pk)={PEAK_RATIO * vset:.6f}\n")
 
 
-def operating_vset(corner, **times):
-    """vset at the operating point, which the tank's swing does not move."""
-    body = spice.whole_circuit(corner, {**parameters(corner), **times}) + held(guess(corner.vdd))
-    text, _ = spice.run(corner.folder, "vset", "wigtone: vset at the operating point", body,
-                        "op\nprint v(xdut.vset)")
-    return spice.measured(text, "v(xdut.vset)")
+def offset(corner, vg, **times):
+    """vset at the operating point, which the tank's swing does not move, and
+    the OTA's input difference at which its output current is zero, from two
+    operating points with vfb forced to vset and to vset + OFFSET_PROBE."""
+    body = (spice.whole_circuit(corner, parameters(corner, **times)) + held(vg)
+            + "efb   nfb  0    xdut.vset 0 1\nvofs  nfb  xdut.vfb dc 0\n")
+    control = ("op\nlet vset_v = v(xdut.vset)\nlet level_a = i(vhold)\nprint vset_v level_a\n"
+               f"alter vofs dc = {-OFFSET_PROBE:.6e}\nop\nlet level_b = i(vhold)\nprint level_b")
+    text, _ = spice.run(corner.folder, "offset", "wigtone: vset and the OTA offset at the operating point",
+                        body, control)
+    first, second = spice.measured(text, "level_a"), spice.measured(text, "level_b")
+    if first == second:
+        raise spice.SimulationError("the OTA current does not move with its input")
+    return spice.measured(text, "vset_v"), -first * OFFSET_PROBE / (second - first)
 
 
-def hold_run(corner, vg, vset, attempt, name="hold", maxstep="7p", **times):
-    """Settled held current (A, into the source) at vg, and the amp figures there."""
-    control = (f"save lp ln xmix.gp xmix.gn vsup vsup#branch vhold#branch\ntran 2p {HOLD_STOP:.4e} 0 {maxstep}\n"
-               "let tank = v(lp) - v(ln)\nlet lo = v(xmix.gp) - v(xmix.gn)\nlet psup = -v(vsup) * i(vsup)\n"
-               "let held = i(vhold)\nset filetype=binary\nwrite WAVES tank lo psup held v(lp)")
+def until_settled(least, window, count, rule):
+    """Control lines that stop the transient at least, then every window, until
+    rule (control lines that set 'done' to 1) holds or count windows have
+    passed. 'now' holds the time of the last stop."""
+    return (f"let now = {least:.6e}\nlet done = 0\nlet count = 0\n"
+            "stop when time > $&now\n"
+            "TRAN\n"
+            f"while count < {count}\n"
+            f"{rule}\n"
+            "  if done > 0\n    break\n  end\n"
+            f"  let now = now + {window:.6e}\n"
+            "  let count = count + 1\n"
+            "  delete all\n"
+            "  stop when time > $&now\n"
+            "  resume\n"
+            "end\n")
+
+
+# ------------------------------------------------------------------------------
+# Held runs
+# ------------------------------------------------------------------------------
+
+HELD_RULE = f"""  let difference = v(xdut.vfb) - v(xdut.vset)
+  let early_from = now - {2 * WINDOW:.6e}
+  let late_from = now - {WINDOW:.6e}
+  meas tran early avg difference from=$&early_from to=$&late_from
+  meas tran late avg difference from=$&late_from to=$&now
+  if abs(late - early) < {SETTLED / 2:.6e}
+    let done = 1
+  end"""
+
+
+def hold_run(corner, vg, vset, attempt, name="hold", **times):
+    """Input difference at vg once settled, and the amp figures there."""
+    step = spice.largest_step(HELD_STEP)
+    stop = LEAST + WINDOWS * WINDOW
+    control = ("save lp ln xmix.gp xmix.gn vsup vsup#branch xdut.vfb xdut.vset\n"
+               + until_settled(LEAST, WINDOW, WINDOWS, HELD_RULE).replace("TRAN", f"tran 2p {stop:.4e} 0 {step:.3e}")
+               + "let tank = v(lp) - v(ln)\nlet lo = v(xmix.gp) - v(xmix.gn)\nlet psup = -v(vsup) * i(vsup)\n"
+               "let error = v(xdut.vfb) - v(xdut.vset)\nset filetype=binary\nwrite WAVES tank lo psup error v(lp)")
     _, waves = spice.run(corner.folder, f"{name}{attempt}", f"wigtone {name}: vg held at {vg:.4f} V",
                          deck(corner, vg, vset, **times), control)
     time = waves["time"]
-    edges = [HOLD_STOP - count * HOLD_WINDOW for count in (3, 2, 1, 0)]
-    means = [waveform.time_mean(time, waves["i(held)"], edges[index], edges[index + 1]) for index in range(3)]
     try:
-        figures = bench.amp(waves)
+        edges = waveform.rising_crossings(time, waves["tank"])
+        figures = bench.amp(waves, WINDOW)
     except waveform.MeasureError:
-        return means[-1], {"amplitude": 0.0}
-    figures["power_mw"] = 1e3 * waveform.time_mean(time, waves["psup"], time[-1] - 100e-9, time[-1])
+        return 0.0, {"amplitude": 0.0}
+    difference = settled_difference(time, waves["error"], edges)
+    figures["power_mw"] = 1e3 * waveform.time_mean(time, waves["psup"], time[-1] - WINDOW, time[-1])
     figures["amplitude"] = figures["amp_mv"] / 1e3
-    return settled(*means), figures
+    return difference, figures
 
 
-def find(corner, name="hold", maxstep="7p", **times):
-    """Balance point at this corner and sample, the figures there, and vset; prints the search.
+def find(corner, name="hold", **times):
+    """Balance point at this corner and sample, the figures there, and vset; prints the search."""
+    reference = float(times.get("vreference", REFERENCE))
+    first = guess(corner.vdd, reference)
+    vset, zero = offset(corner, first, **times)
+    print(f"{name}_ota_offset_uv = {1e6 * zero:.1f}")
 
-    The search must use the largest step of the run that starts from it. At
-    10 ps the swing at a given vg is 1.9% smaller than at 7 ps, which moves the
-    balance at tt from vg = 616.95 to 620.14 mV (CI run of 2026-12-23).
-    """
-    vset = operating_vset(corner, **times)
-    vg, figures, trials = balance(lambda vg, attempt: hold_run(corner, vg, vset, attempt, name, maxstep, **times),
-                                  guess(corner.vdd))
-    for number, (v, i, found) in enumerate(trials):
-        print(f"# {name} {number}: vg {1e3 * v:.2f} mV, settled current {1e9 * i:.2f} nA, "
+    def measure(vg, attempt):
+        difference, figures = hold_run(corner, vg, vset, attempt, name, **times)
+        return difference - zero, figures
+
+    vg, figures, trials = balance(measure, first)
+    for number, (v, error, found) in enumerate(trials):
+        print(f"# {name} {number}: vg {1e3 * v:.2f} mV, balance error {1e6 * error:.1f} uV, "
               f"amplitude {1e3 * found['amplitude']:.1f} mV")
     print(f"{name}_vg_mv = {1e3 * vg:.2f}")
     print(f"{name}_runs = {len(trials)}")
@@ -214,40 +293,51 @@ def amp(corner):
     return figures
 
 
-# Each step is watched for 7 us: the slowest steady crossover of the OTA bench
-# is 125 kHz (ff_hot, plant 0.4 V/V), and the lowest plant that the row
-# core_plant_gain allows (1.9 V/V, 0.38 V/V at vfb) takes it to about 118 kHz,
-# a time constant of 1.35 us, so 7 us is five of them and a little more. The
-# step's own time constant is printed (tau_up_ns, tau_down_ns), and the windows
-# in its units (windows_tau). Before the step the closed loop runs for 2 us,
-# about two of its time constants: the balance point is known to about 1 mV of
-# vg, from the held current's scatter, and after 800 ns the amplitude still
-# moved by 0.64 mV over the 500 ns before the step down (tt, CI run of
-# 2026-12-23), 1.28% of the step.
-STEP_SETTLE = 2.0e-6
-STEP_WINDOW = 7e-6
-REFERENCE = 0.25
+# Before the step the closed loop runs for STEP_SETTLE from its balance point,
+# and the amplitude must drift by less than 1% of the step over the last
+# 500 ns of it (rows step_drift_up and step_drift_down).
+RELEASE = 60e-9
+STEP_SETTLE = 1.2e-6
+STEP_WINDOWS = 5.5       # own time constants after the step
+STEP_CHECK = 250e-9
+STEP_LONGEST = 12e-6
 STEPS = {"up": (REFERENCE, 1.1), "down": (1.1 * REFERENCE, 1 / 1.1)}
+
+STEP_RULE = """  let amplitude = sqrt(2 * abs(v(envf)))
+  meas tran before avg amplitude from=$&before_from to=$&moment
+  let late_from = now - 100n
+  meas tran after avg amplitude from=$&late_from to=$&now
+  let level = before + (1 - exp(-1)) * (after - before)
+  meas tran reached when amplitude=$&level cross=1 from=$&moment
+  if now - moment > {windows} * (reached - moment)
+    let done = 1
+  end"""
 
 
 def step_run(corner, direction):
     """One reference step on the closed loop, from its own balance point.
 
-    vg is held at the balance point until the OTA has settled, then let go, and
-    the step follows after STEP_SETTLE of closed loop.
+    vg is held at the balance point until the detector has settled, then let
+    go, and the step follows after STEP_SETTLE of closed loop. The run ends once
+    the time since the step covers STEP_WINDOWS of the time in which the
+    envelope probe covered 63% of the change so far.
     """
     corner = copy.copy(corner)
     corner.folder = corner.folder / direction
     corner.folder.mkdir(exist_ok=True)
     reference, ratio = STEPS[direction]
-    vg, vset, _ = find(corner, direction, "10p", vreference=reference)
+    vg, vset, figures = find(corner, direction, vreference=reference)
     moment = RELEASE + STEP_SETTLE
-    control = (f"save lp ln vref xdut.vg\ntran 2p {moment + STEP_WINDOW:.4e} 0 10p\n"
-               "let tank = v(lp) - v(ln)\nlet vg = v(xdut.vg)\nset filetype=binary\nwrite WAVES tank vg v(vref)")
+    step = spice.largest_step(LOOP_STEP)
+    rule = STEP_RULE.format(windows=STEP_WINDOWS)
+    control = (f"save lp ln vref xdut.vg envf\nlet moment = {moment:.6e}\nlet before_from = {moment - 500e-9:.6e}\n"
+               + until_settled(moment + 2e-6, STEP_CHECK, round((STEP_LONGEST - moment - 2e-6) / STEP_CHECK), rule)
+               .replace("TRAN", f"tran 2p {STEP_LONGEST:.4e} 0 {step:.3e}")
+               + "let tank = v(lp) - v(ln)\nlet vg = v(xdut.vg)\nset filetype=binary\nwrite WAVES tank vg v(vref)")
     _, waves = spice.run(corner.folder, "step", f"wigtone step {direction}: loop closed on its balance point",
                          deck(corner, vg, vset, RELEASE, vreference=reference, step_at=f"{moment:.4e}",
-                              step_ratio=ratio), control)
-    return waves
+                              step_ratio=ratio) + PROBE, control)
+    return waves, figures["amplitude"]
 
 
 def step(corner):
@@ -258,16 +348,58 @@ def step(corner):
     """
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         runs = {direction: pool.submit(step_run, corner, direction) for direction in STEPS}
-        waves = {direction: run.result() for direction, run in runs.items()}
-    return bench.steps(waves["up"], waves["down"])
+        found = {direction: run.result() for direction, run in runs.items()}
+    figures = bench.steps(found["up"][0], found["down"][0])
+    figures["held_error_mv"] = 1e3 * (found["up"][1] - figures["amp_before_mv"] / 1e3)
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Startup
+# ------------------------------------------------------------------------------
+
+STARTUP_STEP = 30e-12
+STARTUP_LEAST = 2.4e-6
+STARTUP_CHECK = 250e-9
+STARTUP_LONGEST = 7.5e-6
+STARTUP_DRIFT = 0.005
+
+STARTUP_RULE = f"""  let amplitude = sqrt(2 * abs(v(envf)))
+  let late_from = now - 200n
+  let early_from = now - 2.2u
+  let early_to = now - 2u
+  meas tran late avg amplitude from=$&late_from to=$&now
+  meas tran early avg amplitude from=$&early_from to=$&early_to
+  if abs(late - early) < {STARTUP_DRIFT} * late
+    let done = 1
+  end"""
+
+
+def startup(corner):
+    """Settling from enable, with the seed across the tank, until the amplitude
+    has drifted by less than STARTUP_DRIFT over 2 us."""
+    step = spice.largest_step(STARTUP_STEP)
+    times = dict(code=4, vtune=0.6, vreference=REFERENCE, seed_level="10n", en_start=0, enable_at="20n",
+                 step_at=1, step_ratio=1)
+    count = round((STARTUP_LONGEST - STARTUP_LEAST) / STARTUP_CHECK)
+    control = ("save lp ln en xdut.vg xmix.gp xmix.gn envf\n"
+               + until_settled(STARTUP_LEAST, STARTUP_CHECK, count, STARTUP_RULE)
+               .replace("TRAN", f"tran 2p {STARTUP_LONGEST:.4e} 0 {step:.3e}")
+               + "let tank = v(lp) - v(ln)\nlet lo = v(xmix.gp) - v(xmix.gn)\nlet vg = v(xdut.vg)\n"
+               "set filetype=binary\nwrite WAVES tank lo v(en) vg v(lp) v(ln)")
+    _, waves = spice.run(corner.folder, "startup", "wigtone startup: amplitude settling from enable",
+                         spice.whole_circuit(corner, times) + PROBE, control)
+    return bench.startup(waves)
+
+
+BENCHES = {"amp": amp, "step": step, "startup": startup}
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("amp", "step"):
-        print("usage: python3 -m wigtone.loop amp|step", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m wigtone.loop {'|'.join(BENCHES)}", file=sys.stderr)
         return 2
-    corner = spice.Corner()
-    figures = amp(corner) if argv[1] == "amp" else step(corner)
+    figures = BENCHES[argv[1]](spice.Corner())
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0

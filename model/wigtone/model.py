@@ -4,7 +4,7 @@
 
 import sys
 
-from . import frequency, spice, tune, waveform
+from . import frequency, loop, spice, tune, waveform
 
 CODE = 4
 VTUNE = 0.6
@@ -16,7 +16,7 @@ def main():
     for name, value in predicted.items():
         print(f"{name} = {value:.6g}")
 
-    vg, _, _ = tune.regulated(corner, CODE, VTUNE)
+    vg = loop.guess(corner.vdd)
     measured, amplitude = tune.near_regulation(corner, CODE, VTUNE, vg)
     print(f"f_transistor_mhz = {measured / 1e6:.6g}")
     print(f"vg_transistor_mv = {1e3 * vg:.6g}")

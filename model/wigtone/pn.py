@@ -2,13 +2,14 @@
 # pn.py    Phase-noise estimate of the whole circuit
 # ------------------------------------------------------------------------------
 
+import concurrent.futures
 import re
 import sys
 import time
 
 import numpy
 
-from . import frequency, isf, phase_noise, raw, spice, tune, waveform
+from . import frequency, isf, loop, phase_noise, raw, spice, tune, waveform
 
 START_CODE = 4
 START_VTUNE = 0.6
@@ -52,8 +53,11 @@ WEIGHTED = ("lp", "ln", "tail", "gp", "gn")
 SLOW = ("tail", "gp", "gn")
 
 AMFM_STEP = 0.012
-AMFM_STOP = 80e-9
-AMFM_WINDOW = (50e-9, 80e-9)
+AMFM_STOP = 60e-9
+AMFM_WINDOW = (30e-9, 60e-9)
+# the pair runs read a frequency, which the trapezoidal rule maps back from
+# this fixed step (tune.frequency_of)
+AMFM_TIME_STEP = 10e-12
 AMFM_TRIES = 3
 
 # The coefficient falls by about 1.2% for each 1% of amplitude at tt and
@@ -63,10 +67,6 @@ NEAR = 0.03
 SWEEP = (0.1, 0.3, 0.5, 0.7, 0.9, 1.1)
 REFINE = 0.1
 MILLIVOLT = 1e-3
-
-# Gear integration reads the frequency low by about k h^2 (tune.py gives 0.34%
-# at 7 ps), so the pair runs' frequencies are scaled back up by that share.
-READ_LOW = 0.0034 * (STEP / 7e-12) ** 2
 
 SQUEG_AMPLITUDE = 0.04
 SQUEG_TAIL = 0.01
@@ -87,9 +87,9 @@ def kicked(corner, code, vtune, vg):
     phase ramp to the reading. The loop crosses far below the offset, and its
     own noise is the separate loop term.
     """
-    parameters = dict(code=code, vtune=vtune, vreference=VREF, seed_level="10n", en_start=corner.vdd,
+    parameters = dict(code=code, vtune=vtune, vreference=VREF, seed_level=0, en_start=corner.vdd,
                       enable_at="1", step_at=1, step_ratio=1)
-    return spice.whole_circuit(corner, parameters) + f"{tune.KICK}\nvhold xdut.vg 0 dc {vg:.6f}\n{UNIFORM}"
+    return spice.whole_circuit(corner, parameters) + f"{spice.KICK}\nvhold xdut.vg 0 dc {vg:.6f}\n{UNIFORM}"
 
 
 def pins(corner, code, vtune):
@@ -124,6 +124,12 @@ rin   nin  0    1k noisy=0
 """
 
 
+def regulated(corner, code, vtune, name):
+    """vg and amplitude at the steady loop's balance point for this code and vtune."""
+    vg, _, figures = loop.find(corner, name, code=code, vtune=vtune)
+    return vg, figures["amplitude"]
+
+
 # ------------------------------------------------------------------------------
 # ISF
 # ------------------------------------------------------------------------------
@@ -131,7 +137,7 @@ rin   nin  0    1k noisy=0
 
 def measure_isf(corner, code, vtune, vg):
     return isf.measure(corner.folder, kicked(corner, code, vtune, vg), "v(lp) - v(ln)", SAVED, INJECTED, LEAD,
-                       SPACING, LAG, STEP, CHECK, CHECKED)
+                       SPACING, LAG, spice.largest_step(STEP), CHECK, CHECKED)
 
 
 def node_isf(gamma):
@@ -182,7 +188,6 @@ def pair_figures(down, up, target):
     if not numpy.all(numpy.isfinite(values)) or numpy.any(values <= 0):
         raise waveform.MeasureError("a pair run gave no positive frequency and amplitude")
     (f_low, a_low), (f_high, a_high) = down, up
-    f_low, f_high = f_low / (1 - READ_LOW), f_high / (1 - READ_LOW)
     if a_high - a_low < 1e-3:
         raise waveform.MeasureError("the amplitude does not rise with vg")
     coefficient = (f_high - f_low) / (a_high - a_low)
@@ -205,17 +210,23 @@ def amfm_pair(corner, code, vtune, vg, target, attempt=0):
     The step moves the amplitude by about 5%, as vref moved by 5% would
     through the loop.
     """
-    found = []
-    for sign, side in ((-1, "down"), (1, "up")):
+    step = spice.largest_step(AMFM_TIME_STEP)
+
+    def run(sign, side):
         name = f"amfm_c{code}_vt{round(1e3 * vtune):04d}_{attempt}_{side}"
-        control = (f"save lp ln\ntran 2p {AMFM_STOP:.6e} 0 {STEP:.3e}\nlet tank = v(lp) - v(ln)\n"
+        control = (f"save lp ln\ntran 2p {AMFM_STOP:.6e} 0 {step:.3e}\nlet tank = v(lp) - v(ln)\n"
                    "set filetype=binary\nwrite WAVES tank")
         _, waves = spice.run(corner.folder, name, f"wigtone pn: {name}",
                              kicked(corner, code, vtune, vg + sign * AMFM_STEP), control)
         if "tank" not in waves:
             raise waveform.MeasureError(f"{name} wrote no tank voltage")
-        found.append((waveform.frequency(waves["time"], waves["tank"], *AMFM_WINDOW),
-                      waveform.mean_peak(waves["time"], waves["tank"], *AMFM_WINDOW)))
+        return (tune.frequency_of(waves["time"], waves["tank"], *AMFM_WINDOW),
+                waveform.mean_peak(waves["time"], waves["tank"], *AMFM_WINDOW))
+
+    # the two runs side by side, each in its own ngspice process
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(run, -1, "down"), pool.submit(run, 1, "up")]
+        found = [future.result() for future in futures]
     try:
         return pair_figures(*found, target)
     except waveform.MeasureError as error:
@@ -619,8 +630,7 @@ def main():
     offsets = numpy.array(OFFSETS)
 
     # bank code, as the tune bench picks it
-    vg, regulated_amplitude, _ = tune.regulated(corner, START_CODE, START_VTUNE)
-    print(f"pn_start_vg_mv = {1e3 * vg:.2f}")
+    vg, regulated_amplitude = regulated(corner, START_CODE, START_VTUNE, "pn_start")
     print(f"pn_start_regulated_mv = {1e3 * regulated_amplitude:.2f}")
     code, margin = bank_code(corner, vg)
     print(f"pn_code = {code}")
@@ -644,7 +654,7 @@ def main():
 
     # regulated point at the worst vtune
     if (code, vtune) != (START_CODE, START_VTUNE):
-        vg, regulated_amplitude, _ = tune.regulated(corner, code, vtune)
+        vg, regulated_amplitude = regulated(corner, code, vtune, "pn_worst")
     print(f"pn_vg_mv = {1e3 * vg:.2f}")
     print(f"pn_regulated_mv = {1e3 * regulated_amplitude:.2f}")
 

@@ -22,6 +22,19 @@ FAILURES = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\
 # vref holds still unless a bench steps it, behind 50 ohm
 HARNESS = {"step_at": 1, "step_ratio": 1, "vref_ohms": 50}
 
+# Whole-circuit transients integrate by the trapezoidal rule. Gear's numerical
+# damping reads the tank 3% low at 10 ps and puts 0.13% of false ripple on its
+# envelope, while the trapezoidal rule holds the amplitude within 0.2% at 40 ps
+# and reads a frequency that the time step alone maps back
+# (waveform.trapezoidal). The kit's reltol of 1e-4, which gear needed, would
+# hold the trapezoidal step near 17 ps by its truncation error, so these runs
+# take ngspice's default of 1e-3 and step at their largest step.
+METHOD = ".options method=trap reltol=1e-3\n"
+
+# A kick of 1 pC puts about 0.5 V differential on the 2.1 pF tank, so a run
+# starts near the regulated amplitude.
+KICK = "ikick lp ln pulse(0 10m 1n 10p 10p 80p 1)"
+
 
 class SimulationError(RuntimeError):
     pass
@@ -55,7 +68,20 @@ def whole_circuit(corner, parameters, environment=os.environ):
     parameters.update({name: environment[f"SIGNOFF_{name.upper()}"] for name in parameters
                        if f"SIGNOFF_{name.upper()}" in environment})
     lines += [f".param {name}={value}" for name, value in parameters.items()]
-    return "\n".join(lines) + "\n" + harness
+    return "\n".join(lines) + "\n" + METHOD + harness
+
+
+def largest_step(default, environment=os.environ):
+    """A bench's largest time step (s), or the run's own (signoff sim --at
+    maxstep=2p), for the comparison against a fine-step run."""
+    text = environment.get("SIGNOFF_MAXSTEP", default)
+    match = re.fullmatch(r"\s*([0-9.]+(?:e[-+]?[0-9]+)?)\s*([fpnu]?)s?\s*", str(text), re.I)
+    if not match:
+        raise SimulationError(f"maxstep {text!r} is not a time")
+    value = float(match[1]) * {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}[match[2].lower()]
+    if not 0 < value < 1e-9:
+        raise SimulationError(f"maxstep {text!r} lies outside 0 to 1 ns")
+    return value
 
 
 def run(folder, name, title, body, control):

@@ -4,50 +4,43 @@
 
 import sys
 
-from . import spice, waveform
+from . import loop, spice, waveform
 
 BAND = (2400e6, 2483.5e6)
 CODES = range(8)
 VTUNE = (0.1, 1.1)
 
-# A 1 pC kick puts about 0.5 V differential on the 2.1 pF tank, so each short
-# run starts near the regulated amplitude. vg then holds the amplitude that the
-# code's tank gives, so a run that lands more than 10% off the regulated
-# amplitude is repeated with vg moved towards it.
+# Each short run starts from the kick near the regulated amplitude, so it
+# needs no seed. vg then holds the amplitude that the code's tank gives, so a
+# run that lands more than 10% off the regulated amplitude is repeated with vg
+# moved towards it.
 #
-# The frequency runs step at most 3.5 ps. Gear integration reads the frequency
-# low by about k h^2, 0.34% at 7 ps and 0.09% at 3.5 ps on the whole circuit.
-KICK = "ikick lp ln pulse(0 10m 1n 10p 10p 80p 1)"
+# The frequency runs step at a fixed 10 ps, and the trapezoidal rule's low
+# reading is mapped back from that step: the result lies within 0.06 MHz of a
+# 0.5 ps run (tt, code 4, vtune 0.6 V).
+FREQUENCY_STEP = 10e-12
+WINDOW = (8e-9, 20e-9)
 TARGET = 0.5
 OPEN_LOOP_GAIN = 2.3
 TRIES = 4
 
 
-def regulated(corner, code=4, vtune=0.6):
-    """vg, amplitude and frequency at the end of one regulated run from enable."""
-    parameters = dict(code=code, vtune=vtune, vreference=0.25, seed_level="10n", en_start=0,
-                      enable_at="20n", step_at=1, step_ratio=1)
-    control = ("save lp ln xdut.vg\ntran 2p 700n 0 7p\n"
-               "let tank = v(lp) - v(ln)\nlet vg = v(xdut.vg)\nset filetype=binary\nwrite WAVES tank vg")
-    _, waves = spice.run(corner.folder, "regulate", "wigtone tune: regulated vg",
-                         spice.whole_circuit(corner, parameters), control)
-    time, tank = waves["time"], waves["tank"]
-    window = (time[-1] - 100e-9, time[-1])
-    vg = float(waves["vg"][time >= window[0]].mean())
-    return vg, waveform.mean_peak(time, tank, *window), waveform.frequency(time, tank, *window)
-
-
 def kicked_frequency(corner, code, vtune, vg, attempt=0):
-    """Frequency and amplitude of a 20 ns run with en high, vg held near its regulated value and a kick."""
-    parameters = dict(code=code, vtune=vtune, vreference=0.25, seed_level="10n", en_start=corner.vdd,
+    """Frequency and amplitude of a 20 ns run with en high, vg near its regulated value and a kick."""
+    parameters = dict(code=code, vtune=vtune, vreference=0.25, seed_level=0, en_start=corner.vdd,
                       enable_at="1", step_at=1, step_ratio=1)
-    body = spice.whole_circuit(corner, parameters) + f"{KICK}\n.ic v(xdut.vg)={vg:.6f}\n"
-    control = ("save lp ln\ntran 1p 20n 0 3.5p\n"
+    body = spice.whole_circuit(corner, parameters) + f"{spice.KICK}\n.ic v(xdut.vg)={vg:.6f}\n"
+    step = spice.largest_step(FREQUENCY_STEP)
+    control = (f"save lp ln\ntran 1p {WINDOW[1]:.4e} 0 {step:.3e}\n"
                "let tank = v(lp) - v(ln)\nset filetype=binary\nwrite WAVES tank")
     name = f"code{code}_vt{int(round(vtune * 10)):02d}_{attempt}"
     _, waves = spice.run(corner.folder, name, f"wigtone tune: code {code}, vtune {vtune}", body, control)
-    time, tank = waves["time"], waves["tank"]
-    return waveform.frequency(time, tank, 8e-9, 20e-9), waveform.mean_peak(time, tank, 8e-9, 20e-9)
+    return frequency_of(waves["time"], waves["tank"], *WINDOW), waveform.mean_peak(waves["time"], waves["tank"], *WINDOW)
+
+
+def frequency_of(time, tank, start, stop):
+    """Tank frequency over the window of a fixed-step trapezoidal run."""
+    return waveform.trapezoidal(waveform.frequency(time, tank, start, stop), waveform.uniform_step(time, start, stop))
 
 
 def near_regulation(corner, code, vtune, vg):
@@ -82,9 +75,7 @@ def best(found):
 
 def main():
     corner = spice.Corner()
-    vg, amplitude, _ = regulated(corner)
-    print(f"tune_vg_mv = {1e3 * vg:.2f}")
-    print(f"tune_regulated_mv = {1e3 * amplitude:.2f}")
+    vg = loop.guess(corner.vdd)
 
     frequencies = {}
     for code in CODES:

@@ -136,7 +136,9 @@ def harmonic(time, signal, fundamental, order, start, stop):
         raise MeasureError("the window holds fewer than two cycles")
     stop = start + cycles / fundamental
     keep = (time >= start) & (time <= stop)
-    if keep.sum() < 20 * order * cycles:
+    # four samples a period of the harmonic, which a trapezoidal sum over
+    # whole cycles of a fixed step still integrates closely
+    if keep.sum() < 4 * order * cycles:
         raise MeasureError("too few samples for the harmonic")
     t, v = time[keep], signal[keep] - signal[keep].mean()
     phase = numpy.exp(-2j * numpy.pi * order * fundamental * t)
