@@ -7,8 +7,8 @@ wigtone datasheet
 wigtone is a 2.4 GHz LC oscillator for the local oscillator of a low-power
 radio on IHP SG13G2. A cross-coupled sg13_lv nMOS pair runs in class C from a
 2 nH centre-tapped coil, with a large tail capacitor that turns the tail
-current into narrow pulses. A three-bit capacitor bank and an accumulation
-varactor tune the tank over 2400 to 2483.5 MHz. A slow loop holds the tank at
+current into narrow pulses. A three-bit capacitor bank and an inversion-mode
+sg13_lv pMOS varactor tune the tank over 2400 to 2483.5 MHz. A slow loop holds the tank at
 500 mV differential peak: a source-follower peak detector and its replica
 compare the swing with vref through a ratio network, and a five-transistor
 OTA sets the pair's gate bias vg, which also sets the tail current through a

@@ -28,7 +28,6 @@ NOTE = ("note: the pn figures are a model estimate (ISF by charge injection, qua
 # The step is held at its maximum with truncation control out of the way, so a
 # run with an injected charge keeps the time grid of the reference run.
 STEP = 4e-12
-UNIFORM = ".options trtol=1000\n"
 
 LEAD = 60e-9
 SPACING = 20e-9
@@ -89,7 +88,7 @@ def kicked(corner, code, vtune, vg):
     """
     parameters = dict(code=code, vtune=vtune, vreference=VREF, seed_level=0, en_start=corner.vdd,
                       enable_at="1", step_at=1, step_ratio=1)
-    return spice.whole_circuit(corner, parameters) + f"{spice.KICK}\nvhold xdut.vg 0 dc {vg:.6f}\n{UNIFORM}"
+    return spice.whole_circuit(corner, parameters) + f"{spice.KICK}\nvhold xdut.vg 0 dc {vg:.6f}\n{spice.UNIFORM}"
 
 
 def pins(corner, code, vtune):
@@ -214,7 +213,7 @@ def amfm_pair(corner, code, vtune, vg, target, attempt=0):
 
     def run(sign, side):
         name = f"amfm_c{code}_vt{round(1e3 * vtune):04d}_{attempt}_{side}"
-        control = (f"save lp ln\ntran 2p {AMFM_STOP:.6e} 0 {step:.3e}\nlet tank = v(lp) - v(ln)\n"
+        control = (f"save lp ln\ntran 2p {AMFM_STOP + 5 * step:.6e} 0 {step:.3e}\nlet tank = v(lp) - v(ln)\n"
                    "set filetype=binary\nwrite WAVES tank")
         _, waves = spice.run(corner.folder, name, f"wigtone pn: {name}",
                              kicked(corner, code, vtune, vg + sign * AMFM_STEP), control)
@@ -553,7 +552,7 @@ xs{index}   lp{index}  ln{index}  vg{index}  vdd  vdd  vdd  0  wt_core
 """
     currents = " ".join(f"i(vp{index}) i(vn{index}) i(vt{index})" for index in range(len(cases)))
     control = f"tran 2p {SQUEG_STOP:.6e} 0 {STEP:.3e}\nset filetype=binary\nwrite WAVES {currents}"
-    _, waves = spice.run(corner.folder, "pn_squeg", "wigtone pn: driven core", body + UNIFORM, control)
+    _, waves = spice.run(corner.folder, "pn_squeg", "wigtone pn: driven core", body + spice.UNIFORM, control)
 
     # the last ten whole cycles
     keep = waves["time"] >= SQUEG_STOP - 10 / frequency_hz

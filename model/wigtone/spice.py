@@ -35,6 +35,11 @@ METHOD = ".options method=trap reltol=1e-3\n"
 # starts near the regulated amplitude.
 KICK = "ikick lp ln pulse(0 10m 1n 10p 10p 80p 1)"
 
+# The frequency runs need one fixed step for the trapezoidal correction, so
+# the truncation-error control, which trims a step now and then, is switched
+# off in them.
+UNIFORM = ".options trtol=1000\n"
+
 
 class SimulationError(RuntimeError):
     pass
