@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 import merge_fingers  # noqa: E402
 
-CASE = (ROOT / "tests" / "cases" / "fingers.spice").read_text()
+CASES = ROOT / "tests" / "cases"
+CASE = (CASES / "fingers.spice").read_text()
 
 
 def devices(text):
@@ -55,6 +56,35 @@ class Folding(unittest.TestCase):
         with self.assertRaises(merge_fingers.NetlistError):
             merge_fingers.merge(".subckt a d g s\nX1 d g s s sg13_lv_nmos l=0.13u\n.ends\n")
 
+    def test_equal_fingers_of_two_subcircuits_stay_apart(self):
+        text = merge_fingers.merge((CASES / "fingers_two_cells.spice").read_text())
+        widths = [merge_fingers.parse(line)[3]["w"] for line in text.split("\n") if "sg13" in line]
+        self.assertEqual(widths, ["10u", "5u"])
+
+
+class Strict(unittest.TestCase):
+
+    def refused(self, case, words):
+        with self.assertRaises(merge_fingers.NetlistError) as caught:
+            merge_fingers.merge((CASES / case).read_text())
+        for word in words:
+            self.assertIn(word, str(caught.exception))
+
+    def test_other_parameter_fails(self):
+        self.refused("fingers_other_parameter.spice", ["X0", "X1", "pre_layout=0 against 1"])
+
+    def test_partial_geometry_fails(self):
+        self.refused("fingers_partial_geometry.spice", ["X1", "without ps"])
+
+    def test_geometry_on_one_finger_only_fails(self):
+        self.refused("fingers_mixed_geometry.spice", ["X0", "X1", "junction geometry"])
+
+    def test_transistor_without_bulk_fails(self):
+        self.refused("fingers_three_nets.spice", ["not recognised", "X1"])
+
+    def test_unknown_transistor_model_fails(self):
+        self.refused("fingers_other_model.spice", ["not recognised", "sg13_lv_nmos_rf"])
+
     def test_command_refuses_a_file_without_subcircuit(self):
         with tempfile.TemporaryDirectory() as folder:
             empty = Path(folder) / "empty.spice"
@@ -63,6 +93,17 @@ class Folding(unittest.TestCase):
                                    str(Path(folder) / "out.spice")], capture_output=True, text=True)
             self.assertNotEqual(done.returncode, 0)
             self.assertFalse((Path(folder) / "out.spice").exists())
+
+    def test_command_fails_and_drops_an_old_fold(self):
+        with tempfile.TemporaryDirectory() as folder:
+            old = Path(folder) / "out.spice"
+            old.write_text("* folded from an earlier layout\n")
+            done = subprocess.run([sys.executable, str(ROOT / "layout" / "merge_fingers.py"),
+                                   str(CASES / "fingers_partial_geometry.spice"), str(old)],
+                                  capture_output=True, text=True)
+            self.assertEqual(done.returncode, 1)
+            self.assertIn("partial junction geometry", done.stderr)
+            self.assertFalse(old.exists())
 
 
 if __name__ == "__main__":
