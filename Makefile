@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all main setup build layout extract pictures signoff check test seeds vref plots results clean
+.PHONY: all main setup build layout extract pictures signoff check test seeds vref forms plots results clean
 
 all: main
 
@@ -33,13 +33,14 @@ build/gds/%.gds: layout/%.py layout/draw.py ip/%.sp
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/$*.py
 
-# Magic's netlist holds one device a finger; the folded one is what the
-# whole-circuit benches simulate.
+# Magic's netlist holds one device a finger; the folded one is what every
+# configuration simulates. The drawn blocks' configurations name the folded
+# netlist, so Magic's own is asked for with -D netlist= and kept apart.
 extract: $(DRAWN:%=build/extracted/%_folded.spice)
 
 build/extracted/%_folded.spice: build/gds/%.gds layout/merge_fingers.py
-	signoff extract signoff/$*.toml $*
-	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+	signoff extract signoff/$*.toml $* -D netlist= --to build/extracted/fingers
+	$(PYTHON) layout/merge_fingers.py build/extracted/fingers/$*.spice $@
 
 pictures: layout
 	$(KLAYOUT) -r layout/snapshot.py
@@ -89,6 +90,19 @@ seeds: build
 # amp at ff_hot behind a vref source of 1 mohm and of the harness's 50 ohm
 vref: build
 	$(SIM) amp --corner ff_hot --samples 0 --at vref_ohms=1m,50 --out build/signoff/vref
+
+# load benches of the core and the bank on Magic's netlist of one device a
+# finger and on the folded one, side by side
+FORMS_OUT := build/forms
+
+forms: build
+	@for cell in $(DRAWN); do \
+		signoff sim signoff/$$cell.toml load -j 2 --corner tt,ss_cold,ff_hot \
+			--out $(FORMS_OUT)/$${cell}_folded || exit 1; \
+		signoff sim signoff/$$cell.toml load -j 2 --corner tt,ss_cold,ff_hot -D netlist= \
+			--out $(FORMS_OUT)/$${cell}_fingers || exit 1; \
+	done
+	$(PYTHON) scripts/forms.py $(FORMS_OUT)
 
 # the datasheet's curves from the last whole sign-off run (doc/plots.py)
 plots:
