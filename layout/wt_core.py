@@ -40,7 +40,8 @@ def bent_length(device):
 # ------------------------------------------------------------------------------
 
 # The pair row sits on the axis x = 0 with the gate caps to either side and the
-# tank buses above it. The tail mirror and the tail cap follow below, with the
+# tank buses above it. The tank buses and the gate bars swap heights at the
+# axis, so lp and ln, and gp and gn, carry equal wiring. The tail mirror and the tail cap follow below, with the
 # pre-bias switch, V-to-I, pre-bias and pMOS turn-around down the left and the
 # pulse logic to the right. A channel under the tail cap carries vg, the pulses
 # and the supplies across, and the loop and delay caps fill the bottom.
@@ -51,15 +52,20 @@ PAIR = size("xm1", "xm2")
 PAIR_UNIT = dict(w=PAIR["w"] / 2, l=PAIR["l"], ng=PAIR["ng"] // 2)
 PAIR_DUMMY = dict(w=2 * PAIR["w"] / PAIR["ng"], l=PAIR["l"], ng=2)
 assert PAIR["ng"] % 2 == 0
-GP_BAR_Y = (4.0, 4.4)
-GN_BAR_Y = (5.4, 5.8)
+LOW_GATE_Y = (4.0, 4.4)
+HIGH_GATE_Y = (5.4, 5.8)
 DRAIN_STRAP_Y = (1.6, 2.8)
 TAIL_STACK_Y = (-3.0, -0.2)
 PAIR_TIE_Y = -5.0
-LP_BUS_Y = (8.5, 11.5)
-LN_BUS_Y = (15.0, 18.0)
+LOW_BUS_Y = (8.5, 11.5)
+HIGH_BUS_Y = (15.0, 18.0)
 PORT_TOP = 22.0
 BUS_END = 56.0                                  # outer edge of the bus risers
+CROSS_HALF = 0.82                               # half width of the ln jog at the axis
+CROSS_PAD = 4.9                                 # outer edge of the lp underpass
+CROSS_LOW_TOP = 13.2
+CROSS_HIGH_BOTTOM = 13.3
+CROSS_UNDER_Y = (11.8, 14.75)
 DRAIN_TAPS = (5, 13, 21)                        # drain strips that rise to a bus
 
 GATE_CAP = size("xcc1", "xcc2")["w"]
@@ -150,7 +156,7 @@ def pair_wiring(c, units):
         if name == "dummy":
             continue
         unit.strap("D", *DRAIN_STRAP_Y)
-        bus = LP_BUS_Y if name == "xm1" else LN_BUS_Y
+        bus = track("lp" if name == "xm1" else "ln", unit.x, LOW_BUS_Y, HIGH_BUS_Y)
         for index in DRAIN_TAPS:
             x = unit.strip_x(index)
             vias(c, "Metal2", "Metal3", x - 0.7, DRAIN_STRAP_Y[0], x + 0.7, DRAIN_STRAP_Y[1])
@@ -162,12 +168,11 @@ def pair_wiring(c, units):
         bar = unit.gate_bar("top")
         if name == "dummy":
             continue
-        top = GP_BAR_Y if name == "xm1" else GN_BAR_Y
+        top = track("gp" if name == "xm1" else "gn", unit.x, LOW_GATE_Y, HIGH_GATE_Y)
         for x in (bar.xc - 6.0, bar.xc, bar.xc + 6.0):
             c.rect("Metal1", x - 0.15, bar.y1, x + 0.15, top[1])
             vias(c, "Metal1", "Metal2", x - 0.15, top[0], x + 0.15, top[1])
-    c.rect("Metal2", -ISLAND_X[1], GP_BAR_Y[0], main[-1].right - 0.3, GP_BAR_Y[1])
-    c.rect("Metal2", main[0].left + 0.3, GN_BAR_Y[0], ISLAND_X[1], GN_BAR_Y[1])
+    gate_bars(c, main[0].left + 0.3, main[-1].right - 0.3)
 
     # dummies, every terminal on the pair's substrate tie
     for name, unit in units:
@@ -184,12 +189,57 @@ def pair_wiring(c, units):
     c.rect("Metal1", -38.4, PAIR_TIE_Y + 0.03, 38.4, PAIR_TIE_Y + 0.97)
 
 
+def track(net, x, low, high):
+    """Height of a bus that swaps at the axis: lp and gp run low left of it and
+    high right of it, ln and gn the other way round, so each pair of nets sees
+    mirror images of one wiring."""
+    return low if (x < 0) == (net in ("lp", "gp")) else high
+
+
+def gate_bars(c, inner_left, inner_right):
+    """gp and gn on Metal2 from the islands, crossing at the axis.
+
+    gp passes under the gn jog on Metal1, because lp already takes the
+    underpass of the tank buses and gp loads ln through xcc1.
+    """
+    half, space = 0.15, 0.21
+    c.rect("Metal2", -ISLAND_X[1], LOW_GATE_Y[0], -half - space, LOW_GATE_Y[1])
+    c.rect("Metal2", half + space, HIGH_GATE_Y[0], inner_right, HIGH_GATE_Y[1])
+    c.rect("Metal2", inner_left, HIGH_GATE_Y[0], half, HIGH_GATE_Y[1])
+    c.rect("Metal2", -half, LOW_GATE_Y[0], half, HIGH_GATE_Y[1])
+    c.rect("Metal2", -half, LOW_GATE_Y[0], ISLAND_X[1], LOW_GATE_Y[1])
+
+    reach = half + space + 0.44
+    c.rect("Metal1", -reach, LOW_GATE_Y[0], reach, HIGH_GATE_Y[1])
+    c.cuts("Via1", -reach + 0.05, LOW_GATE_Y[0] + 0.05, -half - space - 0.05, LOW_GATE_Y[1] - 0.05)
+    c.cuts("Via1", half + space + 0.05, HIGH_GATE_Y[0] + 0.05, reach - 0.05, HIGH_GATE_Y[1] - 0.05)
+
+
 def tank_buses(c):
-    """lp and ln on TopMetal1, each rising to the top edge at its own end."""
-    lp = c.rect("TopMetal1", -37.8, LP_BUS_Y[0], BUS_END, LP_BUS_Y[1])
-    c.rect("TopMetal1", BUS_END - 6.0, LP_BUS_Y[0], BUS_END, PORT_TOP)
-    ln = c.rect("TopMetal1", -BUS_END, LN_BUS_Y[0], 37.8, LN_BUS_Y[1])
-    c.rect("TopMetal1", -BUS_END, LN_BUS_Y[0], -BUS_END + 6.0, PORT_TOP)
+    """lp and ln on TopMetal1, crossing at the axis, each rising to the top edge at its own end."""
+    c.rect("TopMetal1", -BUS_END, HIGH_BUS_Y[0], CROSS_HALF, HIGH_BUS_Y[1])
+    c.rect("TopMetal1", -CROSS_HALF, LOW_BUS_Y[0], CROSS_HALF, HIGH_BUS_Y[1])
+    c.rect("TopMetal1", -CROSS_HALF, LOW_BUS_Y[0], 37.8, LOW_BUS_Y[1])
+    c.rect("TopMetal1", -BUS_END, HIGH_BUS_Y[0], -BUS_END + 6.0, PORT_TOP)
+
+    # lp passes under the ln jog on Metal5. The pads keep TM1.b from the drain
+    # riser stacks of xm2, whose TopMetal1 grows past the buses.
+    space = draw.MIN_WIDTH["TopMetal1"]
+    inner = CROSS_HALF + space
+    left = c.rect("TopMetal1", -CROSS_PAD, LOW_BUS_Y[0], -inner, CROSS_LOW_TOP)
+    right = c.rect("TopMetal1", inner, CROSS_HIGH_BOTTOM, CROSS_PAD, HIGH_BUS_Y[1])
+    c.rect("Metal5", -CROSS_PAD, CROSS_UNDER_Y[0], CROSS_PAD, CROSS_UNDER_Y[1])
+    for pad in (left, right):
+        y1, y2 = max(pad.y1, CROSS_UNDER_Y[0]), min(pad.y2, CROSS_UNDER_Y[1])
+        c.cuts("TopVia1", pad.x1 + 0.42, y1 + 0.42, pad.x2 - 0.42, y2 - 0.42)
+    c.rect("TopMetal1", -37.8, LOW_BUS_Y[0], -inner, LOW_BUS_Y[1])
+    c.rect("TopMetal1", inner, HIGH_BUS_Y[0], BUS_END, HIGH_BUS_Y[1])
+
+    # fill the notches between the jog and those stacks
+    grow = (space - 1.4) / 2
+    c.rect("TopMetal1", -CROSS_PAD, HIGH_BUS_Y[0] - grow, CROSS_HALF, HIGH_BUS_Y[0])
+    c.rect("TopMetal1", -CROSS_HALF, LOW_BUS_Y[1], CROSS_PAD, LOW_BUS_Y[1] + grow)
+    c.rect("TopMetal1", BUS_END - 6.0, HIGH_BUS_Y[0], BUS_END, PORT_TOP)
     return {
         "lp": Box(BUS_END - 6.0, PORT_TOP - 2.0, BUS_END, PORT_TOP),
         "ln": Box(-BUS_END, PORT_TOP - 2.0, -BUS_END + 6.0, PORT_TOP),
@@ -198,7 +248,8 @@ def tank_buses(c):
 
 def gate_network(c):
     """xcc1 (gp over ln) on the left, xcc2 (gn over lp) on the right, with Rb."""
-    for side, gate, tank, bus in ((-1, "gp", "ln", LN_BUS_Y), (1, "gn", "lp", LP_BUS_Y)):
+    bus = HIGH_BUS_Y
+    for side, gate, tank in ((-1, "gp", "ln"), (1, "gn", "lp")):
         inner = side * GATE_CAP_X
         x0 = inner - GATE_CAP if side < 0 else inner
         _, plate = draw.mim(c, x0, GATE_CAP_Y, GATE_CAP, GATE_CAP)
