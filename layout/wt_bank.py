@@ -46,6 +46,7 @@ RESISTOR_X = [11.5, 13.5, 15.5]       # inner body edge, each side
 BIT_LINE_X = [0.0, -3.0, 6.0]         # bit inputs on Metal4
 NBIT_LINE_Y = [8.2, 9.0, 9.8]         # inverted bits on Metal3
 VSS_SPINE_X = 9.7
+HALF_GAP = 0.6                # between the two halves of a switch
 
 
 def rows():
@@ -102,14 +103,30 @@ def fixed_caps(c, fixed, buses):
 
 
 def switch(c, bit, y):
-    """Switch of one bit, drain strap to the lp cap, source strap to the ln cap."""
+    """Switch of one bit as two halves, upper strap to the lp cap, lower strap to the ln cap.
+
+    An even finger count puts both end strips of a device on its sources. The
+    right half is mirrored, so its sources take the upper strap and each node
+    gets one half's end strips.
+    """
     size = SIZES[f"xs{bit}"]
-    length = draw.mos_length(size["l"], size["ng"])
+    assert size["ng"] % 4 == 0, "each half needs an even finger count"
+    half = dict(w=size["w"] / 2, l=size["l"], ng=size["ng"] // 2)
+    length = draw.mos_length(half["l"], half["ng"])
     bottom = y + CAP_LENGTHS[0] / 2 - 4.0
-    mos = Mos(c, "nmos", -length / 2, bottom, size["w"], size["l"], size["ng"])
-    gate = mos.gate_bar()
-    drain = mos.strap("D", bottom + 4.2, bottom + 7.2)
-    source = mos.strap("S", bottom + 0.3, bottom + 3.3)
+    halves = [Mos(c, "nmos", x, bottom, half["w"], half["l"], half["ng"], flip)
+              for x, flip in ((-length - HALF_GAP / 2, False), (HALF_GAP / 2, True))]
+    upper = (bottom + 4.2, bottom + 7.2)
+    lower = (bottom + 0.3, bottom + 3.3)
+    straps = [halves[0].strap("D", *upper), halves[1].strap("S", *upper),
+              halves[0].strap("S", *lower), halves[1].strap("D", *lower)]
+    drain = c.rect("Metal2", straps[0].x1, upper[0], straps[1].x2, upper[1])
+    source = c.rect("Metal2", straps[2].x1, lower[0], straps[3].x2, lower[1])
+
+    # one gate landing across both halves
+    bars = [unit.gate_bar() for unit in halves]
+    gate = c.rect("Metal1", bars[0].x1, bars[0].y1, bars[1].x2, bars[0].y2)
+    mos = halves[0]
 
     # nodes a (lp side) and c (ln side), out to the cap bottom plates
     node_a = c.rect("Metal2", -CENTRE + 0.9, drain.y1, drain.x1 + 0.5, drain.y2)
