@@ -41,10 +41,11 @@ def bent_length(device):
 
 # The pair row sits on the axis x = 0 with the gate caps to either side and the
 # tank buses above it. The tank buses and the gate bars swap heights at the
-# axis, so lp and ln, and gp and gn, carry equal wiring. The tail mirror and the tail cap follow below, with the
-# pre-bias switch, V-to-I, pre-bias and pMOS turn-around down the left and the
-# pulse logic to the right. A channel under the tail cap carries vg, the pulses
-# and the supplies across, and the loop and delay caps fill the bottom.
+# axis, so lp and ln, and gp and gn, carry equal wiring. The tail mirror and
+# the tail cap follow below, with the pre-bias switch, V-to-I, pre-bias and
+# pMOS turn-around down the left and the pulse logic to the right. A channel
+# under the tail cap carries vg, the pulses and the supplies across, and the
+# loop and delay caps fill the bottom.
 
 UNIT_GAP = 0.6
 
@@ -63,7 +64,7 @@ PORT_TOP = 22.0
 BUS_END = 56.0                                  # outer edge of the bus risers
 CROSS_HALF = 0.82                               # half width of the ln jog at the axis
 CROSS_PAD = 4.9                                 # outer edge of the lp underpass
-CROSS_LOW_TOP = 13.2
+CROSS_LOW_TOP = 13.2                            # lp pads, TM1.b from the xm2 risers
 CROSS_HIGH_BOTTOM = 13.3
 CROSS_UNDER_Y = (11.8, 14.75)
 DRAIN_TAPS = (5, 13, 21)                        # drain strips that rise to a bus
@@ -217,28 +218,30 @@ def gate_bars(c, inner_left, inner_right):
 
 def tank_buses(c):
     """lp and ln on TopMetal1, crossing at the axis, each rising to the top edge at its own end."""
+    space = draw.MIN_WIDTH["TopMetal1"]
+    inner = CROSS_HALF + space
+
+    # ln, high on the left, down the jog at the axis, low on the right
     c.rect("TopMetal1", -BUS_END, HIGH_BUS_Y[0], CROSS_HALF, HIGH_BUS_Y[1])
     c.rect("TopMetal1", -CROSS_HALF, LOW_BUS_Y[0], CROSS_HALF, HIGH_BUS_Y[1])
     c.rect("TopMetal1", -CROSS_HALF, LOW_BUS_Y[0], 37.8, LOW_BUS_Y[1])
     c.rect("TopMetal1", -BUS_END, HIGH_BUS_Y[0], -BUS_END + 6.0, PORT_TOP)
 
-    # lp passes under the ln jog on Metal5. The pads keep TM1.b from the drain
-    # riser stacks of xm2, whose TopMetal1 grows past the buses.
-    space = draw.MIN_WIDTH["TopMetal1"]
-    inner = CROSS_HALF + space
+    # The drain riser stacks of xm2 grow past the buses on TopMetal1 and leave
+    # notches beside the jog that TM1.b refuses, so the notches are filled.
+    grow = (space - 1.4) / 2
+    c.rect("TopMetal1", -CROSS_PAD, HIGH_BUS_Y[0] - grow, CROSS_HALF, HIGH_BUS_Y[0])
+    c.rect("TopMetal1", -CROSS_HALF, LOW_BUS_Y[1], CROSS_PAD, LOW_BUS_Y[1] + grow)
+
+    # lp, low on the left, under the jog on Metal5, high on the right
+    c.rect("TopMetal1", -37.8, LOW_BUS_Y[0], -inner, LOW_BUS_Y[1])
     left = c.rect("TopMetal1", -CROSS_PAD, LOW_BUS_Y[0], -inner, CROSS_LOW_TOP)
     right = c.rect("TopMetal1", inner, CROSS_HIGH_BOTTOM, CROSS_PAD, HIGH_BUS_Y[1])
     c.rect("Metal5", -CROSS_PAD, CROSS_UNDER_Y[0], CROSS_PAD, CROSS_UNDER_Y[1])
     for pad in (left, right):
         y1, y2 = max(pad.y1, CROSS_UNDER_Y[0]), min(pad.y2, CROSS_UNDER_Y[1])
         c.cuts("TopVia1", pad.x1 + 0.42, y1 + 0.42, pad.x2 - 0.42, y2 - 0.42)
-    c.rect("TopMetal1", -37.8, LOW_BUS_Y[0], -inner, LOW_BUS_Y[1])
     c.rect("TopMetal1", inner, HIGH_BUS_Y[0], BUS_END, HIGH_BUS_Y[1])
-
-    # fill the notches between the jog and those stacks
-    grow = (space - 1.4) / 2
-    c.rect("TopMetal1", -CROSS_PAD, HIGH_BUS_Y[0] - grow, CROSS_HALF, HIGH_BUS_Y[0])
-    c.rect("TopMetal1", -CROSS_HALF, LOW_BUS_Y[1], CROSS_PAD, LOW_BUS_Y[1] + grow)
     c.rect("TopMetal1", BUS_END - 6.0, HIGH_BUS_Y[0], BUS_END, PORT_TOP)
     return {
         "lp": Box(BUS_END - 6.0, PORT_TOP - 2.0, BUS_END, PORT_TOP),
