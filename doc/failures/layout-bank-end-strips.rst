@@ -28,7 +28,12 @@ on the folded netlist lp carries 1017.9 fF and ln 1017.7 fF. The extra end
 strips add 4.8 fF a side at code 0, and the drawn wiring grows from 255.1 to
 258.7 fF against its 270 fF budget.
 
+The wiring of the tank buses is not changed by the redraw. The extraction gives
+lp 23.9 fF and ln 23.7 fF to vss both before and after it (extracted layout,
+``make build`` of 2026-12-24 at 03:30 UTC).
+
 Runs
 ----
 
-``signoff run signoff/wt_bank.toml`` before and after, and ``make forms``.
+``signoff run signoff/wt_bank.toml`` before and after, the last on 2026-12-24
+at 03:31 UTC, and ``make forms`` on 2026-12-24 at 03:34 UTC.

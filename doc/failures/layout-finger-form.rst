@@ -45,9 +45,9 @@ would fold but differ in another parameter, on partial junction geometry and on
 any transistor line that it cannot read.
 
 ``make forms`` runs both load benches on both netlists at every corner. The
-differences on the repaired layout (``make forms``, extracted layout, both
-forms) are listed in the following table, as Magic's netlist minus the folded
-one, a side.
+differences on the repaired layout (``make forms`` of 2026-12-24, 03:34 UTC,
+extracted layout, both forms) are listed in the following table, as Magic's
+netlist minus the folded one, a side.
 
 .. list-table::
    :header-rows: 1
@@ -84,8 +84,18 @@ into a shift of -46.0, -47.2 and -44.5 MHz. The band margins of the CI run of
 are 70.1, 59.4 and 49.6 MHz, so the choice of form moves the band by less than
 its margin at every corner, with 5.1 MHz to spare at ff_hot.
 
+The tune bench on the repaired layout (2026-12-24, 03:31 to 03:37 UTC, extracted
+core and bank on the folded netlist) gives band margins of 69.9, 60.0 and
+49.6 MHz at tt, ss_cold and ff_hot, with codes 6, 4 and 7 selected. At ff_hot
+the upper edge binds at code 7 (2348.6 to 2533.1 MHz), so the finger form
+would leave 5.1 MHz there. These runs were made with the transient carried
+20 ps past the 20 ns window, because the committed bench ends on a shortened
+last step and then refuses the window as not uniform.
+
 Runs
 ----
 
-``make forms`` before and after. ``signoff run signoff/wt_core.toml`` and
-``signoff run signoff/wt_bank.toml``, whole, on the folded netlist.
+``make forms`` before and after the repairs, the last on 2026-12-24 at
+03:34 UTC. ``signoff run signoff/wt_core.toml`` and ``signoff run
+signoff/wt_bank.toml``, whole, on the folded netlist, on 2026-12-24 at 03:30
+UTC. The tune bench at tt, ss_cold and ff_hot on the repaired layout.

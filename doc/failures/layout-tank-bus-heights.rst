@@ -31,8 +31,9 @@ crossings. At the tank buses ln jogs on TopMetal1 and lp passes under it on
 Metal5, and at the gate bars gn jogs on Metal2 and gp passes under it on
 Metal1, so that each tank node carries one of the two underpasses.
 
-The capacitances after the repair (extracted layout, ``make build``, and the
-load bench at tt on the folded netlist) are listed in the following table.
+The capacitances after the repair (extracted layout, ``make build`` of
+2026-12-24 at 03:30 UTC, and the load bench at tt on the folded netlist) are
+listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -73,4 +74,5 @@ its 720 fF budget, which stays pending.
 Runs
 ----
 
-``signoff run signoff/wt_core.toml`` before and after, and ``make forms``.
+``signoff run signoff/wt_core.toml`` before and after, the last on 2026-12-24
+at 03:30 UTC, and ``make forms`` on 2026-12-24 at 03:34 UTC.

@@ -40,6 +40,8 @@ The tests run the unit tests of the model and measures, then `signoff run` of ev
 
 `make plots` draws the datasheet's curves (`doc/*.png`) from the last whole sign-off run in `build/signoff/wigtone`, and installs matplotlib where it is missing.
 
+`make forms` runs the load benches of the drawn core and bank on Magic's netlist of one device a finger and on the folded netlist of one device of ng fingers, which every configuration signs off, and prints their difference at each corner.
+
 Both commands install the packages they use (`scripts/setup`). The machine must provide ngspice, KLayout, Magic, netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
 
 ## 2 Sign-off
