@@ -21,6 +21,9 @@ their shift, and the ISF is resampled onto the planned phases from where the
 charges landed.
 """
 
+import concurrent.futures
+from pathlib import Path
+
 import numpy
 
 from . import spice, waveform
@@ -211,7 +214,10 @@ def measure(folder, body, probe, saved, injected, lead, spacing, lag, step, chec
                f"set filetype=binary\nwrite WAVES tank {' '.join(f'v({node})' for node in nodes)}")
 
     def run(name, sources=""):
-        _, waves = spice.run(folder, name, f"ISF run {name}", body + sources, control)
+        # each run in its own folder, so the node runs can go side by side
+        place = Path(folder) / name
+        place.mkdir(exist_ok=True)
+        _, waves = spice.run(place, name, f"ISF run {name}", body + sources, control)
         missing = [node for node in ["time", "tank"] + nodes if node not in waves]
         if missing:
             raise InjectionError(f"{name}: the run wrote no vector {missing[0]}")
@@ -241,8 +247,12 @@ def measure(folder, body, probe, saved, injected, lead, spacing, lag, step, chec
         "gamma": {}, "misfit": {}, "tau": {},
     }
     curves = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(injected)) as pool:
+        runs = {name: pool.submit(settled, f"isf_{name}", source("binj", node, times, charge, back, width))
+                for name, (node, back, charge) in injected.items()}
+        results = {name: run.result() for name, run in runs.items()}
     for name, (node, back, charge) in injected.items():
-        steps, phases, tau, misfit = settled(f"isf_{name}", source("binj", node, times, charge, back, width))
+        steps, phases, tau, misfit = results[name]
         curves[name] = fourier(phases, steps / charge)
         found["gamma"][name] = evaluate(curves[name], uniform)
         found["misfit"][name] = misfit / charge
