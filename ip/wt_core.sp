@@ -71,7 +71,11 @@ xmgs  vg   enb  vss  vss  sg13_lv_nmos  w=2u    l=0.13u
 * a copy of the V-to-I at its nominal current, so vg charges to the nominal
 * bias in well under the pulse
 xmrp  vg   vg   srp  vss  sg13_lv_nmos  w=120u  l=0.3u  ng=24
-xrrp  srp  srs  vss  rppd  w=2u  l=3.5u
+
+* 0.8 um shorter than xrv, about 110 ohm, for the drop of xmrs, so the replica
+* holds vg on the regulated vg at tt. At the full length it held vg about 50 mV
+* high at tt, and the first peak reached 755 mV at ff_hot.
+xrrp  srp  srs  vss  rppd  w=2u  l=2.7u
 xmrs  srs  pulse vss vss  sg13_lv_nmos  w=10u   l=0.13u ng=2
 xmip  ipre pulseb vg vdd  sg13_lv_pmos  w=10u   l=0.13u ng=2
 
@@ -87,12 +91,20 @@ xrd   enb  nd   vss  rppd  w=0.5u  l=100u
 xcd   nd   vss       cap_cmim  w=43u  l=43u
 
 * NAND of en and nd
-xn1p  pulseb en  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u
-xn2p  pulseb nd  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u
-xn1n  pulseb en  nn   vss  sg13_lv_nmos  w=1u    l=0.13u
+xn1p  edgeb  en  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u
+xn2p  edgeb  nd  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u
+xn1n  edgeb  en  nn   vss  sg13_lv_nmos  w=1u    l=0.13u
 xn2n  nn     nd  vss  vss  sg13_lv_nmos  w=1u    l=0.13u
 
-xi2p  pulse pulseb vdd vdd sg13_lv_pmos  w=1u    l=0.13u
-xi2n  pulse pulseb vss vss sg13_lv_nmos  w=0.5u  l=0.13u
+* Three inverters square the NAND's edge, which follows the slow ramp of nd,
+* so xmip and xmrs open within a gate delay of each other. Driven from the
+* NAND directly, xmip closed over 25 ns at ss_cold while xmrs still conducted,
+* and the replica pulled the amplitude down to half its final value.
+xi2p  edge  edgeb  vdd vdd sg13_lv_pmos  w=1u    l=0.13u
+xi2n  edge  edgeb  vss vss sg13_lv_nmos  w=0.5u  l=0.13u
+xi3p  pulseb edge  vdd vdd sg13_lv_pmos  w=1u    l=0.13u
+xi3n  pulseb edge  vss vss sg13_lv_nmos  w=0.5u  l=0.13u
+xi4p  pulse pulseb vdd vdd sg13_lv_pmos  w=1u    l=0.13u
+xi4n  pulse pulseb vss vss sg13_lv_nmos  w=0.5u  l=0.13u
 
 .ends wt_core

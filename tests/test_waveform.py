@@ -123,9 +123,12 @@ class Envelope(unittest.TestCase):
         settled = numpy.where(time > 100e-9, 0.5, 1e-3)
         drifting = settled * (1 + 0.05 * (time - 1e-6) / 1e-6 * (time > 1e-6))
         en = numpy.where(time > 50e-9, 1.2, 0.0)
-        flat = bench.startup({"time": time, "tank": enveloped(time, settled), "en": en})
-        rising = bench.startup({"time": time, "tank": enveloped(time, drifting), "en": en})
-        falling = bench.startup({"time": time, "tank": enveloped(time, 2 * settled - drifting), "en": en})
+
+        def run(envelope):
+            tank = enveloped(time, envelope)
+            return bench.startup({"time": time, "tank": tank, "en": en, "lp": 1.2 + tank / 2, "ln": 1.2 - tank / 2})
+
+        flat, rising, falling = run(settled), run(drifting), run(2 * settled - drifting)
         self.assertLess(abs(flat["final_drift_pct"]), 0.2)
         # windows centred 3.9 and 1.9 us: (1.145 - 1.045) / 1.145
         self.assertAlmostEqual(rising["final_drift_pct"], 100 * 0.1 / 1.145, delta=0.1)

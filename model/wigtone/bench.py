@@ -12,6 +12,11 @@ from . import raw, waveform
 
 WAVES = "wave.raw"
 
+# The tank's swing barely moves with vtune, so the startup run keeps 0.6 V and
+# the thin-oxide figure takes the varactor gate at 0.1 V, the bottom of the
+# tuning range and its worst case.
+GATE_LOW = 0.1
+
 
 def load(folder):
     path = Path(folder) / WAVES
@@ -54,15 +59,29 @@ def startup(vectors):
 
     final_drift_pct is how far that mean lies from the one 2 us earlier, more
     than a time constant of the steady loop, so a run that ends before the slow
-    loop has settled says so.
+    loop has settled says so. peak_mv is the largest cycle peak after enable,
+    dip_pct the lowest after the first maximum as a share of the final value,
+    and oxide_v the highest tank node over the run against the lowest
+    varactor gate.
     """
     time, tank = vectors["time"], vectors["tank"]
+    for name in ("lp", "ln"):
+        if name not in vectors:
+            raise waveform.MeasureError(f"the startup run wrote no {name} vector")
+        if not numpy.all(numpy.isfinite(vectors[name])):
+            raise waveform.MeasureError(f"the {name} vector holds a value that is not finite")
     start = enable_time(vectors)
     settle, final = waveform.settle_time(time, tank, start, 200e-9)
     stop = time[-1]
     earlier = waveform.mean_peak(time, tank, stop - 2.2e-6, stop - 2e-6)
+    starts, _, peaks = waveform.cycle_peaks(time, tank)
+    peaks = peaks[starts >= start]
+    highest = max(vectors["lp"].max(), vectors["ln"].max())
     figures = {"settle_ns": 1e9 * settle, "final_mv": 1e3 * final,
-               "final_drift_pct": 100 * (final - earlier) / final}
+               "final_drift_pct": 100 * (final - earlier) / final,
+               "peak_mv": 1e3 * peaks.max(),
+               "dip_pct": 100 * waveform.first_dip(peaks, final) / final,
+               "oxide_v": highest - GATE_LOW}
     if "lo" in vectors:
         figures["lo_mv"] = 1e3 * waveform.mean_peak(time, vectors["lo"], stop - 100e-9, stop)
     if "vg" in vectors:

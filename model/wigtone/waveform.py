@@ -186,6 +186,24 @@ def settle_time(time, signal, start, final_window, band=0.10):
     return float(ends[numpy.nonzero(outside)[0][-1]] - start), final
 
 
+def first_dip(peaks, final, rise=0.25):
+    """Lowest cycle peak after the envelope's first maximum.
+
+    The maximum is sought from the first cycle at rise times the final value
+    on, so the seed's noise before the start cannot pose as one.
+    """
+    peaks = numpy.asarray(peaks, dtype=float)
+    if not final > 0 or not numpy.all(numpy.isfinite(peaks)):
+        raise MeasureError("the envelope or its final value is not usable")
+    above = numpy.nonzero(peaks >= rise * final)[0]
+    if not len(above):
+        raise MeasureError(f"the envelope never reaches {rise:g} of its final value")
+    rest = peaks[above[0]:]
+    falling = numpy.nonzero(numpy.diff(rest) < 0)[0]
+    first = falling[0] if len(falling) else len(rest) - 1
+    return float(rest[first:].min())
+
+
 def step_response(time, signal, step, end, before=500e-9, final_window=200e-9):
     """Overshoot, ripple and drift of the envelope around one step at 'step'.
 
