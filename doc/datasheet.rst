@@ -176,7 +176,7 @@ The runs that are make targets outside CI are listed in the following table.
      - amp at ff_hot behind 1 mohm and 50 ohm
      - 518.18 and 518.59 mV, 0.41 mV apart, met
    * - ``make forms``
-     - load benches of the core and the bank on Magic's netlist and on the folded one, at tt, ss_cold and ff_hot (2026-12-24, 03:34 UTC, extracted layout)
+     - load benches of the core and the bank on Magic's netlist and on the folded one, at tt, ss_cold and ff_hot (2026-12-24, 03:59 UTC, extracted layout)
      - 160.1, 164.4 and 155.1 fF more a side at code 0 on Magic's netlist, a shift of 46.0, 47.2 and 44.5 MHz, below the band margin at every corner (failure note "Layout: one-finger and folded devices load the tank differently")
 
 6 Known limits
@@ -184,7 +184,7 @@ The runs that are make targets outside CI are listed in the following table.
 
 Phase noise misses -112 dBc/Hz at every corner in the model estimate, by 2.3
 to 5.0 dB, and stands in ``signoff/pending`` with its reason. The drawn core's
-wiring misses the project's own 720 fF budget at 762.1 fF (signoff run of wt_core
-on 2026-12-24 at 03:30 UTC, extracted layout), also listed. The
+wiring misses the project's own 720 fF budget at 765.0 fF (signoff run of wt_core
+on 2026-12-24 at 03:59 UTC, extracted layout), also listed. The
 start-up time changes by 24 ns over a hundredfold change of the seed level
 (``make seeds``), against the 10 ns that the design review asks for (R6).

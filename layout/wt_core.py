@@ -479,9 +479,10 @@ def pre_bias(c):
     c.rect("Metal2", -69.0, drain.y2 - 0.2, -68.4, VG_LEFT[1])
 
     # xrrp from srp down to srs
+    resistor = SIZES["xrrp"]
     x = -52.5
-    y = srp.y1 - 3.63
-    c.pcell("rppd", {"w": um(SIZES["xrrp"]["w"]), "l": um(SIZES["xrrp"]["l"]), "b": 0}, x, y)
+    y = srp.y1 - resistor["l"] - 0.13
+    c.pcell("rppd", {"w": um(resistor["w"]), "l": um(resistor["l"]), "b": 0}, x, y)
     c.rect("Metal1", srp.x2 - 0.1, srp.y1, x + 1.98, srp.y2)
     srs_pad = Box(x + 0.02, y - 0.43, x + 1.98, y - 0.13)
 
@@ -533,23 +534,25 @@ def pre_bias_switch(c):
 # ------------------------------------------------------------------------------
 
 def pulse_logic(c):
-    """en to enb, NAND of en and nd to pulseb, inverter to pulse; xmgs and xrd."""
+    """en to enb, NAND of en and nd to edgeb, three inverters on to pulse; xmgs and xrd."""
     y = LOGIC_Y
     w = lambda name: SIZES[name]["w"]
     xi1 = Inverter(c, 45.0, y, w("xi1n"), w("xi1p"))
     col1 = Column(c, 48.5, y, w("xn1n"), w("xn1p"), nmos_rail=False)
     col2 = Column(c, 50.5, y, w("xn2n"), w("xn2p"))
-    xi2 = Inverter(c, 54.0, y, w("xi2n"), w("xi2p"))
-    vss = ptap(c, 44.2, y, 17.8)
-    vdd = ntap(c, 44.2, xi1.tap_top, 12.6)
-    c.rect("NWell", 43.9, xi1.tap_top - 2.4, 57.1, xi1.tap_top + 1.3)
+    xi2 = Inverter(c, 53.0, y, w("xi2n"), w("xi2p"))
+    xi3 = Inverter(c, 55.0, y, w("xi3n"), w("xi3p"))
+    xi4 = Inverter(c, 57.0, y, w("xi4n"), w("xi4p"))
+    vss = ptap(c, 44.2, y, 20.8)
+    vdd = ntap(c, 44.2, xi1.tap_top, 15.6)
+    c.rect("NWell", 43.9, xi1.tap_top - 2.4, 60.1, xi1.tap_top + 1.3)
 
     # en into the inverter and the NAND
     for pad in (xi1.input, col1.input):
         c.via("Metal1", "Metal2", pad)
     en = c.rect("Metal2", xi1.input.x1, xi1.input.y1, col1.input.x2, col1.input.y2)
 
-    # NAND: pulseb on the drains, nn between the nMOS
+    # NAND: edgeb on the drains, nn between the nMOS
     n1 = col1.nmos
     xd = n1.strip_x(1)
     c.rect("Metal1", xd - 0.11, n1.top - 0.3, xd + 0.11, col1.pmos.bottom + 0.3)
@@ -557,32 +560,37 @@ def pulse_logic(c):
     for node in (col1.node("nmos", 0), col2.node("nmos", 1)):
         c.cuts("Via1", node.xc - 0.095, nn_y[0] + 0.05, node.xc + 0.095, nn_y[1] - 0.05)
     c.rect("Metal2", col1.nmos.strip_x(0) - 0.11, nn_y[0], col2.nmos.strip_x(1) + 0.11, nn_y[1])
-    pulseb_y = (col1.pmos.bottom + 0.3, col1.pmos.bottom + 0.7)
+    edgeb_y = (col1.pmos.bottom + 0.3, col1.pmos.bottom + 0.7)
     for node in (col1.node("pmos", 1), col2.node("pmos", 1)):
-        c.cuts("Via1", node.xc - 0.095, pulseb_y[0] + 0.05, node.xc + 0.095, pulseb_y[1] - 0.05)
-    c.rect("Metal2", col1.pmos.strip_x(1) - 0.11, pulseb_y[0], xi2.input.x2, pulseb_y[1])
+        c.cuts("Via1", node.xc - 0.095, edgeb_y[0] + 0.05, node.xc + 0.095, edgeb_y[1] - 0.05)
+    c.rect("Metal2", col1.pmos.strip_x(1) - 0.11, edgeb_y[0], xi2.input.x2, edgeb_y[1])
     c.via("Metal1", "Metal2", xi2.input)
-    c.rect("Metal2", xi2.input.x1, xi2.input.y1, xi2.input.x2, pulseb_y[1])
+    c.rect("Metal2", xi2.input.x1, xi2.input.y1, xi2.input.x2, edgeb_y[1])
+
+    # edge and pulseb on to the next inverter in Metal1
+    for driver, load in ((xi2, xi3), (xi3, xi4)):
+        c.rect("Metal1", driver.output.x2 - 0.1, load.input.y1, load.input.x1 + 0.1, load.input.y2)
 
     # pulseb and pulse down to the channel
-    c.rect("Metal2", 52.6, PULSEB_LINE[0], 53.0, pulseb_y[1])
-    vias(c, "Metal2", "Metal3", 52.6, PULSEB_LINE[0], 53.0, PULSEB_LINE[1])
-    out = xi2.output
-    vias(c, "Metal1", "Metal2", out.x1, out.y1, out.x2, out.y1 + 0.4)
-    c.rect("Metal2", out.x1 - 0.09, PULSE_LINE[0], out.x2 + 0.09, out.y1 + 0.4)
-    vias(c, "Metal2", "Metal3", out.x1 - 0.09, PULSE_LINE[0], out.x2 + 0.09, PULSE_LINE[1])
-    c.rect("Metal3", PULSE_X[0], PULSE_LINE[0], out.x2 + 0.09, PULSE_LINE[1])
-    c.rect("Metal3", -81.2, PULSEB_LINE[0], 53.0, PULSEB_LINE[1])
+    drops = {}
+    for net, inverter, line in (("pulseb", xi3, PULSEB_LINE), ("pulse", xi4, PULSE_LINE)):
+        out = inverter.output
+        vias(c, "Metal1", "Metal2", out.x1, out.y1, out.x2, out.y1 + 0.4)
+        c.rect("Metal2", out.x1 - 0.09, line[0], out.x2 + 0.09, out.y1 + 0.4)
+        vias(c, "Metal2", "Metal3", out.x1 - 0.09, line[0], out.x2 + 0.09, line[1])
+        drops[net] = out.x2 + 0.09
+    c.rect("Metal3", PULSE_X[0], PULSE_LINE[0], drops["pulse"], PULSE_LINE[1])
+    c.rect("Metal3", -81.2, PULSEB_LINE[0], drops["pulseb"], PULSEB_LINE[1])
 
     # supplies down to the channel
-    vias(c, "Metal1", "Metal2", 55.9, vdd.y1 + 0.1, 56.5, vdd.y2 - 0.1)
-    c.rect("Metal2", 55.9, VDD_LINE[0], 56.5, vdd.y2 - 0.1)
-    vias(c, "Metal2", "Metal3", 55.9, VDD_LINE[0], 56.5, VDD_LINE[1])
-    vias(c, "Metal1", "Metal2", 61.0, vss.y1 + 0.1, 61.6, vss.y2 - 0.1)
-    c.rect("Metal2", 61.0, VSS_LINE[0], 61.6, vss.y2 - 0.1)
+    vias(c, "Metal1", "Metal2", 58.9, vdd.y1 + 0.1, 59.5, vdd.y2 - 0.1)
+    c.rect("Metal2", 58.9, VDD_LINE[0], 59.5, vdd.y2 - 0.1)
+    vias(c, "Metal2", "Metal3", 58.9, VDD_LINE[0], 59.5, VDD_LINE[1])
+    vias(c, "Metal1", "Metal2", 64.0, vss.y1 + 0.1, 64.6, vss.y2 - 0.1)
+    c.rect("Metal2", 64.0, VSS_LINE[0], 64.6, vss.y2 - 0.1)
 
     # xmgs grounds vg while enb is high
-    xmgs = Mos(c, "nmos", 58.5, y + 1.6, *mos("xmgs"))
+    xmgs = Mos(c, "nmos", 61.5, y + 1.6, *mos("xmgs"))
     gate = xmgs.gate_bar("top")
     xmgs.extend("S", y + 0.5, 0.2)
     xd = xmgs.strip_x(1)
@@ -606,10 +614,10 @@ def pulse_logic(c):
     vias(c, "Metal1", "Metal2", 44.1, pad_a.y1, 44.6, pad_a.y2)
     c.rect("Metal2", 44.1, p1.bottom + 0.2, 44.6, pad_a.y2)
     vias(c, "Metal2", "Metal3", 44.1, top - 1.3, 44.6, top - 0.9)
-    c.rect("Metal3", 44.1, top - 1.3, 59.3, top - 0.9)
-    c.rect("Metal3", 58.7, gate.y1, 59.3, top - 0.9)
-    c.rect("Metal1", gate.x1, gate.y1, 59.3, gate.y2)
-    vias(c, "Metal1", "Metal3", 58.7, gate.y1, 59.3, gate.y2)
+    c.rect("Metal3", 44.1, top - 1.3, 62.3, top - 0.9)
+    c.rect("Metal3", 61.7, gate.y1, 62.3, top - 0.9)
+    c.rect("Metal1", gate.x1, gate.y1, 62.3, gate.y2)
+    vias(c, "Metal1", "Metal3", 61.7, gate.y1, 62.3, gate.y2)
 
     # nd: xrd on to the NAND and down to xcd
     c.rect("Metal1", pad_b.x1, pad_b.y1, 47.6, pad_b.y2)
@@ -656,9 +664,9 @@ def delay_cap(c, bridge):
 
 
 def channel(c):
-    c.rect("Metal3", -82.6, VDD_LINE[0], 56.5, VDD_LINE[1])
-    c.rect("Metal4", CORE_LEFT, VG_LINE[0], 59.6, VG_LINE[1])
-    c.rect("Metal2", CORE_LEFT, VSS_LINE[0], 61.6, VSS_LINE[1])
+    c.rect("Metal3", -82.6, VDD_LINE[0], 59.5, VDD_LINE[1])
+    c.rect("Metal4", CORE_LEFT, VG_LINE[0], 62.6, VG_LINE[1])
+    c.rect("Metal2", CORE_LEFT, VSS_LINE[0], 64.6, VSS_LINE[1])
     for side in (-1, 1):
         c.vwire("Metal4", side * VG_RISER_X, VG_LINE[0], RB_Y - 0.13, 0.6)
 
