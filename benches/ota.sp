@@ -39,11 +39,10 @@ xcdc  vgd  0         cap_cmim  w=115u l=115u
 * Loop-gain estimate
 * ------------------------------------------------------------------------------
 
-* An ideal gain block stands in for the core and detector (dvfb/dvg = 0.4 or
-* 0.6 V/V, a detector gain of 0.2 V/V on an open-loop plant of 2 to 3 V/V)
-* with the gate network pole at 16 MHz. It closes the loop at DC about vgo and
-* is used in this bench only. The loop is broken for .ac at a unity
-* buffer, so the injection sees a zero source impedance.
+* An ideal gain block stands in for the core and detector, with the gate
+* network pole at 16 MHz. It closes the loop at DC about vgo and is used in this
+* bench only. The loop is broken for .ac at a unity buffer, so the injection
+* sees a zero source impedance.
 .subckt loopfix vg vfb vset cm vgref iota plant=0.4
 eplant pl   cm   vg   vgref {plant}
 rpole  pl   pr   1k   noisy=0
@@ -57,19 +56,36 @@ riota  iota 0    10meg
 xcg    vg   0          cap_cmim  w=115u l=115u
 .ends loopfix
 
-xls5  fbs5 sts5 vgs5 iots5 vdd1 vdd1 0 wt_ota
-xfs5  vgs5 fbs5 sts5 cm vgref iots5 loopfix plant=0.4
-xls7  fbs7 sts7 vgs7 iots7 vdd1 vdd1 0 wt_ota
-xfs7  vgs7 fbs7 sts7 cm vgref iots7 loopfix plant=0.6
-xlf5  fbf5 stf5 vgf5 iotf5 vdd1 vdd1 0 wt_ota
-xff5  vgf5 fbf5 stf5 cm vgref iotf5 loopfix plant=0.4
-xlf7  fbf7 stf7 vgf7 iotf7 vdd1 vdd1 0 wt_ota
-xff7  vgf7 fbf7 stf7 cm vgref iotf7 loopfix plant=0.6
+* The plant dvfb/dvg spans the row core_plant_gain (1.9 to 3.8 V/V) times the
+* detector's gain d(vfb - vset)/dA. The detector bench gives 0.173 (ff_hot) to
+* 0.202 V/V (ss_cold), so both ends are rounded outward to bound every corner.
+.param det_low  = 0.17
+.param det_high = 0.21
+.param plant_lo = {1.9 * det_low}
+.param plant_hi = {3.8 * det_high}
+
+xsl   fbsl stsl vgsl iosl vdd1 vdd1 0 wt_ota
+xpsl  vgsl fbsl stsl cm vgref iosl loopfix plant={plant_lo}
+xsh   fbsh stsh vgsh iosh vdd1 vdd1 0 wt_ota
+xpsh  vgsh fbsh stsh cm vgref iosh loopfix plant={plant_hi}
+xfl   fbfl stfl vgfl iofl vdd1 vdd1 0 wt_ota
+xpfl  vgfl fbfl stfl cm vgref iofl loopfix plant={plant_lo}
+xfh   fbfh stfh vgfh iofh vdd1 vdd1 0 wt_ota
+xpfh  vgfh fbfh stfh cm vgref iofh loopfix plant={plant_hi}
 
 * The timer holds the start window only in a transient. These two copies have
 * their timer node tied low, so their DC point is the start-window mode.
-vtf5  xlf5.tmr 0 0
-vtf7  xlf7.tmr 0 0
+vtfl  xfl.tmr 0 0
+vtfh  xfh.tmr 0 0
+
+* Four high-gain loops in one matrix defeat gmin and source stepping, and ngspice
+* then falls back to a transient operating point. Newton starts at the balanced
+* loops instead, and the open-loop copy at the top of its output range, where
+* the DC sweep below begins.
+.nodeset v(vgsl)={vgo} v(vgsh)={vgo} v(vgfl)={vgo} v(vgfh)={vgo}
+.nodeset v(fbsl)={vcm} v(fbsh)={vcm} v(fbfl)={vcm} v(fbfh)={vcm}
+.nodeset v(stsl)={vcm} v(stsh)={vcm} v(stfl)={vcm} v(stfh)={vcm}
+.nodeset v(vgd)={vdd - 0.2}
 
 * ------------------------------------------------------------------------------
 * Transconductance and start window
@@ -97,9 +113,9 @@ rsn   cm   stn  {rsrc}
 von   vgn  0    {vgo}
 xtn   fbni stn  vgn  iotn en   vdd1 0   wt_ota
 
-.save v(vgd) v(fbdi) v(en) v(cm) v(vgref) v(vdd) v(vgs7) v(vgf7)
+.save v(vgd) v(fbdi) v(en) v(cm) v(vgref) v(vdd) v(vgsh) v(vgfh)
 .save i(vmp) i(vop) i(von)
-.save v(xfs5.x) v(xfs5.y) v(xfs7.x) v(xfs7.y) v(xff5.x) v(xff5.y) v(xff7.x) v(xff7.y)
+.save v(xpsl.x) v(xpsl.y) v(xpsh.x) v(xpsh.y) v(xpfl.x) v(xpfl.y) v(xpfh.x) v(xpfh.y)
 .save @n.xdc.xm1.nsg13_lv_pmos[vds] @n.xdc.xm1.nsg13_lv_pmos[vdss]
 .save inoise_spectrum onoise_spectrum
 
@@ -111,10 +127,10 @@ set num_threads=1
 * ------------------------------------------------------------------------------
 
 op
-let ota_cm_top_mv = 1000*(@n.xls7.xmts.nsg13_lv_pmos[vds] - @n.xls7.xmts.nsg13_lv_pmos[vdss])
-let ota_cm_bottom_mv = 1000*(@n.xls7.xm2.nsg13_lv_pmos[vds] - @n.xls7.xm2.nsg13_lv_pmos[vdss])
-let ota_vg_slow_v = v(vgs7)
-let ota_vg_fast_v = v(vgf7)
+let ota_cm_top_mv = 1000*(@n.xsh.xmts.nsg13_lv_pmos[vds] - @n.xsh.xmts.nsg13_lv_pmos[vdss])
+let ota_cm_bottom_mv = 1000*(@n.xsh.xm2.nsg13_lv_pmos[vds] - @n.xsh.xm2.nsg13_lv_pmos[vdss])
+let ota_vg_slow_v = v(vgsh)
+let ota_vg_fast_v = v(vgfh)
 print ota_cm_top_mv ota_cm_bottom_mv ota_vg_slow_v ota_vg_fast_v
 
 let value = v(cm) - 0.06
@@ -171,7 +187,7 @@ print ota_gain_db ota_gain_min_db ota_sat_margin_mv ota_vout_max_v
 * A loop whose gain stays below unity (output at its limit) prints 0 for both.
 ac dec 40 100 1g
 
-let loop = -v(xfs5.y)/v(xfs5.x)
+let loop = -v(xpsl.y)/v(xpsl.x)
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)
 let ota_fc_slow_lo_khz = 0
@@ -183,7 +199,7 @@ if vecmax(loop_db) > 0
   let ota_pm_slow_lo_deg = 180 + ph_slow_lo
 end
 
-let loop = -v(xfs7.y)/v(xfs7.x)
+let loop = -v(xpsh.y)/v(xpsh.x)
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)
 let ota_fc_slow_hi_khz = 0
@@ -195,7 +211,7 @@ if vecmax(loop_db) > 0
   let ota_pm_slow_hi_deg = 180 + ph_slow_hi
 end
 
-let loop = -v(xff5.y)/v(xff5.x)
+let loop = -v(xpfl.y)/v(xpfl.x)
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)
 let ota_fc_fast_lo_khz = 0
@@ -207,7 +223,7 @@ if vecmax(loop_db) > 0
   let ota_pm_fast_lo_deg = 180 + ph_fast_lo
 end
 
-let loop = -v(xff7.y)/v(xff7.x)
+let loop = -v(xpfh.y)/v(xpfh.x)
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)
 let ota_fc_fast_hi_khz = 0
@@ -219,6 +235,9 @@ if vecmax(loop_db) > 0
   let ota_pm_fast_hi_deg = 180 + ph_fast_hi
 end
 
+let ota_plant_lo_vv = @e.xpsl.eplant[gain]
+let ota_plant_hi_vv = @e.xpsh.eplant[gain]
+print ota_plant_lo_vv ota_plant_hi_vv
 print ota_fc_slow_lo_khz ota_pm_slow_lo_deg ota_fc_slow_hi_khz ota_pm_slow_hi_deg
 print ota_fc_fast_lo_khz ota_pm_fast_lo_deg ota_fc_fast_hi_khz ota_pm_fast_hi_deg
 
@@ -228,7 +247,7 @@ print ota_fc_fast_lo_khz ota_pm_fast_lo_deg ota_fc_fast_hi_khz ota_pm_fast_hi_de
 
 * referred to the injection source of the slow loop, with noiseless source
 * resistors, so only the OTA and its bias mirror count
-noise v(vgs7) v.xfs7.vinj lin 1 1meg 1meg
+noise v(vgsh) v.xpsh.vinj lin 1 1meg 1meg
 let ota_noise_nv = inoise_spectrum*1e9
 print ota_noise_nv
 
