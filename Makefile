@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all main setup build layout extract pictures signoff check test seeds vref plots results clean
+.PHONY: all main setup build layout extract pictures signoff check test seeds vref crossings plots results clean
 
 all: main
 
@@ -89,6 +89,21 @@ seeds: build
 # amp at ff_hot behind a vref source of 1 mohm and of the harness's 50 ohm
 vref: build
 	$(SIM) amp --corner ff_hot --samples 0 --at vref_ohms=1m,50 --out build/signoff/vref
+
+# each block's shortest bench, amp and startup at the crossings
+# (crossings/corners.toml); every run goes ahead after a failed one, and the
+# target fails at the end
+CROSSINGS := cold_high,hot_low,slow_hot,ss_bcs,ff_wcs
+XSIM      := signoff sim -j 2 --corner $(CROSSINGS)
+
+crossings: build
+	@status=0; \
+	$(XSIM) crossings/wt_core.toml load --out build/crossings/wt_core || status=1; \
+	$(XSIM) crossings/wt_bank.toml load --out build/crossings/wt_bank || status=1; \
+	$(XSIM) crossings/wigtone.toml bias buffer detector ota tank --out build/crossings/blocks || status=1; \
+	$(XSIM) crossings/wigtone.toml amp --samples 0 --out build/crossings/amp || status=1; \
+	$(XSIM) crossings/wigtone.toml startup --out build/crossings/startup || status=1; \
+	exit $$status
 
 # the datasheet's curves from the last whole sign-off run (doc/plots.py)
 plots:

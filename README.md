@@ -40,6 +40,8 @@ The tests run the unit tests of the model and measures, then `signoff run` of ev
 
 `make plots` draws the datasheet's curves (`doc/*.png`) from the last whole sign-off run in `build/signoff/wigtone`, and installs matplotlib where it is missing.
 
+`make crossings` runs each block's shortest bench and the whole circuit's amp and startup benches at the five crossings of `crossings/corners.toml`, which CI does not run. It goes on past a failed run and fails at the end. The datasheet, section 6, holds its figures.
+
 Both commands install the packages they use (`scripts/setup`). The machine must provide ngspice, KLayout, Magic, netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
 
 ## 2 Sign-off
