@@ -28,3 +28,8 @@ at the corner's balanced point, and on the open-loop output at vdd - 0.2 V. At
 ss_cold every analysis then converges without stepping. At tt and ff_hot the
 gmin steps still fail and source stepping completes, with no transient
 fallback at any corner run.
+
+Node sets on every OTA's inner nodes (tail, mirror, bias and timer), chosen
+from the supply as the bench's common mode is, let Newton converge directly at
+all three corners, but at cold_high (ss devices at 1.32 V) they received
+ff_hot's values and the operating point failed outright. They were not kept.
