@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all main setup build layout extract pictures signoff check test seeds vref forms plots results clean
+.PHONY: all main setup build layout extract pictures signoff check test seeds vref forms crossings plots results clean
 
 all: main
 
@@ -103,6 +103,21 @@ forms: build
 			--out $(FORMS_OUT)/$${cell}_fingers || exit 1; \
 	done
 	$(PYTHON) scripts/forms.py $(FORMS_OUT)
+
+# each block's shortest bench, amp and startup at the crossings
+# (crossings/corners.toml); every run goes ahead after a failed one, and the
+# target fails at the end
+CROSSINGS := cold_high,hot_low,slow_hot,ss_bcs,ff_wcs
+XSIM      := signoff sim -j 2 --corner $(CROSSINGS)
+
+crossings: build
+	@status=0; \
+	$(XSIM) crossings/wt_core.toml load --out build/crossings/wt_core || status=1; \
+	$(XSIM) crossings/wt_bank.toml load --out build/crossings/wt_bank || status=1; \
+	$(XSIM) crossings/wigtone.toml bias buffer detector ota tank --out build/crossings/blocks || status=1; \
+	$(XSIM) crossings/wigtone.toml amp --samples 0 --out build/crossings/amp || status=1; \
+	$(XSIM) crossings/wigtone.toml startup --out build/crossings/startup || status=1; \
+	exit $$status
 
 # the datasheet's curves from the last whole sign-off run (doc/plots.py)
 plots:

@@ -42,6 +42,8 @@ The tests run the unit tests of the model and measures, then `signoff run` of ev
 
 `make forms` runs the load benches of the drawn core and bank on Magic's netlist of one device a finger and on the folded netlist of one device of ng fingers, which every configuration signs off, and prints their difference at each corner.
 
+`make crossings` runs each block's shortest bench and the whole circuit's amp and startup benches at the five crossings of `crossings/corners.toml`, which CI does not run. It goes on past a failed run and fails at the end. The datasheet, section 6, holds its figures.
+
 Both commands install the packages they use (`scripts/setup`). The machine must provide ngspice, KLayout, Magic, netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
 
 ## 2 Sign-off
