@@ -10,7 +10,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from wigtone import loop, waveform  # noqa: E402
+from wigtone import loop, spice, waveform  # noqa: E402
 
 
 def plant(balance_vg, slope=0.5, gain=3.0, saturation=50e-3, threshold=None):
@@ -135,6 +135,17 @@ class Decks(unittest.TestCase):
         self.assertGreater(loop.guess(1.08), loop.guess(1.32))
         self.assertAlmostEqual(loop.guess(1.20, 0.275), loop.GUESS[0.275][1][1])
         self.assertGreater(loop.guess(1.20, 0.275), loop.guess(1.20))
+
+    def test_guess_follows_the_devices_where_known(self):
+        self.assertAlmostEqual(loop.guess(1.32, devices="ss"), loop.GUESS[0.25][0][1])
+        self.assertAlmostEqual(loop.guess(1.08, devices="ff"), loop.GUESS[0.25][2][1])
+        self.assertAlmostEqual(loop.guess(1.32, devices=None), loop.GUESS[0.25][2][1])
+
+    def test_devices_are_read_from_the_header(self):
+        lv = ".lib /kit/models/cornerMOSlv.lib mos_{}\n.lib /kit/models/cornerMOShv.lib mos_{}\n"
+        self.assertEqual(spice.devices_of(lv.format("ss", "ff")), "ss")
+        self.assertEqual(spice.devices_of(lv.format("ff", "ss")), "ff")
+        self.assertIsNone(spice.devices_of(".lib /kit/models/cornerRES.lib res_typ\n"))
 
     def test_hold_lines_release_at_the_given_time(self):
         lines = loop.held(0.6123, 120e-9)

@@ -59,11 +59,19 @@ FIRST_STEP = 2e-3        # least move to the second trial, for a usable slope
 LARGEST_MOVE = 60e-3     # a move is clipped to this
 TOLERANCE = 2e-3         # a zero within this of the nearer trial ends the search
 QUIET = 0.2              # below this amplitude (V) the kick did not start the tank
-TRIES = 6
+TRIES = 8
 
 
-def guess(vdd, reference=REFERENCE):
+# The regulated vg follows the devices' thresholds more than the supply: at ss
+# and 1.32 V the tank needed more than 0.68 V, against 0.50 V at ff and the
+# same supply. A corner whose devices are known takes the guess of the
+# specification's corner with those devices.
+PAIRED_SUPPLY = {"ss": 1.08, "tt": 1.20, "ff": 1.32}
+
+
+def guess(vdd, reference=REFERENCE, devices=None):
     """The first trial vg, linear in the supply and in the reference level."""
+    vdd = PAIRED_SUPPLY.get(devices, vdd)
     levels = sorted(GUESS)
     values = []
     for level in levels:
@@ -93,7 +101,7 @@ def balance(measure, first, tries=TRIES, tolerance=TOLERANCE):
         error, figures = measure(vg, attempt)
         trials.append((vg, error, figures))
         if figures["amplitude"] < QUIET:
-            vg += LARGEST_MOVE / 2
+            vg += LARGEST_MOVE
             continue
         live = [trial for trial in trials if trial[2]["amplitude"] >= QUIET]
         if len(live) < 2:
@@ -265,7 +273,7 @@ def hold_run(corner, vg, vset, attempt, name="hold", **times):
 def find(corner, name="hold", **times):
     """Balance point at this corner and sample, the figures there, and vset; prints the search."""
     reference = float(times.get("vreference", REFERENCE))
-    first = guess(corner.vdd, reference)
+    first = guess(corner.vdd, reference, corner.devices())
     vset, zero = offset(corner, first, **times)
     print(f"{name}_ota_offset_uv = {1e6 * zero:.1f}")
 

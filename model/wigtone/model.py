@@ -16,7 +16,7 @@ def main():
     for name, value in predicted.items():
         print(f"{name} = {value:.6g}")
 
-    vg = loop.guess(corner.vdd)
+    vg = loop.guess(corner.vdd, devices=corner.devices())
     measured, amplitude = tune.near_regulation(corner, CODE, VTUNE, vg)
     print(f"f_transistor_mhz = {measured / 1e6:.6g}")
     print(f"vg_transistor_mv = {1e3 * vg:.6g}")

@@ -59,6 +59,19 @@ class Corner:
         except KeyError as missing:
             raise SimulationError(f"{missing} is not set; run this through signoff") from None
 
+    def devices(self):
+        """The corner's MOS devices (tt, ss or ff), None where its header names none."""
+        try:
+            return devices_of(self.header.read_text())
+        except OSError as error:
+            raise SimulationError(f"the corner header {self.header} cannot be read: {error}") from None
+
+
+def devices_of(header):
+    """tt, ss or ff from the low-voltage MOS library line of a corner header, or None."""
+    found = re.search(r"cornerMOSlv\.lib\s+mos_(tt|ss|ff)\b", header)
+    return found[1] if found else None
+
 
 def whole_circuit(corner, parameters, environment=os.environ):
     """The cells, the top level and the bench harness, with the given .params.

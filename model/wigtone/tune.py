@@ -77,7 +77,7 @@ def best(found):
 
 def main():
     corner = spice.Corner()
-    vg = loop.guess(corner.vdd)
+    vg = loop.guess(corner.vdd, devices=corner.devices())
 
     frequencies = {}
     for code in CODES:
