@@ -5,10 +5,10 @@
 
 """Usage: python3 scripts/results.py RUN_FOLDER CPU_CSV LABEL
 
-Prints the results table and the run table of the README. The results table
-lists every locked row with its limit, the figures at each corner from
-signoff's values.csv in RUN_FOLDER/spec, and signoff's own status of the row
-from RUN_FOLDER/report.json. The run table sums, bench by bench, the CPU time
+Prints the results tables and the run table of the README. The results tables
+list every locked row, and then every row of the project's own, with its
+limit, the figures at each corner from signoff's values.csv in RUN_FOLDER/spec,
+and signoff's own status of the row from RUN_FOLDER/report.json. The run table sums, bench by bench, the CPU time
 of the processes that scripts/cputime.py sampled during the run (CPU_CSV).
 LABEL names the run.
 """
@@ -22,6 +22,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "wigtone.limits.toml"
+PROJECT = ROOT / "signoff" / "wigtone.toml"
 MODEL_FIGURES = ("pn.",)
 
 
@@ -116,13 +117,16 @@ def span_text(entries):
     return f"{values[0]:g} to {values[-1]:g} {unit} ({len(values)})"
 
 
-def results_table(values, statuses, label):
-    """A line per locked row: its limit, its figures at each corner and signoff's status."""
-    limits = tomllib.loads(LIMITS.read_text())
-    corners = [corner["name"] for corner in limits["corner"]]
+def results_table(values, statuses, label, source=LIMITS):
+    """A line per row of source (the locked rows, or the project's own): its
+    limit, its figures at each corner and signoff's status."""
+    corners = [corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"]]
+    specs = tomllib.loads(Path(source).read_text()).get("spec", [])
+    if not specs:
+        raise ResultsError(f"{source} holds no rows")
     lines = ["| Row | Limit | " + " | ".join(corners) + " | Status | Run | View |",
              "|---|---|" + "---|" * len(corners) + "---|---|---|"]
-    for spec in limits["spec"]:
+    for spec in specs:
         found = values.get(spec["name"], [])
         cells = []
         for corner in corners:
@@ -172,7 +176,10 @@ def main(argv):
         return 2
     folder, processes, label = Path(argv[1]), Path(argv[2]), argv[3]
     try:
-        print(results_table(read_values(folder / "spec" / "values.csv"), read_statuses(folder / "report.json"), label))
+        values, statuses = read_values(folder / "spec" / "values.csv"), read_statuses(folder / "report.json")
+        print(results_table(values, statuses, label))
+        print()
+        print(results_table(values, statuses, label, PROJECT))
         print()
         print(run_table(read_processes(processes), label))
     except ResultsError as error:

@@ -92,6 +92,21 @@ class Tables(unittest.TestCase):
         noise = next(row for row in table.splitlines() if row.startswith("| phase_noise |"))
         self.assertIn("| pending | run A | model |", noise)
 
+    def test_project_rows_from_their_own_file(self):
+        own = Path(tempfile.mkdtemp()) / "own.toml"
+        own.write_text('[[spec]]\nname = "startup_dip"\nfigure = "startup.dip_pct"\nmin = 50\n'
+                   'unit = "%"\n')
+        values = {"startup_dip": [("ff_hot", 99.9, "%", "extracted"), ("ss_cold", 71.4, "%", "extracted")]}
+        table = results.results_table(values, {"startup_dip": ("pass", "")}, "run B", own)
+        line = next(row for row in table.splitlines() if row.startswith("| startup_dip |"))
+        self.assertIn("| at least 50 % | not run | 71.4 % | 99.9 % | pass | run B | extracted |", line)
+
+    def test_file_without_rows_fails(self):
+        with self.assertRaises(results.ResultsError):
+            empty = Path(tempfile.mkdtemp()) / "empty.toml"
+            empty.write_text("name = 'x'\n")
+            results.results_table({}, {}, "run C", empty)
+
     def test_bench_of_a_run_folder(self):
         self.assertEqual(results.bench_of("/p/build/signoff/wigtone/spec/amp/tt_3"), "amp")
         self.assertEqual(results.bench_of("/p/build/signoff/wigtone/spec/step/tt/up"), "step")
