@@ -267,6 +267,11 @@ def hold_run(corner, vg, vset, attempt, name="hold", **times):
     difference = settled_difference(time, waves["error"], edges)
     figures["power_mw"] = 1e3 * waveform.time_mean(time, waves["psup"], time[-1] - WINDOW, time[-1])
     figures["amplitude"] = figures["amp_mv"] / 1e3
+
+    # the trapezoidal rule reads the frequency low, and the window's step maps
+    # it back to within about 3 MHz of a 2 ps run (tt)
+    steps = numpy.diff(time[time >= time[-1] - WINDOW])
+    figures["f_mhz"] = waveform.trapezoidal(1e6 * figures["f_mhz"], float(numpy.median(steps))) / 1e6
     return difference, figures
 
 
