@@ -57,8 +57,17 @@ ss_cold    501.1    496.8     74.8     1.230     325.5
 ff_hot     644.5    516.6     99.9     1.541     260.8
 =========  =======  ========  =======  ========  =========
 
-The drawn core still holds the former pulse chain and replica resistor, so
-these figures come from the schematic until the layout follows.
+With the drawn core redrawn for the new devices, the same bench on the
+extracted core and bank (runs of 2026-12-24 at 04:03 UTC for ff_hot and
+ss_cold, 04:14 UTC for tt) gave the following figures.
+
+=========  =======  ========  =======  ========  =========
+Corner     peak_mv  final_mv  dip_pct  oxide_v   settle_ns
+=========  =======  ========  =======  ========  =========
+tt         521.6    509.2     94.7     1.359     100.5
+ss_cold    500.4    496.6     71.4     1.231     348.2
+ff_hot     622.7    516.5     99.9     1.530     241.3
+=========  =======  ========  =======  ========  =========
 
 Runs
 ----
