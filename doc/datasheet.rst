@@ -59,76 +59,328 @@ The pins of the top level ``wigtone`` are listed in the following table.
 3 Electrical characteristics
 ----------------------------
 
-Every figure below comes from the CI run of 2026-12-23, 19:09 UTC (``make check``
-on a clean clone), with the core and the bank simulated from their extracted
-layouts and the other blocks as schematics, unless a line names another run.
-The phase-noise figures are estimates of the model in ``model/wigtone/pn.py``.
-The figures are listed in the following table.
+Every figure below comes from the CI run of 2026-12-24, 04:37 UTC (``make
+check`` on a clean clone), with the core and the bank simulated from their
+extracted layouts and the other blocks as schematics, although signoff's
+values file labels these benches "schematic". The phase-noise figures are
+estimates of the model in ``model/wigtone/pn.py``. The tables are printed by
+``scripts/results.py --rst`` from signoff's own values and statuses of that
+run. Each cell holds the figure at its corner, or the least and the greatest
+with their count where a row has several, such as the 20 mismatch samples. The
+specification's rows are listed in the following table. phase_noise fails and
+stands in ``signoff/pending``, and the two stretch rows are printed as notes.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 18 12 12 12
 
-   * - Figure
+   * - Row
      - Limit
      - tt
      - ss_cold
      - ff_hot
-   * - Differential peak amplitude (mV)
-     - 450 to 550
-     - 510.3
-     - 495.8
-     - 518.6
-   * - Amplitude over 20 mismatch samples (mV)
-     - 450 to 550
-     - 498.4 to 520.5
-     - 485.5 to 504.3
-     - 505.3 to 531.6
-   * - LO peak at the quad gates (mV)
-     - at least 400
-     - 542.1
-     - 517.2
-     - 544.0
-   * - Supply power (mW)
-     - at most 7 at tt
-     - 5.02
-     -
-     -
-   * - Settling from enable (ns)
-     - at most 1000
-     - 273
-     - 507
-     - 244
-   * - Band margin of the selected code (MHz)
-     - at least 0
-     - 70.1 (code 6)
-     - 59.4 (code 4)
-     - 49.6 (code 7)
-   * - Overshoot of a 10% vref step (%)
-     - at most 15
-     - 0.96
-     - 1.23
-     - 0.82
-   * - Ripple (%)
-     - at most 2
-     - 0.18
-     - 0.27
-     - 0.18
-   * - Phase noise at 1 MHz (dBc/Hz, model)
-     - at most -112
-     - -109.7
-     - -108.6
-     - -107.0
-   * - Model frequency error (%)
-     - at most 1
-     - 0.14
-     - 0.22
-     - 0.14
+     - Status
+     - Run
+     - View
+   * - band
+     - at least 0 MHz
+     - 69.867 MHz
+     - 60.043 MHz
+     - 49.639 MHz
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+   * - phase_noise
+     - at most -112 dBc/Hz
+     - -109.82 dBc/Hz
+     - -108.9 dBc/Hz
+     - -106.83 dBc/Hz
+     - fail
+     - CI run of 2026-12-24, 04:37 UTC
+     - model
+   * - phase_noise_typ
+     - at most -117 dBc/Hz
+     - -109.82 dBc/Hz
+     - 
+     - 
+     - not reported
+     - CI run of 2026-12-24, 04:37 UTC
+     - model
+   * - flicker_corner
+     - at most 300 kHz
+     - 504.4 kHz
+     - 688.3 kHz
+     - 447 kHz
+     - not reported
+     - CI run of 2026-12-24, 04:37 UTC
+     - model
+   * - amplitude
+     - at least 450, at most 550 mV
+     - 508.628 mV
+     - 495.745 mV
+     - 515.797 mV
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+   * - amplitude_mismatch
+     - at least 450, at most 550 mV
+     - 495.788 to 518.962 mV (20)
+     - 484.939 to 505.513 mV (20)
+     - 500.628 to 527.086 mV (20)
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+   * - startup
+     - at most 1000 ns
+     - 100.539 ns
+     - 348.249 ns
+     - 241.335 ns
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+   * - overshoot
+     - at most 15 %
+     - 0.6073 %
+     - 0.7896 %
+     - 0.4367 %
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+   * - stability
+     - at most 2 %
+     - 0.0569 %
+     - 0.0881 %
+     - 0.0763 %
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+   * - power
+     - at most 7 mW
+     - 4.9948 mW
+     - 
+     - 
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+   * - function_tt
+     - at least 400 mV
+     - 544.407 mV
+     - 
+     - 
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+   * - function
+     - at least 400 mV
+     - 544.407 mV
+     - 518.578 mV
+     - 545.226 mV
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+   * - model_frequency
+     - at most 1 %
+     - 0.1233 %
+     - 0.1169 %
+     - 0.0978 %
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+
+The project's own rows, from the findings of the design reviews, are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Status
+     - Run
+     - View
+   * - core_single_valued
+     - at least 1
+     - 1 to 1  (4)
+     - 1 to 1  (4)
+     - 1 to 1  (4)
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+   * - core_hysteresis
+     - at most 20 mV
+     - 3.15123 to 14.5698 mV (4)
+     - 3.16601 to 5.73512 mV (4)
+     - 2.52332 to 4.98648 mV (4)
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+   * - core_plant_gain
+     - at least 1.9, at most 3.8 V/V
+     - 2.34749 to 3.05322 V/V (4)
+     - 2.02821 to 2.89127 V/V (4)
+     - 2.81689 to 3.44703 V/V (4)
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+   * - detector_balance
+     - at least 492, at most 508 mV
+     - 500.386 mV
+     - 495.37 mV
+     - 504.669 mV
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+   * - detector_settling
+     - at most 50 ns
+     - 11.6071 ns
+     - 11.4083 ns
+     - 11.8596 ns
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+   * - ota_saturation
+     - at least 0 mV
+     - 127.23 mV
+     - 32.1476 mV
+     - 248.86 mV
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+   * - ota_margin_steady
+     - at least 62 deg
+     - 80.1867 deg
+     - 80.605 deg
+     - 79.6944 deg
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+   * - ota_margin_window
+     - at least 62 deg
+     - 68.5332 deg
+     - 68.5787 deg
+     - 68.1419 deg
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+   * - buffer_tail
+     - at least 50 mV
+     - 94.8435 mV
+     - 105.09 mV
+     - 82.8864 mV
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+   * - quad_conduction
+     - at least 40, at most 60 %
+     - 49.0448 %
+     - 41.7725 %
+     - 57.0981 %
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+   * - prebias_current
+     - at least 400 uA
+     - 467.125 uA
+     - 402.156 uA
+     - 503.535 uA
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+   * - startup_settled
+     - at least -2, at most 2 %
+     - -0.4868 %
+     - 0.0458 %
+     - -0.4348 %
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+   * - startup_amplitude
+     - at least 450, at most 550 mV
+     - 509.232 mV
+     - 496.603 mV
+     - 516.49 mV
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+   * - startup_function
+     - at least 400 mV
+     - 544.574 mV
+     - 518.726 mV
+     - 545.456 mV
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+   * - step_held_balance
+     - at least -5, at most 5 mV
+     - -0.6862 mV
+     - -0.831 mV
+     - -0.7893 mV
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+   * - model_centre
+     - at least 2397.75, at most 2485.75 MHz
+     - 2447.24 MHz
+     - 
+     - 
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+   * - startup_oxide
+     - at most 1.65 V
+     - 1.3592 V
+     - 1.2309 V
+     - 1.5299 V
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+   * - startup_dip
+     - at least 50 %
+     - 94.6802 %
+     - 71.4318 %
+     - 99.9032 %
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+   * - step_drift_up
+     - at most 1 %
+     - 0.1292 %
+     - 0.2255 %
+     - 0.1566 %
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+   * - step_drift_down
+     - at most 1 %
+     - 0.1242 %
+     - 0.1772 %
+     - 0.2261 %
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+   * - step_drift_end
+     - at most 1 %
+     - 0.0993 %
+     - 0.0834 %
+     - 0.1205 %
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
+   * - step_windows
+     - at least 5
+     - 5.5969
+     - 5.7165
+     - 5.5659
+     - pass
+     - CI run of 2026-12-24, 04:37 UTC
+     - schematic
 
 4 Typical curves
 ----------------
 
-The envelope of the tank from enable, at each corner (startup bench, CI run of 2026-12-23, 19:09 UTC,
+The envelope of the tank from enable, at each corner (startup bench, CI run of 2026-12-24, 04:37 UTC,
 extracted core and bank), is shown in the following figure.
 
 .. image:: startup.png
@@ -229,11 +481,10 @@ they are listed in the following table.
 buffer, detector, OTA and tank benches, and the whole circuit's amp bench
 (without mismatch samples) and startup bench, at each crossing. The core and
 the bank are simulated from their extracted layouts and every other block from
-its schematic. The startup figures are those of the core's pre-bias as it
-stood at this run. The figures of the run of
-2026-12-24 at 03:43 UTC, which took 22.9 minutes of wall time and
-43.4 CPU-minutes on 8 cores with two runs at a time, are listed in the
-following table.
+its schematic. The figures of the run of 2026-12-24 at 04:21 UTC, which took
+46 minutes of wall time and 44.9 CPU-minutes on 8 cores with two runs at a
+time, beside other runs, are listed in the following table. Each figure is the
+worst of the bench's runs at that crossing.
 
 .. list-table::
    :header-rows: 1
@@ -248,136 +499,148 @@ following table.
      - ff_wcs
    * - tank_load, core (fF, extracted)
      - at most 330
-     - 314.97
-     - 314.05
-     - 319.98
-     - 311.12
-     - 318.19
+     - 249.7
+     - 252.5
+     - 254.9
+     - 249
+     - 253.4
    * - tank_load, bank code 0 (fF, extracted)
      - at most 1160
-     - 1125.8
-     - 957.88
-     - 1131.0
-     - 962.73
-     - 1120.7
+     - 1100.5
+     - 934.8
+     - 1106.0
+     - 939.8
+     - 1095.2
    * - detector_balance (mV)
      - 492 to 508
-     - 494.06
-     - 508.58, missed
-     - 490.79, missed
-     - 506.83
-     - 489.01, missed
+     - 494.1
+     - 508.6, missed
+     - 490.8, missed
+     - 506.8
+     - 489, missed
    * - detector_settling (ns)
      - at most 50
      - 10.43
      - 14.43
      - 14.17
-     - 11.10
-     - 34.10
+     - 11.1
+     - 34.1
    * - ota_saturation (mV)
      - at least 0
-     - 450.88
-     - -120.82, missed
+     - 450.9
+     - -120.8, missed
      - -88.82, missed
      - 32.15
-     - 248.86
+     - 248.9
    * - ota_margin_steady (deg)
      - at least 62
      - 80.17
-     - 0 (loop gain below 1), missed
+     - 0, missed
      - 89.83
-     - 78.70
+     - 78.7
      - 81.42
    * - ota_margin_window (deg)
      - at least 62
      - 67.68
      - 80.51
-     - 74.00
-     - 64.40
+     - 74
+     - 64.4
      - 71.87
    * - buffer_tail at 1.08 V (mV)
      - at least 50
-     - 105.09
+     - 105.1
      - 82.89
      - 59.28
-     - 91.20
-     - 100.90
+     - 91.2
+     - 100.9
    * - quad_conduction (%)
      - 40 to 60
      - 42.63
      - 57.05
      - 45.75
      - 41.11
-     - 56.10
+     - 56.1
    * - prebias_current (uA)
      - at least 400
-     - 469.08
-     - 466.45
-     - 408.43
-     - 407.70
-     - 502.23
+     - 469.1
+     - 466.5
+     - 408.4
+     - 407.7
+     - 502.2
    * - amplitude, held vg (mV)
      - 450 to 550
-     - no value, search failed
-     - no value, search failed
-     - 488.93
-     - 505.94
-     - 500.67
+     - 498.6
+     - 525.7
+     - 489
+     - 505.9
+     - 500.7
    * - power, held vg (mW)
      - at most 7
-     - no value
-     - no value
-     - 4.60
-     - 3.87
-     - 6.17
+     - 5.486
+     - 4.577
+     - 4.61
+     - 3.876
+     - 6.181
    * - function and function_tt, held vg (mV)
      - at least 400
-     - no value
-     - no value
+     - 597
+     - 490.5
      - 517.3
-     - 456.9
-     - 600.6
+     - 457
+     - 600.8
    * - startup (ns)
      - at most 1000
-     - 355.8
-     - 89.2
-     - 534.0
-     - 327.0
-     - 138.8
+     - 264.1
+     - 216.2
+     - 388.7
+     - 145.6
+     - 115.5
    * - startup_settled (%)
      - -2 to 2
-     - -0.44
-     - -0.49
-     - 0.45
-     - -0.45
-     - 0.12
-   * - Final amplitude, closed loop (mV)
-     - no row
-     - 499.0
-     - 525.8
+     - 0.2265
+     - -0.4517
+     - 0.2976
+     - 0.1175
+     - -0.428
+   * - startup_amplitude, closed loop (mV)
+     - 450 to 550
      - 499.7
-     - 508.7
-     - 503.1
-   * - LO peak, closed loop (mV)
-     - no row
-     - 596.9
-     - 490.4
-     - 520.2
-     - 457.6
-     - 601.5
+     - 525.7
+     - 500.2
+     - 509.3
+     - 499
+   * - startup_function, closed loop (mV)
+     - at least 400
+     - 597.2
+     - 490.5
+     - 520.6
+     - 457.9
+     - 600.1
+   * - startup_oxide (V)
+     - at most 1.65
+     - 1.472
+     - 1.28
+     - 1.229
+     - 1.244
+     - 1.481
+   * - startup_dip (%)
+     - at least 50
+     - 82.79
+     - 99.88
+     - 92.48
+     - 81.86
+     - 99.51
 
-The OTA bench sets its input common mode and its regulated ``vg`` from the
-supply alone (0.45 and 0.72 V at 1.08 V, 0.63 and 0.49 V at 1.32 V), which
-are the values of ss_cold and ff_hot. Its figures at the crossings are
-therefore read at another corner's operating point. The misses at hot_low may
-come from that error alone, while slow_hot also misses ota_saturation at its
-own point (-59.0 mV, failure note "Benches: operating points keyed to the
-supply"). For the same reason the amp bench's
-balance search starts at ff_hot's ``vg`` at cold_high and at ss_cold's at
-hot_low, and found no balance point there. The closed-loop startup runs settle
-at 499 to 526 mV at every crossing. The detector's balance leaves its window
-at three crossings (failure note "wt_detector: balance outside its window at
-the crossings").
+The detector's balance leaves its window at three crossings, because it
+follows the resistor corner, which the specification's corners pair against
+the devices (failure note "wt_detector: balance outside its window at the
+crossings"). The whole circuit's amplitude stays in range there, held and
+closed-loop. The OTA bench sets its input common mode and its regulated ``vg``
+from the supply alone (0.45 and 0.72 V at 1.08 V, 0.63 and 0.49 V at 1.32 V),
+the values of ss_cold and ff_hot, so its figures at hot_low are read at
+another corner's operating point. At slow_hot the OTA also misses
+ota_saturation at its own point (-59.0 mV, failure note "Benches: operating
+points keyed to the supply"). Every miss stands in ``signoff/pending``.
 
 7 Known limits
 --------------

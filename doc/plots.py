@@ -58,7 +58,7 @@ def save(figure, name):
 def startup(spec):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        time, peaks, _ = envelope(spec / "startup" / corner / "wave.raw")
+        time, peaks, _ = envelope(spec / "startup" / corner / "startup.raw")
         axes.plot(time, peaks, linewidth=0.8, label=corner)
     axes.set_xlabel("time from start of run (us)")
     axes.set_ylabel("tank peak (mV, differential)")

@@ -3,14 +3,15 @@
 # results.py    README tables from one sign-off run
 # ------------------------------------------------------------------------------
 
-"""Usage: python3 scripts/results.py RUN_FOLDER CPU_CSV LABEL
+"""Usage: python3 scripts/results.py RUN_FOLDER CPU_CSV LABEL [--rst]
 
 Prints the results tables and the run table of the README. The results tables
 list every locked row, and then every row of the project's own, with its
 limit, the figures at each corner from signoff's values.csv in RUN_FOLDER/spec,
 and signoff's own status of the row from RUN_FOLDER/report.json. The run table sums, bench by bench, the CPU time
 of the processes that scripts/cputime.py sampled during the run (CPU_CSV).
-LABEL names the run.
+LABEL names the run. With --rst the tables are printed as reStructuredText
+list-tables for the datasheet.
 """
 
 import csv
@@ -170,16 +171,29 @@ def run_table(processes, label):
     return "\n".join(lines)
 
 
+def list_table(table):
+    """The same table as a reStructuredText list-table, for the datasheet."""
+    rows = [[cell.strip() for cell in line.strip().strip("|").split("|")]
+            for line in table.splitlines() if not line.startswith("|---")]
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in rows:
+        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines)
+
+
 def main(argv):
+    rst = "--rst" in argv
+    argv = [word for word in argv if word != "--rst"]
     if len(argv) != 4:
         print(__doc__.splitlines()[0], file=sys.stderr)
         return 2
     folder, processes, label = Path(argv[1]), Path(argv[2]), argv[3]
+    shape = list_table if rst else str
     try:
         values, statuses = read_values(folder / "spec" / "values.csv"), read_statuses(folder / "report.json")
-        print(results_table(values, statuses, label))
+        print(shape(results_table(values, statuses, label)))
         print()
-        print(results_table(values, statuses, label, PROJECT))
+        print(shape(results_table(values, statuses, label, PROJECT)))
         print()
         print(run_table(read_processes(processes), label))
     except ResultsError as error:

@@ -107,6 +107,11 @@ class Tables(unittest.TestCase):
             empty.write_text("name = 'x'\n")
             results.results_table({}, {}, "run C", empty)
 
+    def test_list_table_keeps_every_cell(self):
+        text = results.list_table("| Row | Limit | tt |\n|---|---|---|\n| band | at least 0 MHz | 69.9 MHz |")
+        self.assertEqual(text.splitlines()[3:], ["   * - Row", "     - Limit", "     - tt", "   * - band",
+                                                  "     - at least 0 MHz", "     - 69.9 MHz"])
+
     def test_bench_of_a_run_folder(self):
         self.assertEqual(results.bench_of("/p/build/signoff/wigtone/spec/amp/tt_3"), "amp")
         self.assertEqual(results.bench_of("/p/build/signoff/wigtone/spec/step/tt/up"), "step")

@@ -45,7 +45,13 @@ the regulated vg". The steady and start-window margins there were 85.8 and
 Fix
 ---
 
-Not fixed. The operating points of both benches should come from the
-corner's process as well as its supply before the crossings' OTA and amp
-figures can be judged. The OTA's headroom at slow and hot devices on the low
-supply is a design issue of wt_ota and is left open.
+The amp bench's search now takes its first guess from the corner's devices
+where the corner header names them, and a run whose kick dies moves on by the
+largest step. In the crossings run of 2026-12-24 at 04:21 UTC it found the
+balance point at every crossing in two or three runs, at 731.6 mV (cold_high)
+and 508.4 mV (hot_low) among them.
+
+The OTA bench still sets its operating point from the supply, so its figures
+at hot_low are not judged at that crossing's own point, and both OTA misses
+stay listed in ``signoff/pending``. The OTA's headroom at slow and hot devices
+on the low supply is a design issue of wt_ota and is left open.
