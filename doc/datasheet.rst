@@ -423,7 +423,7 @@ The runs that are make targets outside CI are listed in the following table.
      - Result
    * - ``make seeds``
      - startup at tt with the seed at 1, 10 and 100 nA
-     - settle_ns 258.7, 273.0 and 282.8 ns, against a 10 ns agreement asked for: missed, see the design review (R6)
+     - settle_ns 108.2, 100.5 and 92.9 ns (2026-12-24, 04:24 UTC, extracted core and bank), 15.3 ns apart against a 10 ns agreement asked for: missed, see the design review (R6)
    * - ``make vref``
      - amp at ff_hot behind 1 mohm and 50 ohm
      - 518.18 and 518.59 mV, 0.41 mV apart, met
@@ -645,11 +645,12 @@ points keyed to the supply"). Every miss stands in ``signoff/pending``.
 7 Known limits
 --------------
 
-Phase noise misses -112 dBc/Hz at every corner in the model estimate, by 2.3
-to 5.0 dB, and stands in ``signoff/pending`` with its reason. The drawn core's
-wiring misses the project's own 720 fF budget at 765.0 fF (signoff run of wt_core
-on 2026-12-24 at 03:59 UTC, extracted layout), also listed. The
-start-up time changes by 24 ns over a hundredfold change of the seed level
-(``make seeds``), against the 10 ns that the design review asks for (R6). At
-the crossings the detector's balance misses its window at three of five, and
-the OTA misses ota_saturation at slow_hot (section 6).
+Phase noise misses -112 dBc/Hz at every corner in the model estimate, by 2.2
+to 5.2 dB (CI run of 2026-12-24, 04:37 UTC), and stands in
+``signoff/pending`` with its reason. The drawn core's wiring misses the
+project's own 720 fF budget at 765.0 fF (same run, extracted layout), also
+listed. The start-up time changes by 15.3 ns over a hundredfold change of the
+seed level (``make seeds``), against the 10 ns that the design review asks
+for (R6). At the crossings the detector's balance misses its window at three
+of five, and the OTA misses ota_saturation at slow_hot and, read at another
+corner's operating point, at hot_low (section 6).

@@ -28,7 +28,54 @@ Wigtone is a 2.4 GHz amplitude-regulated class-C LC oscillator on IHP SG13G2, th
                                    +---------------+
 ```
 
-## 1 Commands
+## 1 Results
+
+The tables below are printed by `scripts/results.py` from the CI run of 2026-12-24, 04:37 UTC (`make check` on a clean clone with an empty HOME, ended in SIGNOFF OPEN). Their figures and statuses are signoff's own, from its values file and report of that run. The core and the bank are simulated from their extracted layouts and the other blocks from their schematics, which signoff's values file labels "schematic", and the phase-noise rows come from the model. A cell holds the figure at its corner, or the least and the greatest with their count where a row has several. Every locked row is listed in the following table. The row phase_noise fails and stands in `signoff/pending` with its reason. The stretch rows phase_noise_typ and flicker_corner are also missed, and signoff prints each as a note without judging it. Every other row passes.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status | Run | View |
+|---|---|---|---|---|---|---|---|
+| band | at least 0 MHz | 69.867 MHz | 60.043 MHz | 49.639 MHz | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+| phase_noise | at most -112 dBc/Hz | -109.82 dBc/Hz | -108.9 dBc/Hz | -106.83 dBc/Hz | fail | CI run of 2026-12-24, 04:37 UTC | model |
+| phase_noise_typ | at most -117 dBc/Hz | -109.82 dBc/Hz |  |  | not reported | CI run of 2026-12-24, 04:37 UTC | model |
+| flicker_corner | at most 300 kHz | 504.4 kHz | 688.3 kHz | 447 kHz | not reported | CI run of 2026-12-24, 04:37 UTC | model |
+| amplitude | at least 450, at most 550 mV | 508.628 mV | 495.745 mV | 515.797 mV | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+| amplitude_mismatch | at least 450, at most 550 mV | 495.788 to 518.962 mV (20) | 484.939 to 505.513 mV (20) | 500.628 to 527.086 mV (20) | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+| startup | at most 1000 ns | 100.539 ns | 348.249 ns | 241.335 ns | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+| overshoot | at most 15 % | 0.6073 % | 0.7896 % | 0.4367 % | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+| stability | at most 2 % | 0.0569 % | 0.0881 % | 0.0763 % | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+| power | at most 7 mW | 4.9948 mW |  |  | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+| function_tt | at least 400 mV | 544.407 mV |  |  | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+| function | at least 400 mV | 544.407 mV | 518.578 mV | 545.226 mV | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+| model_frequency | at most 1 % | 0.1233 % | 0.1169 % | 0.0978 % | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+
+The project's own rows, which cover the findings of the design reviews, are listed in the following table. Every one passes.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status | Run | View |
+|---|---|---|---|---|---|---|---|
+| core_single_valued | at least 1  | 1 to 1  (4) | 1 to 1  (4) | 1 to 1  (4) | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+| core_hysteresis | at most 20 mV | 3.15123 to 14.5698 mV (4) | 3.16601 to 5.73512 mV (4) | 2.52332 to 4.98648 mV (4) | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+| core_plant_gain | at least 1.9, at most 3.8 V/V | 2.34749 to 3.05322 V/V (4) | 2.02821 to 2.89127 V/V (4) | 2.81689 to 3.44703 V/V (4) | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+| detector_balance | at least 492, at most 508 mV | 500.386 mV | 495.37 mV | 504.669 mV | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+| detector_settling | at most 50 ns | 11.6071 ns | 11.4083 ns | 11.8596 ns | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+| ota_saturation | at least 0 mV | 127.23 mV | 32.1476 mV | 248.86 mV | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+| ota_margin_steady | at least 62 deg | 80.1867 deg | 80.605 deg | 79.6944 deg | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+| ota_margin_window | at least 62 deg | 68.5332 deg | 68.5787 deg | 68.1419 deg | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+| buffer_tail | at least 50 mV | 94.8435 mV | 105.09 mV | 82.8864 mV | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+| quad_conduction | at least 40, at most 60 % | 49.0448 % | 41.7725 % | 57.0981 % | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+| prebias_current | at least 400 uA | 467.125 uA | 402.156 uA | 503.535 uA | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+| startup_settled | at least -2, at most 2 % | -0.4868 % | 0.0458 % | -0.4348 % | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+| startup_amplitude | at least 450, at most 550 mV | 509.232 mV | 496.603 mV | 516.49 mV | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+| startup_function | at least 400 mV | 544.574 mV | 518.726 mV | 545.456 mV | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+| step_held_balance | at least -5, at most 5 mV | -0.6862 mV | -0.831 mV | -0.7893 mV | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+| model_centre | at least 2397.75, at most 2485.75 MHz | 2447.24 MHz |  |  | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+| startup_oxide | at most 1.65 V | 1.3592 V | 1.2309 V | 1.5299 V | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+| startup_dip | at least 50 % | 94.6802 % | 71.4318 % | 99.9032 % | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+| step_drift_up | at most 1 % | 0.1292 % | 0.2255 % | 0.1566 % | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+| step_drift_down | at most 1 % | 0.1242 % | 0.1772 % | 0.2261 % | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+| step_drift_end | at most 1 % | 0.0993 % | 0.0834 % | 0.1205 % | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+| step_windows | at least 5  | 5.5969  | 5.7165  | 5.5659  | pass | CI run of 2026-12-24, 04:37 UTC | schematic |
+
+## 2 Commands
 
 The main job builds every view from source and runs the whole circuit at the typical corner on its regulated balance point, printing its amplitude (`amp_mv`), frequency (`f_mhz`), LO swing at the mixer quad (`lo_mv`) and supply power (`power_mw`):
 
@@ -38,56 +85,48 @@ The tests run the unit tests of the model and measures, then `signoff run` of ev
 
     make check
 
+Both commands install the packages they use (`scripts/setup`). The machine must provide ngspice, KLayout, Magic, netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
+
 `make plots` draws the datasheet's curves (`doc/*.png`) from the last whole sign-off run in `build/signoff/wigtone`, and installs matplotlib where it is missing.
+
+`make results RUN="label"` prints the tables of section 1 and 4 from the last `make check` (`scripts/results.py`, add `--rst` for the datasheet's form).
 
 `make forms` runs the load benches of the drawn core and bank on Magic's netlist of one device a finger and on the folded netlist of one device of ng fingers, which every configuration signs off, and prints their difference at each corner.
 
 `make crossings` runs each block's shortest bench and the whole circuit's amp and startup benches at the five crossings of `crossings/corners.toml`, which CI does not run. It goes on past a failed run and fails at the end. The datasheet, section 6, holds its figures.
 
-Both commands install the packages they use (`scripts/setup`). The machine must provide ngspice, KLayout, Magic, netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
-
-## 2 Sign-off
+## 3 Sign-off
 
 `signoff` is the sign-off command that this project needs. It judges the benches in `signoff/wigtone.toml` against the locked rows of the specification at the typical, slow and fast corners, and the drawn core and bank in `signoff/wt_core.toml` and `signoff/wt_bank.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row, cell and planted fault that is not met or not built yet, with its reason. `make check` prints that list after the verdicts.
 
-## 3 Results
+## 4 CI time
 
-The tables below are generated by `scripts/results.py` from the CI run of 2026-12-23, 19:09 UTC (`make check` on a clean clone, ended in SIGNOFF OPEN). In that run the core and the bank are simulated from their extracted layouts and the other blocks from their schematics, which signoff's values file labels "schematic"; the phase-noise rows come from the model. Every locked row, with its worst figure at each corner, is listed in the following table. The row phase_noise is unmet and stands in `signoff/pending` with its reason. The stretch rows phase_noise_typ and flicker_corner are also unmet; signoff prints each as a note of a missed stretch row and does not judge it, so they have no pending row. Every other row is met.
+The same CI run took 32.4 minutes of wall time for `make check` on 8 cores, and its processes 180.1 CPU-minutes in all, within the 200 CPU-minutes that a two-core machine allows in CI's 120 minutes. `scripts/cputime.py` sampled the CPU time of every process under `make` every 0.2 s, and each bench's time is the sum over the processes that ran in its run folders, ngspice and Python alike. Its wall time is the span from its first process to its last, which on a loaded machine also holds time spent waiting for a core. Outside the benches, the processes are grouped by command. Reference runs at a 2 ps step and the crossings run, all at a lower priority, shared the machine during this run, so its wall time is longer than on an idle machine. The run table is the following.
 
-| Row | Limit | tt | ss_cold | ff_hot | Met | Run | View |
-|---|---|---|---|---|---|---|---|
-| band | at least 0 MHz | 70.095 MHz | 59.434 MHz | 49.557 MHz | yes | CI run of 2026-12-23, 19:09 UTC | schematic |
-| phase_noise | at most -112 dBc/Hz | -109.71 dBc/Hz | -108.61 dBc/Hz | -106.97 dBc/Hz | no | CI run of 2026-12-23, 19:09 UTC | model |
-| phase_noise_typ | at most -117 dBc/Hz | -109.71 dBc/Hz |  |  | no, stretch | CI run of 2026-12-23, 19:09 UTC | model |
-| flicker_corner | at most 300 kHz | 512.6 kHz | 669.2 kHz | 473.1 kHz | no, stretch | CI run of 2026-12-23, 19:09 UTC | model |
-| amplitude | at least 450, at most 550 mV | 510.265 mV | 495.799 mV | 518.593 mV | yes | CI run of 2026-12-23, 19:09 UTC | schematic |
-| amplitude_mismatch | at least 450, at most 550 mV | 520.529 mV | 485.508 mV | 531.57 mV | yes | CI run of 2026-12-23, 19:09 UTC | schematic |
-| startup | at most 1000 ns | 273.023 ns | 507.408 ns | 243.933 ns | yes | CI run of 2026-12-23, 19:09 UTC | schematic |
-| overshoot | at most 15 % | 0.9613 % | 1.2291 % | 0.8219 % | yes | CI run of 2026-12-23, 19:09 UTC | schematic |
-| stability | at most 2 % | 0.1762 % | 0.2703 % | 0.1832 % | yes | CI run of 2026-12-23, 19:09 UTC | schematic |
-| power | at most 7 mW | 5.0193 mW |  |  | yes | CI run of 2026-12-23, 19:09 UTC | schematic |
-| function_tt | at least 400 mV | 542.094 mV |  |  | yes | CI run of 2026-12-23, 19:09 UTC | schematic |
-| function | at least 400 mV | 542.094 mV | 517.22 mV | 543.976 mV | yes | CI run of 2026-12-23, 19:09 UTC | schematic |
-| model_frequency | at most 1 % | 0.1428 % | 0.218 % | 0.1391 % | yes | CI run of 2026-12-23, 19:09 UTC | schematic |
-
-The run took 86.3 minutes wall for `make check` on 8 cores, and its ngspice and Python processes 641 CPU-minutes in all (`time`). In the table below a run's time is the span from its first file to its last, and each run is one single-threaded ngspice process; with more runs than cores in flight, that span also holds the time a run waited for a core. The run table of the same CI run is the following.
-
-| Bench | Runs | CPU time (min) | Wall time (min) |
+| Bench | ngspice runs | CPU time (min) | Wall time (min) |
 |---|---|---|---|
-| amp | 63 | 143.2 | 35.0 |
-| bias | 3 | 0.1 | 0.0 |
-| buffer | 6 | 1.5 | 0.6 |
-| core | 12 | 68.3 | 33.7 |
-| detector | 3 | 10.6 | 7.1 |
-| model | 3 | 15.4 | 10.1 |
-| ota | 3 | 2.2 | 1.5 |
-| pn | 3 | 111.1 | 37.3 |
-| startup | 3 | 105.2 | 36.1 |
-| step | 6 | 270.0 | 48.0 |
-| tune | 3 | 25.4 | 9.4 |
-| all (CI run of 2026-12-23, 19:09 UTC) | 108 | 753.0 | |
+| amp | 189 | 14.0 | 5.4 |
+| bias | 6 | 0.1 | 5.2 |
+| buffer | 6 | 1.3 | 1.4 |
+| core | 12 | 13.7 | 5.2 |
+| detector | 6 | 17.8 | 14.9 |
+| load | 6 | 0.0 | 0.1 |
+| model | 35 | 0.9 | 13.2 |
+| ota | 3 | 1.5 | 1.5 |
+| pn | 206 | 40.9 | 14.1 |
+| startup | 3 | 14.1 | 9.7 |
+| step | 24 | 68.9 | 20.7 |
+| tune | 92 | 5.5 | 2.4 |
+| other: bash | 0 | 0.0 | 20.3 |
+| other: klayout.bin | 0 | 0.5 | 0.3 |
+| other: magicdnull | 0 | 0.1 | 32.3 |
+| other: make | 0 | 0.0 | 0.0 |
+| other: netgenexec | 0 | 0.0 | 32.0 |
+| other: python3 | 0 | 0.7 | 32.4 |
+| other: sh | 0 | 0.0 | 0.0 |
+| all (CI run of 2026-12-24, 04:37 UTC) | 588 | 180.1 | 32.4 |
 
-## 4 Layout of the project
+## 5 Layout of the project
 
 The following table lists the folders.
 
