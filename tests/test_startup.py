@@ -71,6 +71,13 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(lower["oxide_v"], higher["oxide_v"], delta=0.003)
 
 
+    def test_power_over_the_last_200_ns(self):
+        run = startup_run(OVERSHOOT)
+        run["psup"] = numpy.where(run["time"] > run["time"][-1] - 200e-9, 5e-3, 9e-3)
+        self.assertAlmostEqual(bench.startup(run)["power_mw"], 5.0, delta=0.05)
+        self.assertNotIn("power_mw", bench.startup(startup_run(OVERSHOOT)))
+
+
 class Dip(unittest.TestCase):
 
     def test_lowest_after_the_first_maximum(self):

@@ -62,7 +62,8 @@ def startup(vectors):
     loop has settled says so. peak_mv is the largest cycle peak after enable,
     dip_pct the lowest after the first maximum as a share of the final value,
     and oxide_v the highest tank node over the run against the lowest
-    varactor gate.
+    varactor gate. power_mw is the supply power over the last 200 ns, where
+    the run writes it (psup).
     """
     time, tank = vectors["time"], vectors["tank"]
     for name in ("lp", "ln"):
@@ -84,6 +85,8 @@ def startup(vectors):
                "oxide_v": highest - GATE_LOW}
     if "lo" in vectors:
         figures["lo_mv"] = 1e3 * waveform.mean_peak(time, vectors["lo"], stop - 100e-9, stop)
+    if "psup" in vectors:
+        figures["power_mw"] = 1e3 * waveform.time_mean(time, vectors["psup"], stop - 200e-9, stop)
     if "vg" in vectors:
         vg = vectors["vg"]
         settled = vg[time >= time[-1] - 200e-9].mean()

@@ -395,11 +395,11 @@ def startup(corner):
     times = dict(code=4, vtune=0.6, vreference=REFERENCE, seed_level="10n", en_start=0, enable_at="20n",
                  step_at=1, step_ratio=1)
     count = round((STARTUP_LONGEST - STARTUP_LEAST) / STARTUP_CHECK)
-    control = ("save lp ln en xdut.vg xmix.gp xmix.gn envf\n"
+    control = ("save lp ln en xdut.vg xmix.gp xmix.gn envf vsup vsup#branch\n"
                + until_settled(STARTUP_LEAST, STARTUP_CHECK, count, STARTUP_RULE)
                .replace("TRAN", f"tran 2p {STARTUP_LONGEST:.4e} 0 {step:.3e}")
                + "let tank = v(lp) - v(ln)\nlet lo = v(xmix.gp) - v(xmix.gn)\nlet vg = v(xdut.vg)\n"
-               "set filetype=binary\nwrite WAVES tank lo v(en) vg v(lp) v(ln)")
+               "let psup = -v(vsup) * i(vsup)\nset filetype=binary\nwrite WAVES tank lo v(en) vg v(lp) v(ln) psup")
     _, waves = spice.run(corner.folder, "startup", "wigtone startup: amplitude settling from enable",
                          spice.whole_circuit(corner, times) + PROBE, control)
     return bench.startup(waves)
