@@ -223,7 +223,7 @@ def core(vectors, target=0.5, window=15e-9):
     return figures
 
 
-BENCHES = {"startup": startup, "core": core}
+BENCHES = {"core": core}
 
 
 def main(argv):
