@@ -21,3 +21,9 @@ Fix
 ---
 
 The step runs take a 20 ps largest step.
+
+At 20 ps the scatter still reads as a small overshoot: the CI run of
+2026-12-24 at 05:43 UTC gave overshoot_pct 0.61% and ripple_pct 0.057% at tt,
+where the same step runs at 2 ps (started at 07:13 UTC) gave 0.019% and
+0.012%. The difference is within a tenth of each row's margin (design review,
+section 5).
