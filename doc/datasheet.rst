@@ -59,7 +59,7 @@ The pins of the top level ``wigtone`` are listed in the following table.
 3 Electrical characteristics
 ----------------------------
 
-Every figure below comes from the CI run of 2026-12-24, 05:43 UTC (``make
+Every figure below comes from the CI run of 2026-12-24, 08:46 UTC (``make
 check`` on a clean clone), with the core and the bank simulated from their
 extracted layouts and the other blocks as schematics, although signoff's
 values file labels these benches "schematic". The phase-noise figures are
@@ -87,7 +87,7 @@ stands in ``signoff/pending``, and the two stretch rows are printed as notes.
      - 60.043 MHz
      - 49.639 MHz
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - phase_noise
      - at most -112 dBc/Hz
@@ -95,7 +95,7 @@ stands in ``signoff/pending``, and the two stretch rows are printed as notes.
      - -108.9 dBc/Hz
      - -106.83 dBc/Hz
      - fail
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - model
    * - phase_noise_typ
      - at most -117 dBc/Hz
@@ -103,7 +103,7 @@ stands in ``signoff/pending``, and the two stretch rows are printed as notes.
      - 
      - 
      - not reported
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - model
    * - flicker_corner
      - at most 300 kHz
@@ -111,7 +111,7 @@ stands in ``signoff/pending``, and the two stretch rows are printed as notes.
      - 688.3 kHz
      - 447 kHz
      - not reported
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - model
    * - amplitude
      - at least 450, at most 550 mV
@@ -119,7 +119,7 @@ stands in ``signoff/pending``, and the two stretch rows are printed as notes.
      - 495.745 mV
      - 515.797 mV
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - amplitude_mismatch
      - at least 450, at most 550 mV
@@ -127,7 +127,7 @@ stands in ``signoff/pending``, and the two stretch rows are printed as notes.
      - 484.939 to 505.513 mV (20)
      - 500.628 to 527.086 mV (20)
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - startup
      - at most 1000 ns
@@ -135,7 +135,7 @@ stands in ``signoff/pending``, and the two stretch rows are printed as notes.
      - 348.249 ns
      - 241.335 ns
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - overshoot
      - at most 15 %
@@ -143,7 +143,7 @@ stands in ``signoff/pending``, and the two stretch rows are printed as notes.
      - 0.7896 %
      - 0.4367 %
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - stability
      - at most 2 %
@@ -151,7 +151,7 @@ stands in ``signoff/pending``, and the two stretch rows are printed as notes.
      - 0.0881 %
      - 0.0763 %
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - power
      - at most 7 mW
@@ -159,7 +159,7 @@ stands in ``signoff/pending``, and the two stretch rows are printed as notes.
      - 
      - 
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - function_tt
      - at least 400 mV
@@ -167,7 +167,7 @@ stands in ``signoff/pending``, and the two stretch rows are printed as notes.
      - 
      - 
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - function
      - at least 400 mV
@@ -175,7 +175,7 @@ stands in ``signoff/pending``, and the two stretch rows are printed as notes.
      - 518.578 mV
      - 545.226 mV
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - model_frequency
      - at most 1 %
@@ -183,7 +183,7 @@ stands in ``signoff/pending``, and the two stretch rows are printed as notes.
      - 0.1169 %
      - 0.0978 %
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
 
 The project's own rows, from the findings of the design reviews, are listed
@@ -206,7 +206,7 @@ in the following table.
      - 1 to 1  (4)
      - 1 to 1  (4)
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - core_hysteresis
      - at most 20 mV
@@ -214,7 +214,7 @@ in the following table.
      - 3.16601 to 5.73512 mV (4)
      - 2.52332 to 4.98648 mV (4)
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - core_plant_gain
      - at least 1.9, at most 3.8 V/V
@@ -222,7 +222,7 @@ in the following table.
      - 2.02821 to 2.89127 V/V (4)
      - 2.81689 to 3.44703 V/V (4)
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - detector_balance
      - at least 492, at most 508 mV
@@ -230,7 +230,7 @@ in the following table.
      - 495.37 mV
      - 504.669 mV
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - detector_settling
      - at most 50 ns
@@ -238,7 +238,7 @@ in the following table.
      - 11.4083 ns
      - 11.8596 ns
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - ota_saturation
      - at least 0 mV
@@ -246,7 +246,7 @@ in the following table.
      - 32.1476 mV
      - 248.86 mV
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - ota_margin_steady
      - at least 62 deg
@@ -254,7 +254,7 @@ in the following table.
      - 80.605 deg
      - 79.6944 deg
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - ota_margin_window
      - at least 62 deg
@@ -262,7 +262,7 @@ in the following table.
      - 68.5787 deg
      - 68.1419 deg
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - buffer_tail
      - at least 50 mV
@@ -270,7 +270,7 @@ in the following table.
      - 105.09 mV
      - 82.8864 mV
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - quad_conduction
      - at least 40, at most 60 %
@@ -278,7 +278,7 @@ in the following table.
      - 41.7725 %
      - 57.0981 %
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - prebias_current
      - at least 400 uA
@@ -286,7 +286,7 @@ in the following table.
      - 402.156 uA
      - 503.535 uA
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - startup_settled
      - at least -2, at most 2 %
@@ -294,7 +294,7 @@ in the following table.
      - 0.0458 %
      - -0.4348 %
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - startup_amplitude
      - at least 450, at most 550 mV
@@ -302,7 +302,7 @@ in the following table.
      - 496.603 mV
      - 516.49 mV
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - startup_function
      - at least 400 mV
@@ -310,7 +310,7 @@ in the following table.
      - 518.726 mV
      - 545.456 mV
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - startup_power
      - at most 7 mW
@@ -318,7 +318,7 @@ in the following table.
      - 
      - 
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - step_held_balance
      - at least -5, at most 5 mV
@@ -326,7 +326,7 @@ in the following table.
      - -0.831 mV
      - -0.7893 mV
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - model_centre
      - at least 2397.75, at most 2485.75 MHz
@@ -334,7 +334,7 @@ in the following table.
      - 
      - 
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - startup_oxide
      - at most 1.65 V
@@ -342,7 +342,7 @@ in the following table.
      - 1.2309 V
      - 1.5299 V
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - startup_dip
      - at least 50 %
@@ -350,7 +350,7 @@ in the following table.
      - 71.4318 %
      - 99.9032 %
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - step_drift_up
      - at most 1 %
@@ -358,7 +358,7 @@ in the following table.
      - 0.2255 %
      - 0.1566 %
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - step_drift_down
      - at most 1 %
@@ -366,7 +366,7 @@ in the following table.
      - 0.1772 %
      - 0.2261 %
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - step_drift_end
      - at most 1 %
@@ -374,7 +374,7 @@ in the following table.
      - 0.0834 %
      - 0.1205 %
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
    * - step_windows
      - at least 5
@@ -382,13 +382,13 @@ in the following table.
      - 5.7165
      - 5.5659
      - pass
-     - CI run of 2026-12-24, 05:43 UTC
+     - CI run of 2026-12-24, 08:46 UTC
      - schematic
 
 4 Typical curves
 ----------------
 
-The envelope of the tank from enable, at each corner (startup bench, CI run of 2026-12-24, 05:43 UTC,
+The envelope of the tank from enable, at each corner (startup bench, CI run of 2026-12-24, 08:46 UTC,
 extracted core and bank), is shown in the following figure.
 
 .. image:: startup.png
@@ -654,7 +654,7 @@ points keyed to the supply"). Every miss stands in ``signoff/pending``.
 --------------
 
 Phase noise misses -112 dBc/Hz at every corner in the model estimate, by 2.2
-to 5.2 dB (CI run of 2026-12-24, 05:43 UTC), and stands in
+to 5.2 dB (CI run of 2026-12-24, 08:46 UTC), and stands in
 ``signoff/pending`` with its reason. The drawn core's wiring misses the
 project's own 720 fF budget at 765.0 fF (same run, extracted layout), also
 listed. The start-up time changes by 15.3 ns over a hundredfold change of the

@@ -9,7 +9,7 @@ specification and the plan. Each finding below gives the failing case that was
 worked through, its severity, the fix taken into the design, the bench or row
 that covers it, and that run's result. A bench named here runs in the sign-off
 at the typical, slow and fast corners unless the entry says otherwise, and its
-result is from the CI run of 2026-12-24 at 05:43 UTC (extracted core and
+result is from the CI run of 2026-12-24 at 08:46 UTC (extracted core and
 bank, the other blocks as schematics) unless the entry names another run. The findings are
 listed in the following table.
 
@@ -32,7 +32,7 @@ listed in the following table.
      - core bench, vg stepped up and down in 20 mV steps at codes 0 and 7 and
        vtune 0.1 and 1.1 V: rows core_single_valued, core_hysteresis and
        core_plant_gain
-     - Met at every corner, codes 0 and 7 and vtune 0.1 and 1.1 V (CI run of 2026-12-24, 05:43 UTC): single-valued everywhere, hysteresis 2.5 to 14.6 mV, plant gain 2.03 to 3.45 V/V, read on the falling staircase (failure note "Benches: open-loop gain read across the tank's start from rest").
+     - Met at every corner, codes 0 and 7 and vtune 0.1 and 1.1 V (CI run of 2026-12-24, 08:46 UTC): single-valued everywhere, hysteresis 2.5 to 14.6 mV, plant gain 2.03 to 3.45 V/V, read on the falling staircase (failure note "Benches: open-loop gain read across the tank's start from rest").
    * - R2
      - With the loop crossing at 1 to 3 MHz, OTA and network noise reaches
        1 MHz offset through the varactor's AM-to-FM conversion.
@@ -117,7 +117,7 @@ listed in the following table.
      - medium
      - CI budgeted in runs and time steps.
      - the run table of the README
-     - Met: 25.6 minutes wall for make check on 8 cores and 147.4 CPU-minutes, within 200 (README run table); the step bench takes 54.9 CPU-minutes of it.
+     - Met: 29.4 minutes wall for make check on 8 cores and 176.1 CPU-minutes, within 200 (README run table); the step bench takes 64.8 CPU-minutes of it. The CI run of 2026-12-24 at 05:43 UTC, with the same figures, took 147.4 CPU-minutes.
    * - R13
      - A varactor gate-bias resistor adds noise.
      - medium
@@ -268,7 +268,7 @@ cases are listed in the following table.
 The first whole design, as it landed with its CI run of 2026-12-23 at
 19:09 UTC, was read as netlists, benches and waveforms. Each finding gives its
 failing case, its severity, the fix, the test or run that covers it and that
-run's result. Results without a run named come from the CI run of 2026-12-24 at 05:43 UTC
+run's result. Results without a run named come from the CI run of 2026-12-24 at 08:46 UTC
 (``make check`` on a clean clone, extracted core and bank, the other blocks
 as schematics). The findings are listed in the following table.
 
@@ -362,9 +362,9 @@ as schematics). The findings are listed in the following table.
        and step runs side by side. Section 5 compares every bench with a
        2 ps run.
      - the README's run table
-     - Met: 147.4 CPU-minutes and 25.6 minutes of wall time for make check
-       on 8 cores, against 641 before (README run table); the CI run of
-       2026-12-24 at 04:37 UTC took 180.1 and 32.4 on a busier machine. Every bench agrees
+     - Met: 176.1 CPU-minutes and 29.4 minutes of wall time for make check
+       on 8 cores, against 641 before (README run table); the CI runs of
+       2026-12-24 at 05:43 and 04:37 UTC took 147.4 and 180.1 CPU-minutes. Every bench agrees
        with its 2 ps run within a tenth of the margin except core_hysteresis,
        whose difference and cause are recorded in section 5.
    * - B7
@@ -583,7 +583,7 @@ with the step, because the start from rest follows the seed's phase against
 the tank. The bench keeps 40 ps, and the row's 20 mV is met in all three.
 
 Every locked figure of the CI run of 2026-12-23 at 19:09 UTC (gear) is
-compared with the CI run of 2026-12-24 at 05:43 UTC (trapezoidal) in the
+compared with the CI run of 2026-12-24 at 08:46 UTC (trapezoidal) in the
 following table. Between the two runs the pre-bias changed (B7), the core's
 tank buses and the bank's switches were redrawn (B2), and the balance search
 moved from the held current to the OTA's input difference.

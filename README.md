@@ -30,51 +30,51 @@ Wigtone is a 2.4 GHz amplitude-regulated class-C LC oscillator on IHP SG13G2, th
 
 ## 1 Results
 
-The tables below are printed by `scripts/results.py` from the CI run of 2026-12-24, 05:43 UTC (`make check` on a clean clone with an empty HOME, ended in SIGNOFF OPEN). Their figures and statuses are signoff's own, from its values file and report of that run. The core and the bank are simulated from their extracted layouts and the other blocks from their schematics, which signoff's values file labels "schematic", and the phase-noise rows come from the model. A cell holds the figure at its corner, or the least and the greatest with their count where a row has several. Every locked row is listed in the following table. The row phase_noise fails and stands in `signoff/pending` with its reason. The stretch rows phase_noise_typ and flicker_corner are also missed, and signoff prints each as a note without judging it. Every other row passes.
+The tables below are printed by `scripts/results.py` from the CI run of 2026-12-24, 08:46 UTC (`make check` on a clean clone with an empty HOME, ended in SIGNOFF OPEN). Their figures and statuses are signoff's own, from its values file and report of that run. The core and the bank are simulated from their extracted layouts and the other blocks from their schematics, which signoff's values file labels "schematic", and the phase-noise rows come from the model. A cell holds the figure at its corner, or the least and the greatest with their count where a row has several. Every locked row is listed in the following table. The row phase_noise fails and stands in `signoff/pending` with its reason. The stretch rows phase_noise_typ and flicker_corner are also missed, and signoff prints each as a note without judging it. Every other row passes.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Run | View |
 |---|---|---|---|---|---|---|---|
-| band | at least 0 MHz | 69.867 MHz | 60.043 MHz | 49.639 MHz | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| phase_noise | at most -112 dBc/Hz | -109.82 dBc/Hz | -108.9 dBc/Hz | -106.83 dBc/Hz | fail | CI run of 2026-12-24, 05:43 UTC | model |
-| phase_noise_typ | at most -117 dBc/Hz | -109.82 dBc/Hz |  |  | not reported | CI run of 2026-12-24, 05:43 UTC | model |
-| flicker_corner | at most 300 kHz | 504.4 kHz | 688.3 kHz | 447 kHz | not reported | CI run of 2026-12-24, 05:43 UTC | model |
-| amplitude | at least 450, at most 550 mV | 508.628 mV | 495.745 mV | 515.797 mV | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| amplitude_mismatch | at least 450, at most 550 mV | 495.788 to 518.962 mV (20) | 484.939 to 505.513 mV (20) | 500.628 to 527.086 mV (20) | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| startup | at most 1000 ns | 100.539 ns | 348.249 ns | 241.335 ns | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| overshoot | at most 15 % | 0.6073 % | 0.7896 % | 0.4367 % | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| stability | at most 2 % | 0.0569 % | 0.0881 % | 0.0763 % | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| power | at most 7 mW | 4.9948 mW |  |  | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| function_tt | at least 400 mV | 544.407 mV |  |  | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| function | at least 400 mV | 544.407 mV | 518.578 mV | 545.226 mV | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| model_frequency | at most 1 % | 0.1233 % | 0.1169 % | 0.0978 % | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
+| band | at least 0 MHz | 69.867 MHz | 60.043 MHz | 49.639 MHz | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| phase_noise | at most -112 dBc/Hz | -109.82 dBc/Hz | -108.9 dBc/Hz | -106.83 dBc/Hz | fail | CI run of 2026-12-24, 08:46 UTC | model |
+| phase_noise_typ | at most -117 dBc/Hz | -109.82 dBc/Hz |  |  | not reported | CI run of 2026-12-24, 08:46 UTC | model |
+| flicker_corner | at most 300 kHz | 504.4 kHz | 688.3 kHz | 447 kHz | not reported | CI run of 2026-12-24, 08:46 UTC | model |
+| amplitude | at least 450, at most 550 mV | 508.628 mV | 495.745 mV | 515.797 mV | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| amplitude_mismatch | at least 450, at most 550 mV | 495.788 to 518.962 mV (20) | 484.939 to 505.513 mV (20) | 500.628 to 527.086 mV (20) | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| startup | at most 1000 ns | 100.539 ns | 348.249 ns | 241.335 ns | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| overshoot | at most 15 % | 0.6073 % | 0.7896 % | 0.4367 % | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| stability | at most 2 % | 0.0569 % | 0.0881 % | 0.0763 % | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| power | at most 7 mW | 4.9948 mW |  |  | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| function_tt | at least 400 mV | 544.407 mV |  |  | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| function | at least 400 mV | 544.407 mV | 518.578 mV | 545.226 mV | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| model_frequency | at most 1 % | 0.1233 % | 0.1169 % | 0.0978 % | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
 
 The project's own rows, which cover the findings of the design reviews, are listed in the following table. Every one passes.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Run | View |
 |---|---|---|---|---|---|---|---|
-| core_single_valued | at least 1  | 1 to 1  (4) | 1 to 1  (4) | 1 to 1  (4) | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| core_hysteresis | at most 20 mV | 3.15123 to 14.5698 mV (4) | 3.16601 to 5.73512 mV (4) | 2.52332 to 4.98648 mV (4) | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| core_plant_gain | at least 1.9, at most 3.8 V/V | 2.34749 to 3.05322 V/V (4) | 2.02821 to 2.89127 V/V (4) | 2.81689 to 3.44703 V/V (4) | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| detector_balance | at least 492, at most 508 mV | 500.386 mV | 495.37 mV | 504.669 mV | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| detector_settling | at most 50 ns | 11.6071 ns | 11.4083 ns | 11.8596 ns | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| ota_saturation | at least 0 mV | 127.23 mV | 32.1476 mV | 248.86 mV | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| ota_margin_steady | at least 62 deg | 80.1867 deg | 80.605 deg | 79.6944 deg | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| ota_margin_window | at least 62 deg | 68.5332 deg | 68.5787 deg | 68.1419 deg | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| buffer_tail | at least 50 mV | 94.8435 mV | 105.09 mV | 82.8864 mV | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| quad_conduction | at least 40, at most 60 % | 49.0448 % | 41.7725 % | 57.0981 % | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| prebias_current | at least 400 uA | 467.125 uA | 402.156 uA | 503.535 uA | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| startup_settled | at least -2, at most 2 % | -0.4868 % | 0.0458 % | -0.4348 % | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| startup_amplitude | at least 450, at most 550 mV | 509.232 mV | 496.603 mV | 516.49 mV | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| startup_function | at least 400 mV | 544.574 mV | 518.726 mV | 545.456 mV | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| startup_power | at most 7 mW | 4.9973 mW |  |  | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| step_held_balance | at least -5, at most 5 mV | -0.6862 mV | -0.831 mV | -0.7893 mV | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| model_centre | at least 2397.75, at most 2485.75 MHz | 2447.24 MHz |  |  | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| startup_oxide | at most 1.65 V | 1.3592 V | 1.2309 V | 1.5299 V | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| startup_dip | at least 50 % | 94.6802 % | 71.4318 % | 99.9032 % | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| step_drift_up | at most 1 % | 0.1292 % | 0.2255 % | 0.1566 % | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| step_drift_down | at most 1 % | 0.1242 % | 0.1772 % | 0.2261 % | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| step_drift_end | at most 1 % | 0.0993 % | 0.0834 % | 0.1205 % | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
-| step_windows | at least 5  | 5.5969  | 5.7165  | 5.5659  | pass | CI run of 2026-12-24, 05:43 UTC | schematic |
+| core_single_valued | at least 1  | 1 to 1  (4) | 1 to 1  (4) | 1 to 1  (4) | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| core_hysteresis | at most 20 mV | 3.15123 to 14.5698 mV (4) | 3.16601 to 5.73512 mV (4) | 2.52332 to 4.98648 mV (4) | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| core_plant_gain | at least 1.9, at most 3.8 V/V | 2.34749 to 3.05322 V/V (4) | 2.02821 to 2.89127 V/V (4) | 2.81689 to 3.44703 V/V (4) | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| detector_balance | at least 492, at most 508 mV | 500.386 mV | 495.37 mV | 504.669 mV | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| detector_settling | at most 50 ns | 11.6071 ns | 11.4083 ns | 11.8596 ns | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| ota_saturation | at least 0 mV | 127.23 mV | 32.1476 mV | 248.86 mV | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| ota_margin_steady | at least 62 deg | 80.1867 deg | 80.605 deg | 79.6944 deg | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| ota_margin_window | at least 62 deg | 68.5332 deg | 68.5787 deg | 68.1419 deg | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| buffer_tail | at least 50 mV | 94.8435 mV | 105.09 mV | 82.8864 mV | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| quad_conduction | at least 40, at most 60 % | 49.0448 % | 41.7725 % | 57.0981 % | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| prebias_current | at least 400 uA | 467.125 uA | 402.156 uA | 503.535 uA | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| startup_settled | at least -2, at most 2 % | -0.4868 % | 0.0458 % | -0.4348 % | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| startup_amplitude | at least 450, at most 550 mV | 509.232 mV | 496.603 mV | 516.49 mV | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| startup_function | at least 400 mV | 544.574 mV | 518.726 mV | 545.456 mV | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| startup_power | at most 7 mW | 4.9973 mW |  |  | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| step_held_balance | at least -5, at most 5 mV | -0.6862 mV | -0.831 mV | -0.7893 mV | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| model_centre | at least 2397.75, at most 2485.75 MHz | 2447.24 MHz |  |  | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| startup_oxide | at most 1.65 V | 1.3592 V | 1.2309 V | 1.5299 V | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| startup_dip | at least 50 % | 94.6802 % | 71.4318 % | 99.9032 % | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| step_drift_up | at most 1 % | 0.1292 % | 0.2255 % | 0.1566 % | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| step_drift_down | at most 1 % | 0.1242 % | 0.1772 % | 0.2261 % | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| step_drift_end | at most 1 % | 0.0993 % | 0.0834 % | 0.1205 % | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| step_windows | at least 5  | 5.5969  | 5.7165  | 5.5659  | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
 
 ## 2 Commands
 
@@ -102,33 +102,31 @@ Both commands install the packages they use (`scripts/setup`). The machine must 
 
 ## 4 CI time
 
-The same CI run took 25.6 minutes of wall time for `make check` on 8 cores, and its processes 147.4 CPU-minutes in all, within the 200 CPU-minutes that a two-core machine allows in CI's 120 minutes. `scripts/cputime.py` sampled the CPU time of every process under `make` every 0.2 s, and each bench's time is the sum over the processes that ran in its run folders, ngspice and Python alike. Its wall time is the span from its first process to its last, which on a loaded machine also holds time spent waiting for a core. Outside the benches, the processes are grouped by command. Three reference runs at a 2 ps step (step, startup and pn at tt, at the lowest priority) shared the machine during this run, so its wall time is longer than on an idle machine. The whole of `.ci/run`, set-up included, took 149.5 CPU-minutes and 26.1 minutes of wall time by `/usr/bin/time`. The CI run of 2026-12-24, 04:37 UTC, on the same design without the startup_power row, gave the same figures and took 180.1 CPU-minutes and 32.4 minutes, with the crossings run and other reference runs beside it; the CPU time of a bench moves by up to a fifth with what else shares the cores. The run table is the following.
+The same CI run took 29.4 minutes of wall time for `make check` on 8 cores, and its processes 176.1 CPU-minutes in all, within the 200 CPU-minutes that a two-core machine allows in CI's 120 minutes. `scripts/cputime.py` sampled the CPU time of every process under `make` every 0.2 s, and each bench's time is the sum over the processes that ran in its run folders, ngspice and Python alike. Its wall time is the span from its first process to its last, which on a loaded machine also holds time spent waiting for a core. Outside the benches, the processes are grouped by command. Nothing else ran on the machine. The whole of `.ci/run`, set-up included, took 178.4 CPU-minutes and 29.8 minutes of wall time by `/usr/bin/time`. The CI run of 2026-12-24, 05:43 UTC, on the same circuits, benches and limits (only documents changed since), gave the same figures in every table of section 1 and took 147.4 CPU-minutes and 25.6 minutes, with three reference runs at a 2 ps step beside it at the lowest priority; the machine was restarted between the two runs, and every bench took 10 to 30% more CPU time in the later run, so the CPU time of the same runs moves by that much with the machine. The run of 04:37 UTC, on the same design without the startup_power row, took 180.1 CPU-minutes. The run table is the following.
 
 | Bench | ngspice runs | CPU time (min) | Wall time (min) |
 |---|---|---|---|
-| amp | 189 | 11.8 | 4.5 |
-| bias | 6 | 0.1 | 4.2 |
-| buffer | 6 | 1.0 | 1.0 |
-| core | 12 | 11.3 | 4.1 |
-| detector | 6 | 14.6 | 12.0 |
+| amp | 189 | 15.2 | 5.3 |
+| bias | 6 | 0.1 | 5.0 |
+| buffer | 6 | 1.3 | 1.4 |
+| core | 12 | 12.8 | 4.3 |
+| detector | 6 | 16.7 | 13.2 |
 | load | 6 | 0.0 | 0.1 |
-| model | 34 | 0.7 | 10.3 |
-| ota | 3 | 1.2 | 1.0 |
-| pn | 206 | 34.2 | 11.0 |
-| startup | 3 | 11.3 | 6.9 |
-| step | 24 | 54.9 | 15.9 |
-| tune | 92 | 5.2 | 2.1 |
-| other: bash | 0 | 0.0 | 15.6 |
-| other: klayout.bin | 0 | 0.4 | 0.2 |
-| other: magicdnull | 0 | 0.1 | 25.6 |
-| other: make | 0 | 0.0 | 0.0 |
-| other: netgenexec | 0 | 0.0 | 25.3 |
-| other: pyenv-hooks | 0 | 0.0 | 0.0 |
-| other: pyenv-version-n | 0 | 0.0 | 0.0 |
-| other: python3 | 0 | 0.6 | 25.6 |
-| other: readlink | 0 | 0.0 | 2.1 |
-| other: sh | 0 | 0.0 | 0.0 |
-| all (CI run of 2026-12-24, 05:43 UTC) | 587 | 147.4 | 25.6 |
+| model | 34 | 0.8 | 11.6 |
+| ota | 3 | 1.5 | 1.6 |
+| pn | 204 | 41.9 | 12.8 |
+| startup | 3 | 13.6 | 8.4 |
+| step | 24 | 64.8 | 18.4 |
+| tune | 92 | 6.2 | 2.4 |
+| other: bash | 0 | 0.0 | 17.5 |
+| other: dirname | 0 | 0.0 | 0.0 |
+| other: klayout.bin | 0 | 0.5 | 0.3 |
+| other: magicdnull | 0 | 0.1 | 29.4 |
+| other: make | 0 | 0.0 | 0.1 |
+| other: netgenexec | 0 | 0.0 | 29.2 |
+| other: python3 | 0 | 0.7 | 29.4 |
+| other: sh | 0 | 0.0 | 0.1 |
+| all (CI run of 2026-12-24, 08:46 UTC) | 585 | 176.1 | 29.4 |
 
 ## 5 Layout of the project
 
