@@ -102,7 +102,7 @@ Both commands install the packages they use (`scripts/setup`). The machine must 
 
 ## 4 CI time
 
-The same CI run took 29.4 minutes of wall time for `make check` on 8 cores, and its processes 176.1 CPU-minutes in all, within the 200 CPU-minutes that a two-core machine allows in CI's 120 minutes. `scripts/cputime.py` sampled the CPU time of every process under `make` every 0.2 s, and each bench's time is the sum over the processes that ran in its run folders, ngspice and Python alike. Its wall time is the span from its first process to its last, which on a loaded machine also holds time spent waiting for a core. Outside the benches, the processes are grouped by command. Nothing else ran on the machine. The whole of `.ci/run`, set-up included, took 178.4 CPU-minutes and 29.8 minutes of wall time by `/usr/bin/time`. The CI run of 2026-12-24, 05:43 UTC, on the same circuits, benches and limits (only documents changed since), gave the same figures in every table of section 1 and took 147.4 CPU-minutes and 25.6 minutes, with three reference runs at a 2 ps step beside it at the lowest priority; the machine was restarted between the two runs, and every bench took 10 to 30% more CPU time in the later run, so the CPU time of the same runs moves by that much with the machine. The run of 04:37 UTC, on the same design without the startup_power row, took 180.1 CPU-minutes. The run table is the following.
+The same CI run took 29.4 minutes of wall time for `make check` on 8 cores, and its processes 176.1 CPU-minutes in all, within the 200 CPU-minutes that a two-core machine allows in CI's 120 minutes. `scripts/cputime.py` sampled the CPU time of every process under `make` every 0.2 s, and each bench's time is the sum over the processes that ran in its run folders, ngspice and Python alike. Its wall time is the span from its first process to its last, which on a loaded machine also holds time spent waiting for a core. Outside the benches, the processes are grouped by command. Apart from a few seconds of git commands and file searches, nothing else ran on the machine. The whole of `.ci/run`, set-up included, took 178.4 CPU-minutes and 29.8 minutes of wall time by `/usr/bin/time`. The CI run of 2026-12-24, 05:43 UTC, on the same circuits, benches and limits (only documents changed since), gave the same figures in every table of section 1 and took 147.4 CPU-minutes and 25.6 minutes, with three reference runs at a 2 ps step beside it at the lowest priority; the machine was restarted between the two runs, and every bench took 10 to 30% more CPU time in the later run, so the CPU time of the same runs moves by that much with the machine. The run of 04:37 UTC, on the same design without the startup_power row, took 180.1 CPU-minutes. The run table is the following.
 
 | Bench | ngspice runs | CPU time (min) | Wall time (min) |
 |---|---|---|---|
