@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all main setup build layout extract pictures signoff check test seeds vref forms crossings plots results clean
+.PHONY: all main setup build layout extract pictures signoff check test seeds vref forms crossings plots results rfmode clean
 
 all: main
 
@@ -123,6 +123,10 @@ crossings: build
 plots:
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) doc/plots.py build/signoff/wigtone
+
+# one varactor slice, quasi-static against rfmode=1 in both instance forms
+rfmode:
+	$(PYTHON) scripts/tank_rf.py build/tank_rf
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -22,7 +22,7 @@ vmir  irp  iref 0
 ven   ens  0    pwl(0 0 20n 0 21n {vdd})
 ren   ens  en   1k
 
-xdut  iref en   ipo  ido  ioo  ibo  vddb 0  wt_bias
+xdut  iref en   ipo  ido  ioo  ibo  ito  vddb 0  wt_bias
 
 * ------------------------------------------------------------------------------
 * Loads
@@ -43,6 +43,10 @@ xmdl  idl  idl  0    0     sg13_lv_nmos  w=1u   l=4u
 vmota ial  ioo  0
 xmol  ial  ial  vdd  vdd   sg13_lv_pmos  w=4u   l=1u
 
+* itune from the tuning port's pMOS diode
+vmtun itl  ito  0
+xmtl  itl  itl  vdd  vdd   sg13_lv_pmos  w=8u   l=1u
+
 * ibuf into the buffer replica diode and its rppd drop
 vmbuf ibo  ibl  0
 xmbl  ibl  ibl  bsl  0     sg13_lv_nmos  w=20u  l=0.13u ng=4
@@ -54,7 +58,7 @@ xrbl  bsl  0    0    rppd  w=1u  l=16u
 
 .control
 set num_threads=1
-save vmdd#branch vmir#branch vmpre#branch vmdet#branch vmota#branch vmbuf#branch ipo ioo ibo en vdd
+save vmdd#branch vmir#branch vmpre#branch vmdet#branch vmota#branch vmbuf#branch vmtun#branch ipo ioo ibo en vdd
 tran 0.1n 300n
 
 * disabled, before en rises
@@ -65,6 +69,7 @@ meas tran iref_off avg vmir#branch from=10n to=19n
 meas tran ipre avg vmpre#branch from=250n to=300n
 meas tran idet avg vmdet#branch from=250n to=300n
 meas tran iota avg vmota#branch from=250n to=300n
+meas tran itune avg vmtun#branch from=250n to=300n
 meas tran ibuf avg vmbuf#branch from=250n to=300n
 meas tran idd_on avg vmdd#branch from=250n to=300n
 meas tran iref_on avg vmir#branch from=250n to=300n
@@ -82,6 +87,7 @@ meas tran t_pre when vmpre#branch=$&pre_90 rise=1
 let ipre_ua     = ipre*1e6
 let idet_ua     = idet*1e6
 let iota_ua     = iota*1e6
+let itune_ua    = itune*1e6
 let ibuf_ua     = ibuf*1e6
 let idd_on_ua   = (idd_on + iref_on)*1e6
 let overhead_ua = (idd_on + iref_on - ipre - idet - ibuf)*1e6
@@ -91,7 +97,7 @@ let ipre_node_v = vpre
 let iota_node_v = vota
 let ibuf_node_v = vbuf
 let ipre_ns     = (t_pre - t_en)*1e9
-print ipre_ua idet_ua iota_ua ibuf_ua idd_on_ua overhead_ua idd_off_na iref_off_ua
+print ipre_ua idet_ua iota_ua itune_ua ibuf_ua idd_on_ua overhead_ua idd_off_na iref_off_ua
 print ipre_node_v iota_node_v ibuf_node_v ipre_ns
 .endc
 

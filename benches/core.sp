@@ -14,6 +14,7 @@ wigtone core bench: open-loop amplitude against vg
 .include ../ip/wt_core.sp
 .include ../ip/wt_bank.sp
 .include ../ip/wt_varactor.sp
+.include ../ip/wt_tune.sp
 .include ../ip/wt_detector.sp
 .include ../ip/wt_buffer.sp
 .include ../ip/wt_bias.sp
@@ -72,12 +73,14 @@ rvg   vg20 vg   100
 * Open-loop tank
 * ------------------------------------------------------------------------------
 
-xcore lp   ln   vg   ipre en   vdd  0                wt_core
+* steady mode, so the loop filter's bypass is open
+xcore lp   ln   vg   vc   0    vdd  ipre en   vdd  0 wt_core
 xbank lp   ln   b0   b1   b2   vdd  0                wt_bank
-xvar  lp   ln   vtn  vdd                             wt_varactor
+xvar  lp   ln   t0   t1   t2   t3   t4   t5   vdd  wt_varactor
+xtune vtn  itune t0  t1   t2   t3   t4   t5   vdd  0 wt_tune
 xdet  lp   ln   vdd  vref vfb  vset idet vdd  0      wt_detector
 xbuf  lp   ln   lop  lon  ibuf vdd  0                wt_buffer
-xbias iref en   ipre idet iota ibuf vdd  0           wt_bias
+xbias iref en   ipre idet iota ibuf itune vdd 0      wt_bias
 xcoil lp   ln   vdd  coil
 
 * the OTA's input gates, its bias and the top-level wire loads

@@ -21,7 +21,8 @@ ripre ipre  0     1meg
 vplp  lp    vdd   dc 0  ac 0.5
 vpln  ln    vdd   dc 0  ac 0.5  180
 
-xcore lp    ln    vg    ipre  en    vdd   0     wt_core
+* disabled, so the loop filter's bypass is closed as the OTA leaves it
+xcore lp    ln    vg    vc    vdd   0     ipre  en    vdd   0     wt_core
 
 .control
 set num_threads=1

@@ -25,7 +25,8 @@ rref  vdd  iref 1meg
 ven   ens  0    {vdd}
 ren   ens  en   1k
 
-xbias iref en   ipre idb  iota ibuf vdd  0   wt_bias
+xbias iref en   ipre idb  iota ibuf itune vdd 0 wt_bias
+ritun vdd  itune 50k
 vmidt idb  idet 0
 
 * ------------------------------------------------------------------------------
@@ -66,7 +67,7 @@ cpf3  ef3  0    3f
 * is high from the operating point on), with its output held at the corner's
 * regulated vg.
 .param vgo = {vdd < 1.14 ? 0.72 : vdd < 1.26 ? 0.61 : 0.49}
-xota  vfb  vset vgo  iota en   vdd  0    wt_ota
+xota  vfb  vset vgo  win  winb iota en   vdd  0    wt_ota
 vvgo  vgo  0    {vgo}
 
 * ------------------------------------------------------------------------------

@@ -32,8 +32,8 @@ ridc  iotad 0   10meg
 vfdc  fbd  0    {vcm}
 rfdc  fbd  fbdi {rsrc}
 rsdc  cm   std  {rsrc}
-xdc   fbdi std  vgd  iotad vdd1 vdd1 0   wt_ota
-xcdc  vgd  0         cap_cmim  w=115u l=115u
+xdc   fbdi std  vgd  wdc  wbdc iotad vdd1 vdd1 0   wt_ota
+xcdc  vgd  0         cap_cmim  w=57.5u l=57.5u
 
 * ------------------------------------------------------------------------------
 * Loop-gain estimate
@@ -42,9 +42,18 @@ xcdc  vgd  0         cap_cmim  w=115u l=115u
 * An ideal gain block stands in for the core and detector, with the gate
 * network pole at 16 MHz. It closes the loop at DC about vgo and is used in this
 * bench only. The loop is broken for .ac at a unity buffer, so the injection
-* sees a zero source impedance.
-.subckt loopfix vg vfb vset cm vgref iota plant=0.4
-eplant pl   cm   vg   vgref {plant}
+* sees a zero source impedance. The loop filter is wt_core's, device for
+* device, with its bypass driven by the OTA's own window signals.
+.subckt loopfix vg vfb vset cm vgref iota win winb vdd plant=0.4
+xcc    vg   0          cap_cmim  w=51.5u l=51.5u
+xrz1   vg   nz1  0     rppd  w=0.5u  l=22u
+xrz2   nz1  nz2  0     rppd  w=0.5u  l=22u
+xrz3   nz2  nz3  0     rppd  w=0.5u  l=22u
+xrz4   nz3  vgp  0     rppd  w=0.5u  l=22u
+xmzn   vg   win  vgp   0    sg13_lv_nmos  w=4u    l=0.13u
+xmzp   vg   winb vgp   vdd  sg13_lv_pmos  w=10u   l=0.13u
+xcg    vgp  0          cap_cmim  w=103u l=103u
+eplant pl   cm   vgp  vgref {plant}
 rpole  pl   pr   1k   noisy=0
 cpole  pr   0    10.1p
 ebuf   y    0    pr   0    1
@@ -53,7 +62,6 @@ rfb    x    vfb  {rsrc} noisy=0
 rst    cm   vset {rsrc} noisy=0
 iiota  iota 0    5u
 riota  iota 0    10meg
-xcg    vg   0          cap_cmim  w=115u l=115u
 .ends loopfix
 
 * The plant dvfb/dvg spans the row core_plant_gain (1.9 to 3.8 V/V) times the
@@ -64,14 +72,14 @@ xcg    vg   0          cap_cmim  w=115u l=115u
 .param plant_lo = {1.9 * det_low}
 .param plant_hi = {3.8 * det_high}
 
-xsl   fbsl stsl vgsl iosl vdd1 vdd1 0 wt_ota
-xpsl  vgsl fbsl stsl cm vgref iosl loopfix plant={plant_lo}
-xsh   fbsh stsh vgsh iosh vdd1 vdd1 0 wt_ota
-xpsh  vgsh fbsh stsh cm vgref iosh loopfix plant={plant_hi}
-xfl   fbfl stfl vgfl iofl vdd1 vdd1 0 wt_ota
-xpfl  vgfl fbfl stfl cm vgref iofl loopfix plant={plant_lo}
-xfh   fbfh stfh vgfh iofh vdd1 vdd1 0 wt_ota
-xpfh  vgfh fbfh stfh cm vgref iofh loopfix plant={plant_hi}
+xsl   fbsl stsl vgsl wsl wbsl iosl vdd1 vdd1 0 wt_ota
+xpsl  vgsl fbsl stsl cm vgref iosl wsl wbsl vdd1 loopfix plant={plant_lo}
+xsh   fbsh stsh vgsh wsh wbsh iosh vdd1 vdd1 0 wt_ota
+xpsh  vgsh fbsh stsh cm vgref iosh wsh wbsh vdd1 loopfix plant={plant_hi}
+xfl   fbfl stfl vgfl wfl wbfl iofl vdd1 vdd1 0 wt_ota
+xpfl  vgfl fbfl stfl cm vgref iofl wfl wbfl vdd1 loopfix plant={plant_lo}
+xfh   fbfh stfh vgfh wfh wbfh iofh vdd1 vdd1 0 wt_ota
+xpfh  vgfh fbfh stfh cm vgref iofh wfh wbfh vdd1 loopfix plant={plant_hi}
 
 * The timer holds the start window only in a transient. These two copies have
 * their timer node tied low, so their DC point is the start-window mode.
@@ -83,6 +91,7 @@ vtfh  xfh.tmr 0 0
 * loops instead, and the open-loop copy at the top of its output range, where
 * the DC sweep below begins.
 .nodeset v(vgsl)={vgo} v(vgsh)={vgo} v(vgfl)={vgo} v(vgfh)={vgo}
+.nodeset v(xpsl.vgp)={vgo} v(xpsh.vgp)={vgo} v(xpfl.vgp)={vgo} v(xpfh.vgp)={vgo}
 .nodeset v(fbsl)={vcm} v(fbsh)={vcm} v(fbfl)={vcm} v(fbfh)={vcm}
 .nodeset v(stsl)={vcm} v(stsh)={vcm} v(stfl)={vcm} v(stfh)={vcm}
 .nodeset v(vgd)={vdd - 0.2}
@@ -105,13 +114,13 @@ rfp   fbp  fbpi {rsrc}
 rsp   cm   stp  {rsrc}
 vmp   vdd1 vddp 0
 vop   vgp  0    {vgo}
-xtp   fbpi stp  vgp  iotp en   vddp 0   wt_ota
+xtp   fbpi stp  vgp  wtp  wbtp iotp en   vddp 0   wt_ota
 
 vfn   fbn  0    {vcm - 0.5m}
 rfn   fbn  fbni {rsrc}
 rsn   cm   stn  {rsrc}
 von   vgn  0    {vgo}
-xtn   fbni stn  vgn  iotn en   vdd1 0   wt_ota
+xtn   fbni stn  vgn  wtn  wbtn iotn en   vdd1 0   wt_ota
 
 .save v(vgd) v(fbdi) v(en) v(cm) v(vgref) v(vdd) v(vgsh) v(vgfh)
 .save i(vmp) i(vop) i(von)

@@ -5,6 +5,8 @@ wt_bank and wt_varactor bench: capacitance and Q per side at 2.44 GHz
 
 .include ../ip/wt_bank.sp
 .include ../ip/wt_varactor.sp
+.include ../ip/wt_tune.sp
+.include ../ip/wt_bias.sp
 
 * ------------------------------------------------------------------------------
 * Sources
@@ -32,7 +34,18 @@ vpln  ln    vdd   dc 0  ac 0.5  180
 * ------------------------------------------------------------------------------
 
 xbank lp    ln    b0    b1    b2    vdd   0     wt_bank
-xvar  lp    ln    vtune vdd                     wt_varactor
+xvar  lp    ln    t0    t1    t2    t3    t4    t5    vdd   wt_varactor
+
+* tuning port and its bias
+xtune vtune itune t0    t1    t2    t3    t4    t5    vdd   0     wt_tune
+iiref vdd   iref  20u
+riref vdd   iref  1meg
+ven   en    0     {vdd}
+xbias iref  en    ipre  idet  iota  ibuf  itune vdd   0     wt_bias
+ripre ipre  0     1meg
+ridet idet  0     100k
+riota vdd   iota  100k
+ribuf ibuf  0     10k
 
 .control
 set num_threads=1

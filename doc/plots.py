@@ -128,8 +128,8 @@ def open_loop(spec):
 
 
 def phase_noise(spec):
-    terms = ("pn_tank_dbc", "pn_pair_dbc", "pn_tail_dbc", "pn_gate_dbc", "pn_isf_flicker_dbc", "pn_loop_dbc",
-             "pn_tailref_dbc", "pn_1mhz_dbc")
+    terms = ("pn_tank_dbc", "pn_pair_dbc", "pn_tail_dbc", "pn_gate_dbc", "pn_isf_flicker_dbc", "pn_tailref_dbc",
+             "pn_loop_dbc", "pn_network_dbc", "pn_rfloss_dbc", "pn_1mhz_dbc")
     figure, axes = plt.subplots(figsize=SIZE)
     width = 0.27
     for index, corner in enumerate(CORNERS):
@@ -146,6 +146,69 @@ def phase_noise(spec):
     save(figure, "phase_noise.png")
 
 
+def offsets(spec):
+    """Phase noise against offset at each corner, total and terms."""
+    figure, axes = plt.subplots(figsize=SIZE)
+    points = (10, 100, 1000, 10000)
+    for index, corner in enumerate(CORNERS):
+        figures = logged(spec / "pn" / corner / "command.log")
+        color = f"C{index}"
+        axes.semilogx(points, [figures[f"curve_{point:g}k_dbc"] for point in points], "-o", color=color,
+                      markersize=3, label=f"{corner} total")
+        for term, style in (("white", ":"), ("slow", "-."), ("loop", "--")):
+            axes.semilogx(points, [figures[f"curve_{point:g}k_{term}_dbc"] for point in points], style,
+                          color=color, linewidth=0.7, label=f"{corner} {term}" if index == 0 else None)
+    axes.axhline(-112, color="k", linewidth=0.8)
+    axes.set_xlabel("offset (kHz)")
+    axes.set_ylabel("phase noise (dBc/Hz, model)")
+    axes.legend(fontsize=6, ncol=2)
+    axes.grid(alpha=0.3, which="both")
+    save(figure, "pn_offset.png")
+
+
+def kvco(spec):
+    """Model Kvco of each code over vtune, and the transistor tuning curve's
+    secants at the code that the pn bench selects."""
+    figure, panels = plt.subplots(1, 3, figsize=(9.0, 3.4), sharey=True)
+    for axes, corner in zip(panels, CORNERS):
+        model = logged(spec / "model" / corner / "command.log")
+        for code in range(8):
+            names = sorted(name for name in model if name.startswith(f"kvco_c{code}_vt"))
+            axes.plot([int(name.split("_vt")[1][:4]) / 1e3 for name in names], [model[name] for name in names],
+                      linewidth=0.7, color=f"C{code}", label=f"code {code}")
+        found = logged(spec / "pn" / corner / "command.log")
+        tuned = sorted((int(name[4:8]) / 1e3, value) for name, value in found.items()
+                       if re.fullmatch(r"f_vt\d{4}_mhz", name))
+        middles = [(low[0] + high[0]) / 2 for low, high in zip(tuned[:-1], tuned[1:])]
+        slopes = [(high[1] - low[1]) / (high[0] - low[0]) for low, high in zip(tuned[:-1], tuned[1:])]
+        axes.plot(middles, slopes, "ko", markersize=3, label=f"code {int(found['pn_code'])}, transistors")
+        axes.set_title(corner, fontsize=9)
+        axes.set_xlabel("vtune (V)")
+        axes.grid(alpha=0.3)
+    panels[0].set_ylabel("Kvco (MHz/V)")
+    panels[-1].legend(fontsize=6)
+    save(figure, "kvco.png")
+
+
+def amfm(spec):
+    """AM-to-FM coefficient over vtune at the selected code, band edges marked."""
+    figure, axes = plt.subplots(figsize=SIZE)
+    for index, corner in enumerate(CORNERS):
+        found = logged(spec / "pn" / corner / "command.log")
+        points = sorted((int(name[7:11]) / 1e3, value) for name, value in found.items()
+                        if re.fullmatch(r"amfm_vt\d{4}_mhz_per_v", name))
+        axes.plot(*zip(*points), "-o", markersize=3, color=f"C{index}", label=f"{corner}, code {int(found['pn_code'])}")
+        for edge in ("pn_vtune_low_v", "pn_vtune_high_v"):
+            axes.axvline(found[edge], color=f"C{index}", linewidth=0.6, linestyle=":")
+    for limit in (-35, 35):
+        axes.axhline(limit, color="k", linewidth=0.8)
+    axes.set_xlabel("vtune (V)")
+    axes.set_ylabel("AM-to-FM coefficient (MHz/V)")
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    save(figure, "amfm.png")
+
+
 def main(argv):
     if len(argv) != 2:
         print(__doc__.splitlines()[0], file=sys.stderr)
@@ -154,7 +217,7 @@ def main(argv):
     if not spec.is_dir():
         print(f"error: {spec} is missing", file=sys.stderr)
         return 1
-    for curve in (startup, steps, tuning, open_loop, phase_noise):
+    for curve in (startup, steps, tuning, open_loop, phase_noise, offsets, kvco, amfm):
         curve(spec)
     return 0
 

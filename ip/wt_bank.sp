@@ -8,11 +8,12 @@
 * Fixed capacitance
 * ------------------------------------------------------------------------------
 
-* 0.79 pF across the tank, about 1.6 pF a side. Placed across the nodes so it
-* adds no common-mode capacitance, and in antiparallel so each node sees one
-* top and one bottom plate.
-xcf1  lp   ln        cap_cmim  w=16.2u  l=16.2u
-xcf2  ln   lp        cap_cmim  w=16.2u  l=16.2u
+* 0.61 pF across the tank, about 1.2 pF a side, 0.37 pF a side less than with
+* a single varactor, whose C at vtune 0.6 V the staggered slices exceed by that
+* much. Placed across the nodes so it adds no common-mode capacitance, and in
+* antiparallel so each node sees one top and one bottom plate.
+xcf1  lp   ln        cap_cmim  w=14.2u  l=14.2u
+xcf2  ln   lp        cap_cmim  w=14.2u  l=14.2u
 
 * ------------------------------------------------------------------------------
 * Switched capacitors

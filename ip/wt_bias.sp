@@ -2,7 +2,7 @@
 * wt_bias.sp    Bias mirrors from iref with enable
 * ------------------------------------------------------------------------------
 
-.subckt wt_bias iref en ipre idet iota ibuf vdd vss
+.subckt wt_bias iref en ipre idet iota ibuf itune vdd vss
 
 * ------------------------------------------------------------------------------
 * Enable
@@ -30,6 +30,9 @@ xmd   iref enb  vss  vss  sg13_lv_nmos  w=1u    l=0.13u
 
 * 5 uA
 xmo   iota iref vss  vss  sg13_lv_nmos  w=1u    l=4u
+
+* 10 uA for the tuning port
+xmt   itune iref vss vss  sg13_lv_nmos  w=2u    l=4u    ng=2
 
 * 10 uA and 20 uA for the pMOS reference diodes
 xk1   pb1  iref vss  vss  sg13_lv_nmos  w=2u    l=4u    ng=2

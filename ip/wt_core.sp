@@ -2,7 +2,7 @@
 * wt_core.sp    Class-C pair, tail, gate bias and pre-bias
 * ------------------------------------------------------------------------------
 
-.subckt wt_core lp ln vg ipre en vdd vss
+.subckt wt_core lp ln vg vc win winb ipre en vdd vss
 
 * ------------------------------------------------------------------------------
 * Pair
@@ -55,11 +55,27 @@ xmpd  nvi  nvi  vdd  vdd  sg13_lv_pmos  w=240u l=1u    ng=24
 xmpm  nref nvi  vdd  vdd  sg13_lv_pmos  w=240u l=1u    ng=24
 
 * ------------------------------------------------------------------------------
-* Loop capacitor
+* Loop filter
 * ------------------------------------------------------------------------------
 
-* dominant pole of the amplitude loop, with the OTA output resistance
-xcg   vg   vss       cap_cmim  w=115u l=115u
+* The OTA integrates on 4 pF at vc, and 46 kohm into 16 pF on vg adds a pole
+* near 1.1 MHz, 3.6 times the steady crossover at the highest plant gain, so
+* the OTA and detector noise at 1 MHz falls by about 3 dB. Four fifths of the
+* capacitance sits on vg, so the resistor's own noise reaches vg divided by five.
+xcc   vc   vss       cap_cmim  w=51.5u l=51.5u
+xcg   vg   vss       cap_cmim  w=103u l=103u
+
+* four straight segments of about 11.5 kohm
+xrz1  vc   nz1  vss  rppd  w=0.5u  l=22u
+xrz2  nz1  nz2  vss  rppd  w=0.5u  l=22u
+xrz3  nz2  nz3  vss  rppd  w=0.5u  l=22u
+xrz4  nz3  vg   vss  rppd  w=0.5u  l=22u
+
+* Bypass during the start window and while disabled, so the pre-bias and the
+* fast loop see the whole 20 pF as one node. The pMOS carries the switch at
+* ss_cold, where vg sits 0.3 V below vdd and the nMOS barely turns on.
+xmzn  vc   win  vg   vss  sg13_lv_nmos  w=4u    l=0.13u
+xmzp  vc   winb vg   vdd  sg13_lv_pmos  w=10u   l=0.13u
 
 * grounds vg while disabled
 xmgs  vg   enb  vss  vss  sg13_lv_nmos  w=2u    l=0.13u

@@ -2,7 +2,7 @@
 * wt_ota.sp    Amplitude error amplifier with start window
 * ------------------------------------------------------------------------------
 
-.subckt wt_ota vfb vset vg iota en vdd vss
+.subckt wt_ota vfb vset vg win winb iota en vdd vss
 
 * ------------------------------------------------------------------------------
 * Bias

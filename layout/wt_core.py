@@ -45,7 +45,9 @@ def bent_length(device):
 # the tail cap follow below, with the pre-bias switch, V-to-I, pre-bias and
 # pMOS turn-around down the left and the pulse logic to the right. A channel
 # under the tail cap carries vg, the pulses and the supplies across, and the
-# loop and delay caps fill the bottom.
+# loop filter fills the bottom, with xcg on the left, the delay cap over xcc on
+# the right, and the bypass switch and the series resistor in the pocket
+# between them, where vc, win and winb are labelled.
 
 UNIT_GAP = 0.6
 
@@ -110,13 +112,35 @@ VG_LINE = (-89.2, -88.2)
 VSS_LINE = (-90.6, -89.8)
 CORE_LEFT = -86.0
 
-LOOP_CAP = SIZES["xcg"]["w"] / 2               # xcg as four cells, MIM.g
-assert SIZES["xcg"]["w"] == SIZES["xcg"]["l"]
+MIM_AREA = 5625.0                               # largest MIM of one device, MIM.g
+LOOP_CAP = SIZES["xcg"]["w"] / 2               # xcg as four cells
+assert SIZES["xcg"]["w"] == SIZES["xcg"]["l"] and LOOP_CAP ** 2 <= MIM_AREA
 LOOP_CAP_X = -85.4
 LOOP_CAP_TOP = -93.0
+LOOP_CAP_RIGHT = LOOP_CAP_X + 2 * LOOP_CAP + 1.2
+VG_DROPS = (-40.0, 14.0)                        # vg risers from the xcg plate
+FILTER_CAP = SIZES["xcc"]["w"]
+assert FILTER_CAP == SIZES["xcc"]["l"] and FILTER_CAP ** 2 <= MIM_AREA
+FILTER_CAP_X = LOOP_CAP_RIGHT + 1.7             # TM1.b from the xcg plate
 DELAY_CAP = SIZES["xcd"]["w"]
 assert DELAY_CAP == SIZES["xcd"]["l"]
-DELAY_CAP_X = 38.0
+DELAY_CAP_X = FILTER_CAP_X + FILTER_CAP - DELAY_CAP
+FILTER_CAP_TOP = LOOP_CAP_TOP - DELAY_CAP - 2.0
+assert FILTER_CAP_TOP - FILTER_CAP >= LOOP_CAP_TOP - 2 * LOOP_CAP - 1.2
+
+# loop filter pocket, between the xcg plate and the delay cap
+SEGMENT = size("xrz1", "xrz2", "xrz3", "xrz4")
+SEGMENT_X = (20.2, 22.2, 24.2, 26.2)            # xrz4 to xrz1, left edge of each body
+SEGMENT_TOP = -106.5
+BYPASS_TOP = -93.0                              # top of both bypass devices
+BYPASS_P_X = 21.2
+BYPASS_N_X = 23.8
+BYPASS_VG_X = (20.2, 20.7)                      # vg riser on Metal3
+BYPASS_VC_X = (27.0, 27.6)                      # vc riser on Metal3
+BYPASS_VDD_X = (22.0, 22.8)                     # vdd drop on Metal5
+BYPASS_VSS_X = (25.1, 25.9)                     # vss drop on Metal2
+assert LOOP_CAP_RIGHT + 0.6 < BYPASS_VG_X[0] and BYPASS_VC_X[1] < DELAY_CAP_X - 0.6
+assert SEGMENT_TOP - SEGMENT["l"] - 1.0 > FILTER_CAP_TOP + 0.6
 
 LOGIC_Y = -84.0
 
@@ -641,26 +665,101 @@ def loop_cap(c):
         for row in range(2):
             c.pcell("cmim", {"w": um(LOOP_CAP), "l": um(LOOP_CAP)},
                     LOOP_CAP_X + column * pitch, LOOP_CAP_TOP - LOOP_CAP - row * pitch)
-    right = LOOP_CAP_X + 2 * LOOP_CAP + 1.2
+    right = LOOP_CAP_RIGHT
     bottom = LOOP_CAP_TOP - 2 * LOOP_CAP - 1.2
     c.rect("TopMetal1", LOOP_CAP_X, bottom, right, LOOP_CAP_TOP)
     c.rect("Metal5", LOOP_CAP_X - 0.6, bottom - 0.6, right + 0.6, LOOP_CAP_TOP + 0.6)
     c.rect("Metal5", -10.0, VSS_LINE[0], 10.0, LOOP_CAP_TOP + 0.6)
-    for x in (-40.0, 20.0):
+    for x in VG_DROPS:
         c.rect("TopMetal1", x - 1.7, LOOP_CAP_TOP - 0.5, x + 1.7, VG_LINE[1] + 0.3)
         c.rect("Metal5", x - 1.0, VG_LINE[0] - 0.2, x + 1.0, VG_LINE[1] + 0.2)
         c.cuts("TopVia1", x - 0.9, VG_LINE[0] - 0.1, x + 0.9, VG_LINE[1] - 0.12)
         c.cuts("Via4", x - 0.9, VG_LINE[0] + 0.05, x + 0.9, VG_LINE[1] - 0.05)
-    return Box(right + 0.6, LOOP_CAP_TOP - 20.0, right + 0.6, LOOP_CAP_TOP - 10.0)
 
 
-def delay_cap(c, bridge):
-    """xcd, nd on top to the logic, vss below, joined to the loop cap plate."""
+def filter_caps(c):
+    """xcd over xcc, their bottom plates joined to the xcg plate; returns the xcc plate."""
     _, plate = draw.mim(c, DELAY_CAP_X, LOOP_CAP_TOP - DELAY_CAP, DELAY_CAP, DELAY_CAP)
-    c.rect("Metal5", bridge.x1 - 0.5, bridge.y1, DELAY_CAP_X, bridge.y2)
+    assert plate.x1 < 45.5 and 49.0 < plate.x2
     c.rect("TopMetal1", 45.5, plate.y2 - 1.0, 49.0, -89.0)
     c.rect("Metal5", 46.6, -91.6, 47.9, -89.4)
     c.cuts("TopVia1", 46.7, -91.5, 47.8, -89.45)
+
+    mim, vc = draw.mim(c, FILTER_CAP_X, FILTER_CAP_TOP - FILTER_CAP, FILTER_CAP, FILTER_CAP)
+    c.rect("Metal5", LOOP_CAP_RIGHT + 0.5, mim.y1 - 0.6, mim.x1, mim.y2 + 0.6)
+    c.rect("Metal5", DELAY_CAP_X - 0.6, mim.y2, mim.x2 + 0.6, LOOP_CAP_TOP - DELAY_CAP)
+    return vc
+
+
+def loop_filter(c, plate):
+    """Bypass switch under the channel, the four resistor segments below it, vc up from xcc."""
+    p = Mos(c, "pmos", BYPASS_P_X, BYPASS_TOP - SIZES["xmzp"]["w"], *mos("xmzp"))
+    n = Mos(c, "nmos", BYPASS_N_X, BYPASS_TOP - SIZES["xmzn"]["w"], *mos("xmzn"), flip=True)
+
+    # well and its tie, vdd down from the channel on Metal5
+    tie = ntap(c, BYPASS_P_X - 0.2, BYPASS_TOP + 1.0, 2.0)
+    c.rect("NWell", tie.x1 - 0.32, p.bottom - 0.31, tie.x2 + 0.32, tie.y2 + 0.27)
+    vias(c, "Metal1", "Metal5", BYPASS_VDD_X[0], tie.y1 + 0.05, BYPASS_VDD_X[1], tie.y2 - 0.05)
+    c.rect("Metal5", BYPASS_VDD_X[0], tie.y1 + 0.05, BYPASS_VDD_X[1], VDD_LINE[1])
+    vias(c, "Metal3", "Metal5", BYPASS_VDD_X[0], VDD_LINE[0], BYPASS_VDD_X[1], VDD_LINE[1])
+
+    # substrate tie beside the nMOS, on the vss line
+    bulk = ptap(c, n.right + 0.4, BYPASS_TOP - 2.0, 1.0, 2.0)
+    vias(c, "Metal1", "Metal2", BYPASS_VSS_X[0], bulk.y1 + 0.07, BYPASS_VSS_X[1], bulk.y2 - 0.07)
+    c.rect("Metal2", BYPASS_VSS_X[0], bulk.y1 + 0.07, BYPASS_VSS_X[1], VSS_LINE[1])
+
+    # The nMOS is mirrored, so the drains face each other and take vc in
+    # Metal1, and the sources at the outside take vg in Metal2.
+    vg_y = (BYPASS_TOP - 0.9, BYPASS_TOP - 0.4)
+    vc_y = (BYPASS_TOP - 2.9, BYPASS_TOP - 2.4)
+    for x in (p.strip_x(0), n.strip_x(0)):
+        c.rect("Metal1", x - 0.11, vg_y[0], x + 0.11, vg_y[1])
+        c.cuts("Via1", x - 0.095, vg_y[0] + 0.05, x + 0.095, vg_y[1] - 0.05)
+    c.rect("Metal2", BYPASS_VG_X[0], vg_y[0], n.strip_x(0) + 0.11, vg_y[1])
+    c.rect("Metal1", p.strip_x(1) - 0.08, vc_y[0] - 0.6, n.strip_x(1) + 0.08, vc_y[0] - 0.3)
+    x = n.strip_x(1)
+    c.rect("Metal1", x - 0.11, vc_y[0], x + 0.11, vc_y[1])
+    c.cuts("Via1", x - 0.095, vc_y[0] + 0.05, x + 0.095, vc_y[1] - 0.05)
+    c.rect("Metal2", x - 0.11, vc_y[0], BYPASS_VC_X[1], vc_y[1])
+
+    # gate landings, win on the nMOS and winb on the pMOS
+    gates = {}
+    for net, device in (("win", n), ("winb", p)):
+        bar = device.gate_bar("bottom")
+        c.via("Metal1", "Metal2", bar)
+        gates[net] = c.rect("Metal2", bar.x1 - 0.15, bar.y1 - 0.05, bar.x2 + 0.15, bar.y2 + 0.05)
+
+    # xrz4 to xrz1 from the left, joined in turn at the bottom and the top, so
+    # that vg and vc both end at the top
+    top, bottom = SEGMENT_TOP, SEGMENT_TOP - SEGMENT["l"]
+    for x in SEGMENT_X:
+        c.pcell("rppd", {"w": um(SEGMENT["w"]), "l": um(SEGMENT["l"]), "b": 0}, x, bottom)
+    head = lambda x, y: Box(x - 0.02, y - 0.05, x + SEGMENT["w"] + 0.02, y + 0.35)
+    high = [head(x, top + 0.13) for x in SEGMENT_X]
+    low = [head(x, bottom - 0.43) for x in SEGMENT_X]
+    c.rect("Metal1", high[1].x1, high[1].y1, high[2].x2, high[1].y2)
+    c.rect("Metal1", low[0].x1, low[0].y1, low[1].x2, low[0].y2)
+    c.rect("Metal1", low[2].x1, low[2].y1, low[3].x2, low[2].y2)
+
+    # vg from xrz4 and the sources up to the channel on Metal3
+    pad = high[0]
+    vias(c, "Metal1", "Metal3", BYPASS_VG_X[0], pad.y1, BYPASS_VG_X[1], pad.y2)
+    c.rect("Metal3", BYPASS_VG_X[0], pad.y1, BYPASS_VG_X[1], VG_LINE[1])
+    vias(c, "Metal2", "Metal3", BYPASS_VG_X[0], vg_y[0], BYPASS_VG_X[1], vg_y[1])
+    vias(c, "Metal3", "Metal4", BYPASS_VG_X[0], VG_LINE[0], BYPASS_VG_X[1], VG_LINE[1])
+
+    # vc from xrz1 and the drains down to the xcc plate on Metal3
+    pad = high[3]
+    c.rect("Metal1", pad.x1, pad.y1, BYPASS_VC_X[1], pad.y2)
+    vias(c, "Metal1", "Metal3", BYPASS_VC_X[0], pad.y1, BYPASS_VC_X[1], pad.y2)
+    vias(c, "Metal2", "Metal3", BYPASS_VC_X[0], vc_y[0], BYPASS_VC_X[1], vc_y[1])
+    island = Box(BYPASS_VC_X[0] - 4.4, plate.y2 + 1.55, BYPASS_VC_X[1] - 0.3, plate.y2 + 4.85)
+    c.rect("TopMetal1", island.x1 - 0.1, plate.y2 - 1.0, island.x2 + 0.1, island.y2 + 0.1)
+    c.rect("Metal5", island.x1, island.y1, island.x2, island.y2)
+    c.cuts("TopVia1", island.x1 + 0.42, island.y1 + 0.42, island.x2 - 0.42, island.y2 - 0.42)
+    vias(c, "Metal3", "Metal5", BYPASS_VC_X[0] - 1.2, island.y1, island.x2, island.y2)
+    riser = c.rect("Metal3", BYPASS_VC_X[0], island.y1, BYPASS_VC_X[1], vc_y[1])
+    return {"vc": Box(riser.x1, riser.yc - 0.5, riser.x2, riser.yc + 0.5), **gates}
 
 
 def channel(c):
@@ -679,10 +778,13 @@ def left_supplies(c, switch):
         vias(c, "Metal1", "Metal2", -VSS_SPINE_X - 0.3, y, -VSS_SPINE_X + 0.3, y + 0.8)
 
 
-def ports(c, buses, switch, logic):
+def ports(c, buses, switch, logic, loop):
     for net in ("lp", "ln"):
         c.label("TopMetal1", net, buses[net])
     c.label("Metal4", "vg", Box(CORE_LEFT, VG_LINE[0], CORE_LEFT + 1.0, VG_LINE[1]))
+    c.label("Metal3", "vc", loop["vc"])
+    for net in ("win", "winb"):
+        c.label("Metal2", net, loop[net])
     c.label("Metal2", "ipre", switch["ipre"])
     c.label("Metal2", "en", logic["en"])
     c.label("Metal3", "vdd", Box(VDD_RISER_X[0], VDD_LINE[0], VDD_RISER_X[0] + 1.0, VDD_LINE[1]))
@@ -707,11 +809,12 @@ def build(path):
     pre_bias(c)
     switch = pre_bias_switch(c)
     logic = pulse_logic(c)
-    bridge = loop_cap(c)
-    delay_cap(c, bridge)
+    loop_cap(c)
+    plate = filter_caps(c)
+    loop = loop_filter(c, plate)
     channel(c)
     left_supplies(c, switch)
-    ports(c, buses, switch, logic)
+    ports(c, buses, switch, logic, loop)
     c.write(path)
 
 

@@ -313,3 +313,24 @@ class IdealTank(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class AmplitudeAreas(unittest.TestCase):
+
+    def setUp(self):
+        self.starts = numpy.arange(40) * 1e-9
+        self.ends = self.starts + 1e-9
+        self.base = numpy.full(40, 0.5)
+
+    def test_known_area_of_each_charge(self):
+        moved = self.base.copy()
+        moved[2:6] += 0.01          # after the first charge at 2 ns, 4 cycles of 1 ns
+        moved[22:24] -= 0.02        # after the second at 22 ns
+        found = isf.areas([2e-9, 22e-9], 20e-9, (self.starts, self.ends, self.base),
+                          (self.starts, self.ends, moved))
+        numpy.testing.assert_allclose(found, [4e-11, -4e-11], rtol=1e-9)
+
+    def test_cycle_count_that_differs_fails(self):
+        with self.assertRaises(isf.InjectionError):
+            isf.areas([2e-9], 20e-9, (self.starts, self.ends, self.base),
+                      (self.starts[:-1], self.ends[:-1], self.base[:-1]))

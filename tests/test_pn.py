@@ -343,3 +343,114 @@ class Kvco(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+# ------------------------------------------------------------------------------
+# Tail-node currents
+# ------------------------------------------------------------------------------
+
+CORE = {"xmt": ("mos", "tail", "vss"), "xmr": ("mos", "nref", "vss"), "xm1": ("mos", "lp", "tail"),
+        "xrz1": ("passive", "vc", "nz1")}
+PHASES = 16
+
+
+def slow_table(devices):
+    """Slow noise of the given {device: 1/f PSD at the two offsets}, alike at every phase."""
+    return [{device: (numpy.zeros(2), numpy.array(psd, dtype=float)) for device, psd in devices.items()}
+            for _ in range(PHASES)]
+
+
+class TailRoutes(unittest.TestCase):
+
+    def setUp(self):
+        theta = numpy.arange(PHASES) * 2 * numpy.pi / PHASES
+        # a tail ISF with a DC part of 2e10 rad/C
+        self.gammas = {"tail": 2e10 + 5e10 * numpy.cos(theta), "lp": numpy.zeros(PHASES)}
+        self.white = [{} for _ in range(PHASES)]
+
+    def test_mirror_and_reference_give_the_same_term(self):
+        psd = [4e-22, 4e-23]
+        mirror = pn.isf_terms(self.white, slow_table({"n.xdut.xcore.xmt.nsg13_lv_nmos": psd}), self.gammas, CORE)
+        branch = pn.isf_terms(self.white, slow_table({"n.xdut.xcore.xmr.nsg13_lv_nmos": psd}), self.gammas, CORE)
+        numpy.testing.assert_allclose(mirror[1]["tail"], branch[2][1], rtol=1e-12)
+        # (2e10 x 2e-11)^2 / (2 (2 pi 1e5)^2) at the first offset
+        self.assertAlmostEqual(branch[2][1][0] / (0.16 / (2 * (2 * numpy.pi * 1e5) ** 2)), 1.0, places=9)
+
+    def test_reference_scales_with_its_current(self):
+        once = pn.isf_terms(self.white, slow_table({"n.xdut.xcore.xmr.nsg13_lv_nmos": [4e-22, 4e-23]}),
+                            self.gammas, CORE)[2][1]
+        twice = pn.isf_terms(self.white, slow_table({"n.xdut.xcore.xmr.nsg13_lv_nmos": [16e-22, 16e-23]}),
+                             self.gammas, CORE)[2][1]
+        numpy.testing.assert_allclose(twice / once, 4.0, rtol=1e-12)
+
+    def test_loop_filter_is_kept_out(self):
+        self.assertEqual(pn.group("n.xdut.xcore.xrz1.nr1", CORE), "loop")
+        found = pn.isf_terms(self.white, slow_table({"n.xdut.xcore.xrz1.nr1": [4e-22, 4e-23]}), self.gammas, CORE)
+        self.assertEqual(float(numpy.sum(found[2][1])), 0.0)
+
+    def test_device_missing_at_a_phase_fails(self):
+        slow = slow_table({"n.xdut.xcore.xmr.nsg13_lv_nmos": [4e-22, 4e-23]})
+        del slow[3]["n.xdut.xcore.xmr.nsg13_lv_nmos"]
+        with self.assertRaises(pn.phase_noise.NoiseError):
+            pn.isf_terms(self.white, slow, self.gammas, CORE)
+
+
+class PhaseParts(unittest.TestCase):
+
+    def test_amplitude_part_is_taken_off(self):
+        gammas = {name: numpy.full(PHASES, 3e10) for name in ("lp", "ln", "tail", "gp", "gn")}
+        areas = {"tank": numpy.full(PHASES, 1e-3), "tail": numpy.zeros(PHASES), "gate": numpy.zeros(PHASES)}
+        # 2 pi x 1e6 Hz/V x 1e-3 V s/C
+        found = pn.phase_parts(gammas, areas, 1e6)
+        numpy.testing.assert_allclose(found["lp"], 3e10 - 2 * numpy.pi * 1e3)
+        numpy.testing.assert_allclose(found["tail"], 3e10)
+
+    def test_sign_of_the_coefficient(self):
+        gammas = {name: numpy.zeros(PHASES) for name in ("lp", "ln", "tail", "gp", "gn")}
+        areas = {"tank": numpy.zeros(PHASES), "tail": numpy.full(PHASES, 1e-3), "gate": numpy.zeros(PHASES)}
+        self.assertGreater(pn.phase_parts(gammas, areas, -1e6)["tail"][0], 0)
+        self.assertLess(pn.phase_parts(gammas, areas, 1e6)["tail"][0], 0)
+
+
+# ------------------------------------------------------------------------------
+# Varactor bias network and curve
+# ------------------------------------------------------------------------------
+
+class TapSensitivities(unittest.TestCase):
+
+    def test_known_slope(self):
+        # C = 1 / (w^2 L) = 2.2 pF at 2.4 GHz and 2 nH; -1 pF/V a side moves C by -0.5 pF/V
+        frequency, inductance = 2.4e9, 2e-9
+        differential = 1 / ((2 * numpy.pi * frequency) ** 2 * inductance)
+        found = pn.tap_sensitivities([-1e-12, 0.0], frequency, inductance)
+        self.assertAlmostEqual(found[0] / (frequency / (2 * differential) * 0.5e-12), 1.0, places=9)
+        self.assertEqual(found[1], 0.0)
+
+    def test_garbled_input_fails(self):
+        with self.assertRaises(pn.phase_noise.NoiseError):
+            pn.tap_sensitivities([float("nan")], 2.4e9, 2e-9)
+        with self.assertRaises(pn.phase_noise.NoiseError):
+            pn.tap_sensitivities([-1e-12], 2.4e9, 0.0)
+
+
+class PowerLaw(unittest.TestCase):
+
+    def test_one_over_f_cubed(self):
+        self.assertAlmostEqual(pn.power_law([1e-9, 1e-12], (1e5, 1e6), 1e7) / 1e-15, 1.0, places=9)
+        self.assertAlmostEqual(pn.power_law([1e-9, 1e-12], (1e5, 1e6), 1e4) / 1e-6, 1.0, places=9)
+
+    def test_negative_part_fails(self):
+        with self.assertRaises(pn.phase_noise.NoiseError):
+            pn.power_law([-1e-9, 1e-12], (1e5, 1e6), 1e7)
+
+
+class RfLoss(unittest.TestCase):
+
+    def test_scales_with_temperature_and_isf(self):
+        gammas = {"lp": numpy.full(PHASES, 1e10), "ln": numpy.full(PHASES, 1e10)}
+        cold = pn.rf_tank_term(gammas, -73.15, 1e6)
+        warm = pn.rf_tank_term(gammas, 126.85, 1e6)
+        self.assertAlmostEqual(warm / cold, 2.0, places=9)
+        # two nodes of 4kT G each, weighted by 1e20 (rad/C)^2
+        current = 4 * pn.BOLTZMANN * 200.0 * pn.RF_LOSS
+        self.assertAlmostEqual(cold / (2 * 1e20 * current / (2 * (2 * numpy.pi * 1e6) ** 2)), 1.0, places=9)

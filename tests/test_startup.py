@@ -22,15 +22,19 @@ def sampled(stop, points_per_cycle=16, seed=5):
     return numpy.concatenate([[0.0], numpy.cumsum(steps)])
 
 
-def startup_run(corners, positive=0.5, stop=3e-6):
+def startup_run(corners, positive=0.5, stop=3e-6, lowest=0.1):
     """A startup run whose envelope goes straight between (time, V) corners
-    and holds the last one; lp carries the share 'positive' of the swing."""
+    and holds the last one; lp carries the share 'positive' of the swing. The
+    varactor taps sit 0.24 V apart from lowest up."""
     time = sampled(stop)
     moments, levels = zip(*corners)
     envelope = numpy.interp(time, moments, levels)
     tank = envelope * numpy.sin(2 * numpy.pi * F0 * time)
-    return {"time": time, "tank": tank, "en": numpy.where(time > 50e-9, VDD, 0.0),
-            "lp": VDD + positive * tank, "ln": VDD - (1 - positive) * tank}
+    run = {"time": time, "tank": tank, "en": numpy.where(time > 50e-9, VDD, 0.0),
+           "lp": VDD + positive * tank, "ln": VDD - (1 - positive) * tank}
+    for index, name in enumerate(bench.TAPS):
+        run[name] = numpy.full_like(time, lowest + 0.24 * index)
+    return run
 
 
 # 600 mV peak at 120 ns, down to 300 mV at 200 ns, settled at 500 mV
@@ -69,6 +73,27 @@ class Figures(unittest.TestCase):
         # the higher node swings by 0.6 of 600 mV
         self.assertAlmostEqual(higher["oxide_v"], 1.2 + 0.36 - 0.1, delta=0.003)
         self.assertAlmostEqual(lower["oxide_v"], higher["oxide_v"], delta=0.003)
+
+    def test_oxide_takes_the_lowest_tap_at_the_moment(self):
+        run = startup_run(OVERSHOOT, lowest=0.3)
+        # the lowest tap dips to 0.05 V only before the peak, while the tank is small
+        run["t3"] = numpy.where(run["time"] < 100e-9, 0.05, run["t3"])
+        self.assertAlmostEqual(bench.startup(run)["oxide_v"], 1.2 + 0.3 - 0.3, delta=0.003)
+
+    def test_floor_below_the_taps_counts(self):
+        run = startup_run(OVERSHOOT, lowest=0.3)
+        self.assertAlmostEqual(bench.startup(run, floor=0.02)["oxide_v"], 1.2 + 0.3 - 0.02, delta=0.003)
+        self.assertAlmostEqual(bench.startup(run, floor=0.5)["oxide_v"], 1.2 + 0.3 - 0.3, delta=0.003)
+
+    def test_garbled_floor_fails(self):
+        with self.assertRaises(waveform.MeasureError):
+            bench.startup(startup_run(OVERSHOOT), floor=float("nan"))
+
+    def test_missing_tap_fails(self):
+        run = startup_run(OVERSHOOT)
+        del run["t2"]
+        with self.assertRaises(waveform.MeasureError):
+            bench.startup(run)
 
 
     def test_power_over_the_last_200_ns(self):

@@ -126,7 +126,9 @@ class Envelope(unittest.TestCase):
 
         def run(envelope):
             tank = enveloped(time, envelope)
-            return bench.startup({"time": time, "tank": tank, "en": en, "lp": 1.2 + tank / 2, "ln": 1.2 - tank / 2})
+            vectors = {"time": time, "tank": tank, "en": en, "lp": 1.2 + tank / 2, "ln": 1.2 - tank / 2}
+            vectors.update({name: numpy.full_like(time, 0.1) for name in bench.TAPS})
+            return bench.startup(vectors)
 
         flat, rising, falling = run(settled), run(drifting), run(2 * settled - drifting)
         self.assertLess(abs(flat["final_drift_pct"]), 0.2)

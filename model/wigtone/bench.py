@@ -12,10 +12,8 @@ from . import raw, waveform
 
 WAVES = "wave.raw"
 
-# The tank's swing barely moves with vtune, so the startup run keeps 0.6 V and
-# the thin-oxide figure takes the varactor gate at 0.1 V, the bottom of the
-# tuning range and its worst case.
-GATE_LOW = 0.1
+# varactor gate nodes, which the startup run writes for the thin-oxide figure
+TAPS = [f"t{index}" for index in range(6)]
 
 
 def load(folder):
@@ -54,19 +52,20 @@ def amp(vectors, window=100e-9):
     return figures
 
 
-def startup(vectors):
+def startup(vectors, floor=None):
     """Settling from the 50% point of en, against the mean of the last 200 ns.
 
     final_drift_pct is how far that mean lies from the one 2 us earlier, more
     than a time constant of the steady loop, so a run that ends before the slow
     loop has settled says so. peak_mv is the largest cycle peak after enable,
     dip_pct the lowest after the first maximum as a share of the final value,
-    and oxide_v the highest tank node over the run against the lowest
-    varactor gate. power_mw is the supply power over the last 200 ns, where
+    and oxide_v the largest voltage over the run from the higher tank node to
+    the lowest varactor gate at the same moment, or to floor where that is
+    lower (the lowest tap in steady state). power_mw is the supply power over the last 200 ns, where
     the run writes it (psup).
     """
     time, tank = vectors["time"], vectors["tank"]
-    for name in ("lp", "ln"):
+    for name in ["lp", "ln"] + TAPS:
         if name not in vectors:
             raise waveform.MeasureError(f"the startup run wrote no {name} vector")
         if not numpy.all(numpy.isfinite(vectors[name])):
@@ -77,12 +76,17 @@ def startup(vectors):
     earlier = waveform.mean_peak(time, tank, stop - 2.2e-6, stop - 2e-6)
     starts, _, peaks = waveform.cycle_peaks(time, tank)
     peaks = peaks[starts >= start]
-    highest = max(vectors["lp"].max(), vectors["ln"].max())
+    lowest = numpy.min([vectors[name] for name in TAPS], axis=0)
+    if floor is not None:
+        if not numpy.isfinite(floor):
+            raise waveform.MeasureError("the lowest tap level is not finite")
+        lowest = numpy.minimum(lowest, floor)
+    highest = numpy.maximum(vectors["lp"], vectors["ln"])
     figures = {"settle_ns": 1e9 * settle, "final_mv": 1e3 * final,
                "final_drift_pct": 100 * (final - earlier) / final,
                "peak_mv": 1e3 * peaks.max(),
                "dip_pct": 100 * waveform.first_dip(peaks, final) / final,
-               "oxide_v": highest - GATE_LOW}
+               "oxide_v": float(numpy.max(highest - lowest))}
     if "lo" in vectors:
         figures["lo_mv"] = 1e3 * waveform.mean_peak(time, vectors["lo"], stop - 100e-9, stop)
     if "psup" in vectors:

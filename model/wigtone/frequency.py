@@ -163,7 +163,8 @@ ven   en   0    {corner.vdd}
 vref  vref 0    0.25
 xdet  lp   ln   vdd  vref vfb  vset idet vdd  0  wt_detector
 xbuf  lp   ln   lop  lon  ibuf vdd  0             wt_buffer
-xbias iref en   ipre idet iota ibuf vdd  0        wt_bias
+xbias iref en   ipre idet iota ibuf itune vdd 0   wt_bias
+rtune vdd  itune 50k
 rpre  ipre 0    1meg
 rota  iota vdd  100k
 cfb   vfb  0    0.1p
@@ -197,7 +198,7 @@ lgp   gpdc xcore.gp   1
 lgn   gndc xcore.gn   1
 vtl   tldc 0    0.25
 ltl   tldc xcore.tail 1
-xcore lp   ln   vg   ipre en   vdd  0   wt_core
+xcore lp   ln   vg   vg   0    vdd  ipre en   vdd  0   wt_core
 """
 
 
@@ -304,6 +305,40 @@ def _value(word):
     return float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word)
 
 
+def tuning_port(corner, vtune):
+    """The varactor on the taps of the tuning port, with the port's own bias
+    mirror from a 20 uA iref and the other mirror outputs loaded."""
+    return f"""vvt   vtune 0    {vtune}
+iiref vdd   iref 20u
+ven   en    0    {corner.vdd}
+xbtn  iref  en   bpre bdet bota bbuf itune vdd 0 wt_bias
+rbpre bpre  0    1meg
+rbdet bdet  0    100k
+rbota vdd   bota 100k
+rbbuf bbuf  0    10k
+xtune vtune itune t0 t1 t2 t3 t4 t5 vdd 0 wt_tune
+xvar  lp    ln   t0 t1 t2 t3 t4 t5 vdd wt_varactor"""
+
+
+def tuning_curves(corner, predicted, codes=range(8), vtunes=numpy.round(numpy.arange(0.1, 1.101, 0.1), 3)):
+    """Model frequency at each code and vtune, with the core, loads, wiring,
+    coil and harmonic shift of one predict() held, and only the bank's and
+    the varactor's describing-function capacitance swept."""
+    swing = AMPLITUDE / 2
+    fixed = 1e-15 * (predicted["c_core_ff"] + predicted["c_loads_ff"] + predicted["c_wire_ff"])
+    inductance = 1e-9 * predicted["l_coil_nh"]
+    shift = predicted["harmonic_shift_pct"] / 100
+    banks = {}
+    for code in codes:
+        bits = [(code >> bit) & 1 for bit in range(3)]
+        bank = "\n".join(f"vb{bit} b{bit} 0 {bits[bit] * corner.vdd}" for bit in range(3))
+        banks[code] = swept_side(corner, f"curve_bank{code}", bank + "\nxbank lp ln b0 b1 b2 vdd 0 wt_bank", swing)[0]
+    varactors = {vtune: swept_side(corner, f"curve_vt{round(1e3 * vtune):04d}", tuning_port(corner, vtune), swing)[0]
+                 for vtune in vtunes}
+    return {(code, vtune): resonance(inductance, fixed + banks[code] + varactors[vtune]) * (1 + shift)
+            for code in codes for vtune in vtunes}
+
+
 def predict(corner, code, vtune):
     """The model's frequency and the figures it rests on, at one code and vtune."""
     bits = [(code >> bit) & 1 for bit in range(3)]
@@ -311,7 +346,7 @@ def predict(corner, code, vtune):
 vb1 b1 0 {bits[1] * corner.vdd}
 vb2 b2 0 {bits[2] * corner.vdd}
 xbank lp ln b0 b1 b2 vdd 0 wt_bank"""
-    varactor = f"vvt vtune 0 {vtune}\nxvar lp ln vtune vdd wt_varactor"
+    varactor = tuning_port(corner, vtune)
     swing = AMPLITUDE / 2
 
     c_bank, g_bank = swept_side(corner, "bank", bank, swing)

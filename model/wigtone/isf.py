@@ -155,6 +155,30 @@ def settle(times, at, advance, spacing, lag, taus=None, fixed=None):
     return best
 
 
+def areas(times, spacing, reference, perturbed):
+    """Area under the amplitude change that each charge leaves, in V s.
+
+    reference and perturbed are the (start, end, peak) of each cycle of the
+    two runs (waveform.cycle_peaks), matched cycle by cycle. The area of a
+    charge runs over the cycles that end after it and start before the next
+    one. Multiplied by 2 pi times the AM-to-FM coefficient, it is the phase
+    that the amplitude change adds while it recovers.
+    """
+    times = numpy.asarray(times, dtype=float)
+    starts, ends, base = (numpy.asarray(part, dtype=float) for part in reference)
+    moved = numpy.asarray(perturbed[2], dtype=float)
+    if len(moved) != len(base):
+        raise InjectionError(f"the runs hold {len(base)} and {len(moved)} whole cycles")
+    limits = numpy.append(times[1:], times[-1] + spacing)
+    found = []
+    for start, stop in zip(times, limits):
+        inside = (ends > start) & (starts < stop)
+        if inside.sum() < 4:
+            raise InjectionError("a slot holds fewer than four cycles for its amplitude change")
+        found.append(float(numpy.sum((moved[inside] - base[inside]) * (ends[inside] - starts[inside]))))
+    return numpy.array(found)
+
+
 def landed(times, at, advance, width=WIDTH):
     """Phase, in rad from its slot's planned phase, at which each charge lands in
     the perturbed run: the earlier charges have moved the oscillation by the
@@ -226,6 +250,7 @@ def measure(folder, body, probe, saved, injected, lead, spacing, lag, step, chec
     reference = run("isf_reference")
     grid = reference["time"]
     edges = crossings(grid, reference["tank"])
+    cycles = waveform.cycle_peaks(grid, reference["tank"])
     times = plan(edges, lead, spacing)
 
     uniform = numpy.arange(PHASES) * TWO_PI / PHASES
@@ -238,13 +263,14 @@ def measure(folder, body, probe, saved, injected, lead, spacing, lag, step, chec
                                  "would carry timestep error")
         advance = shift(edges, crossings(waves["time"], waves["tank"]))
         steps, tau, misfit = settle(times, edges, advance, spacing, lag, fixed=fixed)
-        return steps, uniform + landed(times, edges, advance, width), tau, misfit
+        area = areas(times, spacing, cycles, waveform.cycle_peaks(waves["time"], waves["tank"]))
+        return steps, uniform + landed(times, edges, advance, width), tau, misfit, area
 
     found = {
         "state": sample(grid, {name: reference[node] for name, node in saved.items()}, edges, lead, stop),
         "amplitude": waveform.mean_peak(grid, reference["tank"], lead, stop),
         "frequency": waveform.frequency(grid, reference["tank"], lead, stop),
-        "gamma": {}, "misfit": {}, "tau": {},
+        "gamma": {}, "misfit": {}, "tau": {}, "area": {},
     }
     curves = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(injected)) as pool:
@@ -252,9 +278,10 @@ def measure(folder, body, probe, saved, injected, lead, spacing, lag, step, chec
                 for name, (node, back, charge) in injected.items()}
         results = {name: run.result() for name, run in runs.items()}
     for name, (node, back, charge) in injected.items():
-        steps, phases, tau, misfit = results[name]
+        steps, phases, tau, misfit, area = results[name]
         curves[name] = fourier(phases, steps / charge)
         found["gamma"][name] = evaluate(curves[name], uniform)
+        found["area"][name] = evaluate(fourier(phases, area / charge), uniform)
         found["misfit"][name] = misfit / charge
         found["tau"][name] = tau
 
@@ -265,7 +292,7 @@ def measure(folder, body, probe, saved, injected, lead, spacing, lag, step, chec
         if slots:
             sources += source(f"bcheck{name}", node, times[slots], check * charge, back, width)
     # each charge keeps the slow time constant of its own node
-    steps, phases, _, _ = settled("isf_check", sources, [found["tau"][name] for name in checked])
+    steps, phases, _, _, _ = settled("isf_check", sources, [found["tau"][name] for name in checked])
     found["linearity"] = {}
     for slot, name in enumerate(checked):
         gamma = found["gamma"][name]

@@ -171,10 +171,13 @@ def settled_difference(time, difference, edges, window=WINDOW, tolerance=SETTLED
 # ------------------------------------------------------------------------------
 
 def held(vg, release=None):
-    """Bench lines that hold vg through a switch until release (s), or for the whole run."""
+    """Bench lines that hold vg, and the OTA output vc with it, through switches
+    until release (s), or for the whole run. Holding both leaves the loop
+    filter's resistor without current, so vc and vg start equal on release."""
     control = "dc 1" if release is None else f"pwl(0 1 {release:.4e} 1 {release + 1e-9:.4e} 0)"
     return (f"vhold vgh  0 {vg:.6f}\n"
             f"shold vgh  xdut.vg hctl 0 hold\n"
+            f"sholdc vgh xdut.vc hctl 0 hold\n"
             f"vhctl hctl 0 {control}\n"
             ".model hold sw vt=0.5 vh=0.1 ron=1 roff=1e12\n")
 
@@ -395,14 +398,30 @@ def startup(corner):
     times = dict(code=4, vtune=0.6, vreference=REFERENCE, seed_level="10n", en_start=0, enable_at="20n",
                  step_at=1, step_ratio=1)
     count = round((STARTUP_LONGEST - STARTUP_LEAST) / STARTUP_CHECK)
-    control = ("save lp ln en xdut.vg xmix.gp xmix.gn envf vsup vsup#branch\n"
+    taps = " ".join(f"xdut.{name}" for name in bench.TAPS)
+    control = (f"save lp ln en xdut.vg xmix.gp xmix.gn envf vsup vsup#branch {taps}\n"
                + until_settled(STARTUP_LEAST, STARTUP_CHECK, count, STARTUP_RULE)
                .replace("TRAN", f"tran 2p {STARTUP_LONGEST:.4e} 0 {step:.3e}")
                + "let tank = v(lp) - v(ln)\nlet lo = v(xmix.gp) - v(xmix.gn)\nlet vg = v(xdut.vg)\n"
-               "let psup = -v(vsup) * i(vsup)\nset filetype=binary\nwrite WAVES tank lo v(en) vg v(lp) v(ln) psup")
+               "let psup = -v(vsup) * i(vsup)\n"
+               + "".join(f"let {name} = v(xdut.{name})\n" for name in bench.TAPS)
+               + f"set filetype=binary\nwrite WAVES tank lo v(en) vg v(lp) v(ln) psup {' '.join(bench.TAPS)}")
     _, waves = spice.run(corner.folder, "startup", "wigtone startup: amplitude settling from enable",
                          spice.whole_circuit(corner, times) + PROBE, control)
-    return bench.startup(waves)
+    return bench.startup(waves, lowest_tap(corner))
+
+
+def lowest_tap(corner):
+    """The lowest varactor tap in steady state at vtune 0.1 V, the bottom of the
+    tuning range. The taps take up to a millisecond to reach their offsets
+    after enable, far beyond the startup run, so the run's own taps would
+    understate the thin-oxide voltage."""
+    times = dict(code=4, vtune=0.1, vreference=REFERENCE, seed_level=0, en_start=corner.vdd, enable_at=1,
+                 step_at=1, step_ratio=1)
+    control = "op\n" + "".join(f"let {name}_v = v(xdut.{name})\nprint {name}_v\n" for name in bench.TAPS)
+    text, _ = spice.run(corner.folder, "taps_low", "wigtone startup: varactor taps at vtune 0.1 V",
+                        spice.whole_circuit(corner, times), control)
+    return min(spice.measured(text, f"{name}_v") for name in bench.TAPS)
 
 
 BENCHES = {"amp": amp, "step": step, "startup": startup}

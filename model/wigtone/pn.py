@@ -11,10 +11,24 @@ import numpy
 
 from . import frequency, isf, loop, phase_noise, raw, spice, tune, waveform
 
+TWO_PI = 2 * numpy.pi
+
 START_CODE = 4
 START_VTUNE = 0.6
 VREF = 0.25
 OFFSETS = (1e5, 1e6)
+# the offsets of the datasheet's curve, which hold OFFSETS
+CURVE = (1e4, 1e5, 1e6, 1e7)
+
+# Extra parallel conductance a side that the kit's RF model (rfmode=1) gives
+# the six varactor slices beyond the quasi-static model, with each slice made
+# of single-finger devices, whose gates are contacted finger by finger as a
+# drawn varactor's would be: 1.116, 1.055 and 1.144 mS at tt, ss_cold and
+# ff_hot, each slice at its lossiest tap (make rfmode, 2026-12-24 at 11:00
+# UTC, schematic). The largest is taken at every corner. Transients keep
+# rfmode=0, so the loss enters only here, as the thermal noise of a
+# conductance on each tank node.
+RF_LOSS = 1.144e-3
 BOLTZMANN = 1.380649e-23
 
 NOTE = ("note: the pn figures are a model estimate (ISF by charge injection, quasi-static .noise at "
@@ -45,10 +59,12 @@ INJECTED = {
 CHECKED = ["tank"] * 6 + ["tail"] * 5 + ["gate"] * 5
 
 HELD = {"lp": "lp", "ln": "ln", "tail": "xdut.xcore.tail", "gp": "xdut.xcore.gp", "gn": "xdut.xcore.gn",
-        "vg": "xdut.vg"}
+        "vg": "xdut.vg", "vc": "xdut.vc"}
 # the OTA inputs as well, for the loop's regulated point
 SAVED = dict(HELD, vfb="xdut.vfb", vset="xdut.vset")
 WEIGHTED = ("lp", "ln", "tail", "gp", "gn")
+# the core's nodes between the OTA output and vg, whose devices count in the loop term
+LOOP_FILTER = {"vc", "nz1", "nz2", "nz3"}
 SLOW = ("tail", "gp", "gn")
 
 AMFM_STEP = 0.012
@@ -88,7 +104,8 @@ def kicked(corner, code, vtune, vg):
     """
     parameters = dict(code=code, vtune=vtune, vreference=VREF, seed_level=0, en_start=corner.vdd,
                       enable_at="1", step_at=1, step_ratio=1)
-    return spice.whole_circuit(corner, parameters) + f"{spice.KICK}\nvhold xdut.vg 0 dc {vg:.6f}\n{spice.UNIFORM}"
+    return (spice.whole_circuit(corner, parameters) + f"{spice.KICK}\nvhold xdut.vg 0 dc {vg:.6f}\n"
+            f"vholdc xdut.vc 0 dc {vg:.6f}\n{spice.UNIFORM}")
 
 
 def pins(corner, code, vtune):
@@ -144,7 +161,8 @@ def node_isf(gamma):
     symmetry, and vg is a slow node whose noise is the loop term."""
     half = isf.PHASES // 2
     return {"lp": gamma["tank"], "ln": numpy.roll(gamma["tank"], -half), "tail": gamma["tail"],
-            "gp": gamma["gate"], "gn": numpy.roll(gamma["gate"], -half), "vg": numpy.zeros(isf.PHASES)}
+            "gp": gamma["gate"], "gn": numpy.roll(gamma["gate"], -half), "vg": numpy.zeros(isf.PHASES),
+            "vc": numpy.zeros(isf.PHASES)}
 
 
 # ------------------------------------------------------------------------------
@@ -400,19 +418,22 @@ def core_devices(netlist_text):
 
 
 def group(device, core):
-    """The term a noise device belongs to: tank, pair, tail, gate or reference.
+    """The term a noise device belongs to: tank, pair, tail, gate, loop or reference.
 
     Every device outside the core loads the tank. In the core, the pair joins
     a tank node to the tail, the tail devices and capacitor sit on the tail
     node, the gate network (bias resistors and coupling capacitors, whose
-    models hold a series resistance) on the gates, and the rest is the
-    reference branch, whose noise reaches the tail through the mirror.
+    models hold a series resistance) on the gates, the loop filter on the OTA
+    output vc, and the rest is the reference branch, whose noise reaches the
+    tail through the mirror.
     """
     path = phase_noise.instance(device)
     if not path.startswith("xdut.xcore."):
         return "tank"
     kind, *nodes = core.get(path.split(".")[2], ("", "", ""))
     nodes = set(nodes)
+    if nodes & LOOP_FILTER:
+        return "loop"
     if kind == "mos" and nodes & {"lp", "ln"} and "tail" in nodes:
         return "pair"
     if "tail" in nodes:
@@ -427,17 +448,23 @@ def group(device, core):
 # ------------------------------------------------------------------------------
 
 
-def sampled_noise(corner, code, vtune, state, gammas, frequency_hz):
-    """White and slow noise at the sampled phases, the tail node's capacitance
-    and the tail mirror's current.
+def sampled_noise(corner, code, vtune, state, gammas, phases, frequency_hz):
+    """White noise weighted by the whole ISF and by its phase part alone, slow
+    noise at the sampled phases, the tail node's capacitance and the tail
+    mirror's current.
 
     The coil is coupled to the held tank nodes through DC blocks, so it carries
-    no current at the held DC levels and only its noise reaches them.
+    no current at the held DC levels and only its noise reaches them. The
+    phase-part output is a second chain of the held currents, run at each
+    phase after the whole-ISF one.
     """
     body = pins(corner, code, vtune) + "xcoil cl   cn   vdd  coil\ncbp   lp   cl   1\ncbn   ln   cn   1\n"
+    body += "\n".join(phase_noise._chain("phased", "hq", list(WEIGHTED), {name: 0 for name in WEIGHTED})) + "\n"
 
     def extra(phase):
-        return ["alter @vhtail[acmag] = 1", "ac lin 1 100meg 100meg",
+        return [f"alter @hq{name}[gain] = {phases[name][phase]:.9e}" for name in WEIGHTED] + [
+                f"noise v(phased) vin lin 1 {frequency_hz:.6e} {frequency_hz:.6e} 1", f"write noise_phased_{phase}.raw",
+                "alter @vhtail[acmag] = 1", "ac lin 1 100meg 100meg",
                 f"let ct_{phase} = -imag(i(vhtail)) / (2 * pi * 100e6)", f"print ct_{phase}",
                 "alter @vhtail[acmag] = 0", "op", f"let mirror_{phase} = -i(vhlp) - i(vhln) - i(vhtail)",
                 f"print mirror_{phase}"]
@@ -449,7 +476,106 @@ def sampled_noise(corner, code, vtune, state, gammas, frequency_hz):
     mirror = numpy.array([spice.measured(text, f"mirror_{phase}") for phase in range(isf.PHASES)])
     if numpy.any(capacitance <= 0) or numpy.mean(mirror) <= 0:
         raise phase_noise.NoiseError("the tail node shows no capacitance or the mirror no current")
-    return white, slow, float(capacitance.mean()), float(mirror.mean())
+    phased = []
+    for phase in range(isf.PHASES):
+        found = phase_noise.contributions(phase_noise.read_noise(corner.folder / f"noise_phased_{phase}.raw"))
+        phased.append({device: float(parts[0][0]) for device, parts in found.items()})
+    return white, phased, slow, float(capacitance.mean()), float(mirror.mean())
+
+
+def rf_tank_term(gammas, temperature, offset):
+    """White phase noise at offset of RF_LOSS on each tank node, through the tank ISF."""
+    current = 4 * BOLTZMANN * (temperature + 273.15) * RF_LOSS
+    return phase_noise.white(gammas["lp"] ** 2 * current + gammas["ln"] ** 2 * current, offset)
+
+
+def power_law(values, offsets, offset):
+    """The value at offset on the power law through values at the two offsets."""
+    values = numpy.asarray(values, dtype=float)
+    if numpy.any(values < 0) or len(values) != 2:
+        raise phase_noise.NoiseError("a power law needs two values that are not negative")
+    if numpy.any(values == 0):
+        return 0.0
+    slope = numpy.log(values[1] / values[0]) / numpy.log(offsets[1] / offsets[0])
+    return float(values[1] * (offset / offsets[1]) ** slope)
+
+
+def phase_parts(gammas, areas, conversion):
+    """The phase part of each node's ISF: the whole ISF less the phase that
+    the amplitude change adds through the AM-to-FM coefficient while it
+    recovers, 2 pi k times the area of the amplitude change per charge."""
+    half = isf.PHASES // 2
+    amplitude = {"lp": areas["tank"], "ln": numpy.roll(areas["tank"], -half), "tail": areas["tail"],
+                 "gp": areas["gate"], "gn": numpy.roll(areas["gate"], -half)}
+    return {name: gammas[name] - TWO_PI * conversion * amplitude[name] if name in amplitude else gammas[name]
+            for name in gammas}
+
+
+# ------------------------------------------------------------------------------
+# Varactor bias network
+# ------------------------------------------------------------------------------
+
+TAPS = 6
+TAP_STEP = 0.01
+
+
+def tap_sensitivities(slopes, frequency_hz, inductance):
+    """df/dV of each tap, in Hz/V, from the slope dC/dV of each slice's
+    capacitance a side: the tank's differential capacitance is C = 1 / (w^2 L),
+    a slice moves it by half its per-side change, and df/dC = -f / (2 C)."""
+    slopes = numpy.asarray(slopes, dtype=float)
+    if slopes.ndim != 1 or not len(slopes) or not numpy.all(numpy.isfinite(slopes)):
+        raise phase_noise.NoiseError("the slice slopes must be a row of finite numbers")
+    if not (frequency_hz > 0 and inductance > 0):
+        raise phase_noise.NoiseError("the frequency and the inductance must be positive")
+    differential = 1 / ((TWO_PI * frequency_hz) ** 2 * inductance)
+    return -frequency_hz / (2 * differential) * slopes / 2
+
+
+def bias_network(corner, code, vtune, amplitude, frequency_hz, offsets=OFFSETS):
+    """Phase noise of the varactor bias network at offsets, and the tap
+    levels, sensitivities and noise.
+
+    The taps' noise is summed through each tap's df/dV in one output, so the
+    noise that the taps share (the buffer's) adds in amplitude and each tap's
+    own in power. The tank nodes sit at their mean level, vdd, and the slices'
+    slopes are the describing-function average over the regulated swing.
+    """
+    body = pins(corner, code, vtune) + f"vhlp  lp   0    {corner.vdd}\nvhln  ln   0    {corner.vdd}\n"
+    control = "op\n" + "\n".join(f"let tap_{index} = v(xdut.t{index})\nprint tap_{index}" for index in range(TAPS))
+    text, _ = spice.run(corner.folder, "pn_taps", "wigtone pn: varactor tap levels", body, control)
+    levels = [spice.measured(text, f"tap_{index}") for index in range(TAPS)]
+
+    slopes = []
+    for index in range(TAPS):
+        sides = []
+        for sign in (-1, 1):
+            moved = [level + (sign * TAP_STEP if tap == index else 0) for tap, level in enumerate(levels)]
+            sources = "".join(f"vt{tap} t{tap} 0 {level:.6f}\n" for tap, level in enumerate(moved))
+            instances = sources + "xvar lp ln t0 t1 t2 t3 t4 t5 vdd wt_varactor"
+            sides.append(frequency.swept_side(corner, f"tap{index}_{'up' if sign > 0 else 'down'}", instances,
+                                              amplitude / 2)[0])
+        slopes.append((sides[1] - sides[0]) / (2 * TAP_STEP))
+    inductance, _ = frequency.coil(corner, frequency_hz)
+    gains = tap_sensitivities(slopes, frequency_hz, inductance)
+
+    chain = "".join(f"esum{index} sum{index} {'sum' + str(index + 1) if index < TAPS - 1 else '0'} xdut.t{index} 0 "
+                    f"{gains[index]:.6e}\n" for index in range(TAPS))
+    lines = []
+    for index, offset in enumerate(offsets):
+        lines += [f"noise v(sum0) vin lin 1 {offset:.6e} {offset:.6e} 1", f"let sum_{index} = onoise_spectrum",
+                  f"print sum_{index}"]
+    for index in range(TAPS):
+        lines += [f"noise v(xdut.t{index}) vin lin 1 {OFFSETS[-1]:.6e} {OFFSETS[-1]:.6e} 1",
+                  f"let tapnoise_{index} = onoise_spectrum", f"print tapnoise_{index}"]
+    text, _ = spice.run(corner.folder, "pn_network", "wigtone pn: varactor bias network noise", body + chain,
+                        "\n".join(lines))
+    density = numpy.array([spice.measured(text, f"sum_{index}") for index in range(len(offsets))])
+    taps = [spice.measured(text, f"tapnoise_{index}") for index in range(TAPS)]
+    if numpy.any(density <= 0) or min(taps) <= 0:
+        raise phase_noise.NoiseError("the bias network shows no noise")
+    term = numpy.array([phase_noise.modulation(1.0, value ** 2, offset) for value, offset in zip(density, offsets)])
+    return term, {"levels": levels, "gains": gains, "taps": taps}
 
 
 def rppd_check(corner):
@@ -476,9 +602,9 @@ hout  out  0    vr2  1
 # ------------------------------------------------------------------------------
 
 
-def loop_noise(corner, code, vtune, state, amplitude):
+def loop_noise(corner, code, vtune, state, amplitude, core, offsets=OFFSETS):
     """Open-loop noise at vg from the loop's blocks, and the loop's forward gain
-    from the differential amplitude to vg, at OFFSETS.
+    from the differential amplitude to vg, at offsets.
 
     The tank nodes sit at the regulated single-ended peak, where the detector's
     followers charge their hold node. The OTA inputs and vg are held at their
@@ -498,13 +624,13 @@ def loop_noise(corner, code, vtune, state, amplitude):
     hold = f"lforcevg xdut.vg forcevg 100\nvforcevg forcevg 0 {levels['vg']:.6f}\n"
 
     control = ["alter @iprobe[acmag] = 0"]
-    for index, offset in enumerate(OFFSETS):
+    for index, offset in enumerate(offsets):
         control += [f"ac lin 1 {offset:.6e} {offset:.6e}",
                     f"let detector_re_{index} = real(v(xdut.vfb) - v(xdut.vset))",
                     f"let detector_im_{index} = imag(v(xdut.vfb) - v(xdut.vset))",
                     f"print detector_re_{index} detector_im_{index}"]
     control += ["alter @vhlp[acmag] = 0", "alter @vhln[acmag] = 0", "alter @iprobe[acmag] = 1u"]
-    for index, offset in enumerate(OFFSETS):
+    for index, offset in enumerate(offsets):
         point = f"lin 1 {offset:.6e} {offset:.6e}"
         control += [f"noise v(xdut.vg) vin {point} 1", f"write pn_loop_{index}.raw", f"ac {point}",
                     f"let amplifier_re_{index} = real(v(xdut.vg) / (v(xdut.vfb) - v(xdut.vset)))",
@@ -514,12 +640,12 @@ def loop_noise(corner, code, vtune, state, amplitude):
     text, _ = spice.run(corner.folder, "pn_loop", "wigtone pn: loop noise at the regulated point", body + hold,
                         "\n".join(control))
     gains, _ = spice.run(corner.folder, "pn_detector", "wigtone pn: detector gain with vg held",
-                         body + f"vhold xdut.vg 0 dc {levels['vg']:.6f}\n", "\n".join(control[:1 + 4 * len(OFFSETS)]))
+                         body + f"vhold xdut.vg 0 dc {levels['vg']:.6f}\n", "\n".join(control[:1 + 4 * len(offsets)]))
 
     white, flick, forward = [], [], []
-    for index in range(len(OFFSETS)):
+    for index in range(len(offsets)):
         found = phase_noise.contributions(phase_noise.read_noise(corner.folder / f"pn_loop_{index}.raw"))
-        loop = [parts for device, parts in found.items() if group(device, {}) == "tank"
+        loop = [parts for device, parts in found.items() if group(device, core) in ("tank", "loop")
                 and phase_noise.instance(device).startswith("xdut.")]
         if not loop:
             raise phase_noise.NoiseError("no device of the loop shows in the vg noise")
@@ -548,7 +674,7 @@ def squegging(corner, vg, amplitude, tail, frequency_hz):
 vn{index}   ln{index}  0    dc {corner.vdd} sin({corner.vdd} {-swing / 2:.6f} {frequency_hz:.6e})
 vg{index}   vg{index}  0    {vg:.6f}
 vt{index}   xs{index}.tail 0 {level:.6f}
-xs{index}   lp{index}  ln{index}  vg{index}  vdd  vdd  vdd  0  wt_core
+xs{index}   lp{index}  ln{index}  vg{index}  vg{index}  0  vdd  vdd  vdd  vdd  0  wt_core
 """
     currents = " ".join(f"i(vp{index}) i(vn{index}) i(vt{index})" for index in range(len(cases)))
     control = f"tran 2p {SQUEG_STOP:.6e} 0 {STEP:.3e}\nset filetype=binary\nwrite WAVES {currents}"
@@ -584,9 +710,15 @@ xs{index}   lp{index}  ln{index}  vg{index}  vdd  vdd  vdd  0  wt_core
 
 
 def isf_terms(white, slow, gammas, core):
-    """White ISF terms by group at the last offset, the 1/f ISF terms of the
-    pair and tail at each offset, and the reference branch's tail-current PSD
-    (white, 1/f) at each offset."""
+    """White ISF terms by group at the last offset, and the slow ISF terms of
+    the pair, tail, gate and reference branch at each offset.
+
+    Every slow current into the tail node goes through the tail ISF, the
+    reference branch's included, whose noise reaches the tail through the
+    mirror. Each slow term is (white part, 1/f part) at each offset, the white
+    part being the baseband noise at the offset that the mirror's pole keeps
+    from the sampled carrier term.
+    """
     offsets = numpy.array(OFFSETS)
     white_by = {name: numpy.zeros(isf.PHASES) for name in ("tank", "pair", "tail", "gate")}
     for phase, found in enumerate(white):
@@ -600,8 +732,7 @@ def isf_terms(white, slow, gammas, core):
     for phase, found in enumerate(slow):
         for device, parts in found.items():
             per_device.setdefault(device, []).append(parts)
-    flicker = {"pair": numpy.zeros(len(offsets)), "tail": numpy.zeros(len(offsets)),
-               "gate": numpy.zeros(len(offsets))}
+    flicker = {name: numpy.zeros(len(offsets)) for name in ("pair", "tail", "gate")}
     reference = [numpy.zeros(len(offsets)), numpy.zeros(len(offsets))]
     zero = numpy.zeros(isf.PHASES)
     for device, parts in per_device.items():
@@ -611,9 +742,9 @@ def isf_terms(white, slow, gammas, core):
         fast = numpy.array([part[0] for part in parts])
         flick = numpy.array([part[1] for part in parts])
         if kind == "reference":
-            # a slow tail current moves the amplitude at every phase alike
-            reference[0] += numpy.mean(numpy.sqrt(fast), axis=0) ** 2
-            reference[1] += numpy.mean(numpy.sqrt(flick), axis=0) ** 2
+            for index, offset in enumerate(offsets):
+                reference[0][index] += phase_noise.flicker(gammas["tail"], fast[:, index], offset)
+                reference[1][index] += phase_noise.flicker(gammas["tail"], flick[:, index], offset)
         elif kind in flicker:
             _, first, second = core[phase_noise.instance(device).split(".")[2]]
             gamma = gammas.get(second, zero) - gammas.get(first, zero)
@@ -643,6 +774,7 @@ def main():
     print(f"pn_vtune_high_v = {high:.3f}")
     print(f"amfm_vtune_v = {vtune:.3f}")
     print(f"amfm_mhz_per_v = {conversion / 1e6:.2f}")
+    print(f"amfm_abs_mhz_per_v = {abs(conversion) / 1e6:.2f}")
     measured = sorted(points)
     band_vtunes, band_frequencies = in_band(measured, [points[done]["frequency"] for done in measured], low, high)
     steepest, _ = kvco(dict(zip(band_vtunes, band_frequencies)))
@@ -680,43 +812,81 @@ def main():
     if not 0.9 < ratio < 1.1:
         raise phase_noise.NoiseError(f"rppd gives {ratio:.3f} of 4kT/R in .noise, so no noise figure is trusted")
     core = core_devices(corner.netlist.read_text())
-    white, slow, tail_capacitance, tail_current = sampled_noise(corner, code, vtune, found["state"], gammas,
-                                                                frequency_hz)
+    phases = phase_parts(gammas, found["area"], conversion)
+    white, phased, slow, tail_capacitance, tail_current = sampled_noise(corner, code, vtune, found["state"], gammas,
+                                                                        phases, frequency_hz)
     terms, flicker, reference = isf_terms(white, slow, gammas, core)
+    phase_terms, phase_flicker, phase_reference = isf_terms(phased, slow, phases, core)
     print(f"pn_tail_ma = {1e3 * tail_current:.3f}")
 
-    # slow nodes
-    loop_white, loop_flicker, forward = loop_noise(corner, code, vtune, found["state"], amplitude)
+    # slow nodes, at the offsets of the curve as well
+    loop_white, loop_flicker, forward = loop_noise(corner, code, vtune, found["state"], amplitude, core, CURVE)
     loop_gain = -forward * plant
     shaping = plant ** 2 / numpy.abs(1 + loop_gain) ** 2
-    print(f"loop_gain_1mhz = {abs(loop_gain[-1]):.4f}")
-    print(f"loop_vg_nv_rthz = {1e9 * numpy.sqrt(loop_white[-1] + loop_flicker[-1]):.2f}")
-    relative = [part / tail_current ** 2 for part in reference]
-    print(f"tailref_relative_per_rthz = {numpy.sqrt(relative[0][-1] + relative[1][-1]):.3e}")
+    at = {offset: CURVE.index(offset) for offset in OFFSETS}
+    print(f"loop_gain_1mhz = {abs(loop_gain[at[1e6]]):.4f}")
+    print(f"loop_vg_nv_rthz = {1e9 * numpy.sqrt(loop_white[at[1e6]] + loop_flicker[at[1e6]]):.2f}")
 
     def fm(psd):
-        return numpy.array([phase_noise.modulation(conversion, value, offset) for value, offset in zip(psd, offsets)])
+        return numpy.array([phase_noise.modulation(conversion, value, offset) for value, offset in zip(psd, CURVE)])
 
-    loop = (fm(shaping * loop_white), fm(shaping * loop_flicker))
-    tailref = (fm(amplitude ** 2 * relative[0]), fm(amplitude ** 2 * relative[1]))
-    isf_flicker = sum(flicker.values())
+    loop = fm(shaping * (loop_white + loop_flicker))
+    network, taps = bias_network(corner, code, vtune, amplitude, frequency_hz, CURVE)
+    for index in range(TAPS):
+        print(f"tap{index}_v = {taps['levels'][index]:.4f}")
+        print(f"tap{index}_mhz_per_v = {taps['gains'][index] / 1e6:.2f}")
+        print(f"tap{index}_nv_rthz = {1e9 * taps['taps'][index]:.3f}")
+    print(f"kvco_slices_mhz_per_v = {sum(taps['gains']) / 1e6:.1f}")
 
-    white_total = sum(terms.values())
-    total = white_total + isf_flicker[-1] + loop[0][-1] + loop[1][-1] + tailref[0][-1] + tailref[1][-1]
-    print(f"pn_tank_dbc = {phase_noise.dbc(terms['tank']):.2f}")
-    print(f"pn_pair_dbc = {phase_noise.dbc(terms['pair'] + flicker['pair'][-1]):.2f}")
-    print(f"pn_tail_dbc = {phase_noise.dbc(terms['tail'] + flicker['tail'][-1]):.2f}")
-    print(f"pn_gate_dbc = {phase_noise.dbc(terms['gate'] + flicker['gate'][-1]):.2f}")
+    # the varactor loss that only the kit's RF model shows, as white current
+    # noise on each tank node through the tank ISF
+    rf_loss = rf_tank_term(gammas, corner.temp, offsets[-1])
+    phase_rf_loss = rf_tank_term(phases, corner.temp, offsets[-1])
+
+    def combined(terms, flicker, reference):
+        """White, 1/f ISF and reference parts at 1 MHz, and the reference at both offsets."""
+        return sum(terms.values()), sum(flicker.values()), reference[0] + reference[1]
+
+    white_total, isf_flicker, tailref = combined(terms, flicker, reference)
+    total = white_total + rf_loss + isf_flicker[-1] + tailref[-1] + loop[at[1e6]] + network[at[1e6]]
+    parts = {
+        "tank": (terms["tank"], phase_terms["tank"]),
+        "pair": (terms["pair"] + flicker["pair"][-1], phase_terms["pair"] + phase_flicker["pair"][-1]),
+        "tail": (terms["tail"] + flicker["tail"][-1], phase_terms["tail"] + phase_flicker["tail"][-1]),
+        "gate": (terms["gate"] + flicker["gate"][-1], phase_terms["gate"] + phase_flicker["gate"][-1]),
+        "tailref": (tailref[-1], phase_reference[0][-1] + phase_reference[1][-1]),
+        "rfloss": (rf_loss, phase_rf_loss),
+    }
+    for name, (whole, phase) in parts.items():
+        print(f"pn_{name}_dbc = {phase_noise.dbc(whole):.2f}")
+        print(f"pn_{name}_phase_dbc = {phase_noise.dbc(phase):.2f}")
+        if whole > phase:
+            print(f"pn_{name}_amplitude_dbc = {phase_noise.dbc(whole - phase):.2f}")
     print(f"pn_isf_flicker_dbc = {phase_noise.dbc(isf_flicker[-1]):.2f}")
-    print(f"pn_loop_dbc = {phase_noise.dbc(loop[0][-1] + loop[1][-1]):.2f}")
-    print(f"pn_tailref_dbc = {phase_noise.dbc(tailref[0][-1] + tailref[1][-1]):.2f}")
+    print(f"pn_loop_dbc = {phase_noise.dbc(loop[at[1e6]]):.2f}")
+    print(f"pn_network_dbc = {phase_noise.dbc(network[at[1e6]]):.2f}")
+    phase_total = sum(phase for _, phase in parts.values())
+    print(f"pn_phase_1mhz_dbc = {phase_noise.dbc(phase_total):.2f}")
     print(f"pn_1mhz_dbc = {phase_noise.dbc(total):.2f}")
 
     # 1/f^3 corner, between the parts driven by 1/f noise and by white noise.
     # The loop term is left out, because the loop shapes it near its crossover.
-    cubic = isf_flicker + tailref[1]
-    square = white_total * (offsets[-1] / offsets) ** 2 + tailref[0]
+    cubic = isf_flicker + reference[1]
+    square = (white_total + rf_loss) * (offsets[-1] / offsets) ** 2 + reference[0]
     print(f"corner_1f3_khz = {phase_noise.corner(cubic, square, offsets) / 1e3:.1f}")
+
+    # Curve from 10 kHz to 10 MHz. The loop and network terms are computed at
+    # each offset; the ISF terms follow the power law of each part between
+    # the two sampled offsets, the white parts as 1/f^2.
+    for offset in CURVE:
+        label = f"{offset / 1e3:g}k"
+        whites = (white_total + rf_loss) * (offsets[-1] / offset) ** 2
+        slow = sum(power_law(part, offsets, offset) for part in (isf_flicker, reference[0], reference[1]))
+        figures = {"white": whites, "slow": slow, "loop": loop[CURVE.index(offset)],
+                   "network": network[CURVE.index(offset)]}
+        for name, value in figures.items():
+            print(f"curve_{label}_{name}_dbc = {phase_noise.dbc(value):.2f}")
+        print(f"curve_{label}_dbc = {phase_noise.dbc(sum(figures.values())):.2f}")
 
     # squegging
     shape = squegging(corner, vg, amplitude, tail_level, frequency_hz)

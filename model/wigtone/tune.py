@@ -29,7 +29,7 @@ def kicked_frequency(corner, code, vtune, vg, attempt=0):
     """Frequency and amplitude of a 20 ns run with en high, vg near its regulated value and a kick."""
     parameters = dict(code=code, vtune=vtune, vreference=0.25, seed_level=0, en_start=corner.vdd,
                       enable_at="1", step_at=1, step_ratio=1)
-    body = spice.whole_circuit(corner, parameters) + f"{spice.KICK}\n.ic v(xdut.vg)={vg:.6f}\n{spice.UNIFORM}"
+    body = spice.whole_circuit(corner, parameters) + f"{spice.KICK}\n.ic v(xdut.vg)={vg:.6f} v(xdut.vc)={vg:.6f}\n{spice.UNIFORM}"
     step = spice.largest_step(FREQUENCY_STEP)
     # the run's last step is cut short to land on its end, so the run goes
     # five steps past the window
