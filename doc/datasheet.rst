@@ -7,8 +7,12 @@ wigtone datasheet
 wigtone is a 2.4 GHz LC oscillator for the local oscillator of a low-power
 radio on IHP SG13G2. A cross-coupled sg13_lv nMOS pair runs in class C from a
 2 nH centre-tapped coil, with a large tail capacitor that turns the tail
-current into narrow pulses. A three-bit capacitor bank and an inversion-mode
-sg13_lv pMOS varactor tune the tank over 2400 to 2483.5 MHz. A slow loop holds the tank at
+current into narrow pulses. A three-bit capacitor bank and six inversion-mode
+sg13_lv pMOS varactor slices tune the tank over 2400 to 2483.5 MHz. The slices'
+gates sit on taps 0.24 V apart about vtune, set by I x R drops in rppd about a
+servo whose only input is vtune, and vtune reaches each tap through 20 pF, so
+the tuning curve is nearly straight and little amplitude noise turns into
+frequency noise. A slow loop holds the tank at
 500 mV differential peak: a source-follower peak detector and its replica
 compare the swing with vref through a ratio network, and a five-transistor
 OTA sets the pair's gate bias vg, which also sets the tail current through a
@@ -45,7 +49,9 @@ The pins of the top level ``wigtone`` are listed in the following table.
      - bank code, static
    * - vtune
      - input
-     - varactor control, 0.1 to 1.1 V
+     - varactor control, 0.1 to 1.1 V; loads the source with the servo's two
+       gates and, through 20 pF each, the six slices' gates, and draws no DC
+       current beyond gate leakage
    * - vref
      - input
      - amplitude reference, 250 mV from a source of at most 50 ohm
@@ -442,6 +448,10 @@ The runs that are make targets outside CI are listed in the following table.
      - block benches, amp and startup at five crossings
      - see section 6
 
+   * - ``make rfmode``
+     - one varactor slice in the kit's RF model (rfmode=1) against the quasi-static one, .ac and .noise at 2.44 GHz, at tt, ss_cold and ff_hot (2026-12-24, 11:00 UTC, schematic)
+     - rfmode=1 adds 5.3 to 5.6 mS a side for the six slices as 45-finger devices and 1.06 to 1.14 mS as single-finger devices; the model's tank term takes 1.144 mS a side (design review, P2)
+
 6 Crossings
 -----------
 
@@ -650,7 +660,58 @@ another corner's operating point. At slow_hot the OTA also misses
 ota_saturation at its own point (-59.0 mV, failure note "Benches: operating
 points keyed to the supply"). Every miss stands in ``signoff/pending``.
 
-7 Known limits
+7 Tuning port
+-------------
+
+The tuning port's figures from the taps bench (2026-12-24, 12:00 UTC,
+schematic, slices as load, vtune through 1 kohm) are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - worst tap noise at 1 MHz (nV/rtHz)
+     - 2.94
+     - 2.43
+     - 3.52
+   * - largest DC current into vtune, 0.1 to 1.1 V (nA)
+     - 0.009
+     - 0.015
+     - 0.053
+   * - servo phase margin (degrees)
+     - 80.9
+     - 81.4
+     - 80.9
+   * - largest supply current over vtune (uA)
+     - 17.5
+     - 16.5
+     - 18.4
+   * - servo error at vtune 1.1 V (mV)
+     - -63.8
+     - -157.5
+     - -33.8
+
+vtune reaches each tap through its 20 pF, so the bandwidth from vtune to
+every tap reaches the bench's 1 GHz sweep limit, with a step of a few percent
+where the servo takes over at low frequency. After enable the offsets build
+up with the time constant of each tap's resistor and capacitor, up to about
+0.2 ms, so the frequency settles over that time. Above vtune 1.0 V at ss_cold
+the servo cannot follow, because vtune then lies near the supply, and the
+tuning curve flattens there.
+
+Kvco against vtune for every code (model bench) and the AM-to-FM coefficient
+over the selected band (pn bench) are drawn by ``make plots`` into
+``kvco.png`` and ``amfm.png``, and the phase noise against offset from 10 kHz
+to 10 MHz into ``pn_offset.png`` (model estimate; the white and 1/f ISF terms
+are carried from 100 kHz and 1 MHz on their own power laws, the loop and
+tuning-port terms are computed at each offset).
+
+8 Known limits
 --------------
 
 Phase noise misses -112 dBc/Hz at every corner in the model estimate, by 2.2

@@ -323,9 +323,13 @@ as schematics). The findings are listed in the following table.
      - The tail-reference term is converted through the AM-to-FM coefficient,
        the tail mirror's own noise through the tail ISF.
      - high
-     - Not in this change. The phase-noise redesign takes it.
-     - pn bench
-     - Open; the row phase_noise stays pending.
+     - Every slow current into the tail node goes through the tail ISF, and
+       the pn bench prints the phase part of each ISF term beside the whole.
+     - unit tests (one current into the tail gives the same term as a
+       mirror device and as the reference branch); pn bench
+     - Met. pn bench at tt (2026-12-24, 13:00 UTC, extracted core and bank):
+       the reference term is -119.9 dBc/Hz at ff_hot (2026-12-24, 11:40 UTC)
+       and nearly all of it is its amplitude part.
    * - B4
      - The project judged signoff's results with its own script and tests.
      - medium
@@ -659,3 +663,82 @@ moved from the held current to the OTA's input difference.
      - ss_cold 0.10% lower: gear at 3.5 ps read the transistor frequency
        0.09% low (failure note "Benches: frequency read low by the time
        step"), and the mapped trapezoidal run does not
+
+
+6 Review of the phase-noise amendment
+-------------------------------------
+
+The amended plan for phase noise and the tuning port was reviewed before it
+was built. The findings are listed in the following table. Figures come from
+single-bench runs of 2026-12-24 (``signoff sim``, extracted core and bank,
+other blocks as schematics, phase noise from the model); the CI run that
+follows them is in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 20 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - P1
+     - Source-follower offsets add the follower's threshold to the
+       varactor's and do not stagger over corners; k stays at 36 to 62
+       MHz/V.
+     - high
+     - Six slices of sg13_lv pMOS, 1.5 times the former area, with gates on
+       taps at -0.60, -0.36, -0.12, +0.12, +0.36 and +0.60 V from vtune.
+       Each offset is an I x R drop in rppd from an itune-derived current,
+       held about a servo whose only input is vtune; vtune reaches the taps
+       through 20 pF each (failure note "wt_tune: first tuning port too
+       costly in every transient").
+     - pn bench: row amfm (at most 35 MHz/V); taps bench: rows tap_noise,
+       tap_bandwidth, tap_offset, tuning_current (with mismatch) and
+       tap_buffer_margin; tune bench: row band
+     - amfm 20.2 MHz/V at tt (13:00 UTC) and 33.5 MHz/V at ff_hot (11:40
+       UTC, first tuning port); taps bench at three corners (12:00 UTC):
+       tap noise 2.4 to 3.5 nV/rtHz, offsets within 13.8%, vtune current
+       0.053 nA or less, servo margin 80.9 degrees or more; band margin 63.0
+       MHz at tt.
+   * - P2
+     - rfmode=1 in the transients would make CI take hours.
+     - medium
+     - Transients keep rfmode=0. ``make rfmode`` compares one slice in both
+       models with .ac and .noise. rfmode=1 shows a loss that the
+       quasi-static model lacks, set by per-instance gate, bulk and well
+       resistances: 5.3 to 5.6 mS a side for the six slices as 45-finger
+       devices and 1.06 to 1.14 mS as single-finger devices, whose gates
+       are contacted finger by finger. The larger single-finger figure,
+       1.144 mS a side, enters the model as a tank term.
+     - ``make rfmode`` (2026-12-24, 11:00 UTC, schematic); pn bench term
+       rfloss
+     - The rfloss term is -131.5 dBc/Hz at ff_hot. The transistor benches
+       do not see the loss, so the regulated operating point is that of
+       the quasi-static tank.
+   * - P3
+     - Followers at 80 uA a tap are too noisy at 85 C, and the power goal
+       of 4.5 mW is out of reach.
+     - medium
+     - No followers. The port draws about 17 uA, so the 5.0 mW goal holds.
+     - amp bench row power; taps bench
+     - power 5.07 mW at tt (amp bench, scratch run of 12:10 UTC), taps bench
+       supply 16.5 to 18.4 uA.
+   * - P4
+     - With the loop capacitance split evenly the second pole's resistor
+       gives back most of its gain.
+     - medium
+     - 4 pF at the OTA output, 16 pF on vg and 46 kohm, bypassed by a
+       transmission gate during the start window. The pole sits near 1.1
+       MHz, not 400 kHz, because the steady crossover is 240 to 300 kHz at
+       the high plant end (failure note "wt_core: second loop pole short of
+       its margin"), so the loop term falls by about 2 dB from the pole
+       alone.
+     - ota bench rows ota_margin_steady and ota_margin_window, row
+       ota_saturation (output 50 mV above vg); step bench
+     - ota_margin_steady 63.2 to 68.6 degrees, ota_saturation 32.1 mV at
+       ss_cold; step bench at tt: overshoot 0.44%, ripple 0.053%; loop term
+       -121.3 dBc/Hz at ff_hot.
+

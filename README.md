@@ -1,6 +1,6 @@
 # wigtone
 
-Wigtone is a 2.4 GHz amplitude-regulated class-C LC oscillator on IHP SG13G2, the local oscillator of a low-power radio. A cross-coupled sg13_lv pair with a large tail capacitor drives a 2 nH centre-tapped coil in class C. A slow loop, made of a source-follower peak detector, a replica follower and a five-transistor OTA, sets the pair's gate bias and tail current so that the tank holds 500 mV differential peak. A CML buffer drives the gates of a passive mixer quad. The circuits are hand-written SPICE for ngspice, and the phase-noise model is Python.
+Wigtone is a 2.4 GHz amplitude-regulated class-C LC oscillator on IHP SG13G2, the local oscillator of a low-power radio. A cross-coupled sg13_lv pair with a large tail capacitor drives a 2 nH centre-tapped coil in class C. A slow loop, made of a source-follower peak detector, a replica follower and a five-transistor OTA, sets the pair's gate bias and tail current so that the tank holds 500 mV differential peak. A CML buffer drives the gates of a passive mixer quad. The tank tunes through six inversion-mode pMOS varactor slices whose gates sit on taps 0.24 V apart about vtune, held by a small servo (`wt_tune`) and coupled to vtune by 20 pF each, so the tuning curve is nearly straight and the AM-to-FM coefficient inside the band stays below 35 MHz/V. The circuits are hand-written SPICE for ngspice, and the phase-noise model is Python.
 
 ```
                  vdd (centre tap)           b[2:0]       vtune
