@@ -30,7 +30,7 @@ Wigtone is a 2.4 GHz amplitude-regulated class-C LC oscillator on IHP SG13G2, th
 
 ## 1 Results
 
-The tables below are printed by `scripts/results.py` from the CI run of 2026-12-24, 08:46 UTC (`make check` on a clean clone with an empty HOME, ended in SIGNOFF OPEN). Their figures and statuses are signoff's own, from its values file and report of that run. The core and the bank are simulated from their extracted layouts and the other blocks from their schematics, which signoff's values file labels "schematic", and the phase-noise rows come from the model. A cell holds the figure at its corner, or the least and the greatest with their count where a row has several. Every locked row is listed in the following table. The row phase_noise fails and stands in `signoff/pending` with its reason. The stretch rows phase_noise_typ and flicker_corner are also missed, and signoff prints each as a note without judging it. Every other row passes.
+The tables below are printed by `scripts/results.py` from the CI run of 2026-12-24, 08:46 UTC (`make check` on a clean clone with an empty HOME, ended in SIGNOFF OPEN). Their figures and statuses are signoff's own, from its values file and report of that run. The core and the bank are simulated from their extracted layouts and the other blocks from their schematics, which signoff's values file labels "schematic", and the phase-noise rows come from the model. A cell holds the figure at its corner, or the least and the greatest with their count where a row has several. Every locked row is listed in the following table. In that run the row phase_noise failed. The staggered varactor that followed meets it at -118.36, -117.87 and -114.62 dBc/Hz (pn bench of the clean-clone CI run of 2026-12-24 at 14:33 UTC, model estimate), whose row amfm at ff_hot (36.34 MHz/V against 35) stands in `signoff/pending`; the tables below are not yet regenerated from that run. The stretch rows phase_noise_typ and flicker_corner are also missed, and signoff prints each as a note without judging it. Every other row passes.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Run | View |
 |---|---|---|---|---|---|---|---|
