@@ -146,6 +146,13 @@ def phase_noise(spec):
     save(figure, "phase_noise.png")
 
 
+def swept(found, prefix, suffix):
+    """(vtune, value) of every 'PREFIX_vtNNNN_SUFFIX' figure of a log, by vtune."""
+    pattern = re.compile(rf"{prefix}_vt(\d{{4}})_{suffix}")
+    return sorted((int(match[1]) / 1e3, value) for name, value in found.items()
+                  if (match := pattern.fullmatch(name)))
+
+
 def offsets(spec):
     """Phase noise against offset at each corner, total and terms."""
     figure, axes = plt.subplots(figsize=SIZE)
@@ -177,8 +184,7 @@ def kvco(spec):
             axes.plot([int(name.split("_vt")[1][:4]) / 1e3 for name in names], [model[name] for name in names],
                       linewidth=0.7, color=f"C{code}", label=f"code {code}")
         found = logged(spec / "pn" / corner / "command.log")
-        tuned = sorted((int(name[4:8]) / 1e3, value) for name, value in found.items()
-                       if re.fullmatch(r"f_vt\d{4}_mhz", name))
+        tuned = swept(found, "f", "mhz")
         middles = [(low[0] + high[0]) / 2 for low, high in zip(tuned[:-1], tuned[1:])]
         slopes = [(high[1] - low[1]) / (high[0] - low[0]) for low, high in zip(tuned[:-1], tuned[1:])]
         axes.plot(middles, slopes, "ko", markersize=3, label=f"code {int(found['pn_code'])}, transistors")
@@ -195,8 +201,7 @@ def amfm(spec):
     figure, axes = plt.subplots(figsize=SIZE)
     for index, corner in enumerate(CORNERS):
         found = logged(spec / "pn" / corner / "command.log")
-        points = sorted((int(name[7:11]) / 1e3, value) for name, value in found.items()
-                        if re.fullmatch(r"amfm_vt\d{4}_mhz_per_v", name))
+        points = swept(found, "amfm", "mhz_per_v")
         axes.plot(*zip(*points), "-o", markersize=3, color=f"C{index}", label=f"{corner}, code {int(found['pn_code'])}")
         for edge in ("pn_vtune_low_v", "pn_vtune_high_v"):
             axes.axvline(found[edge], color=f"C{index}", linewidth=0.6, linestyle=":")

@@ -61,8 +61,8 @@ def startup(vectors, floor=None):
     dip_pct the lowest after the first maximum as a share of the final value,
     and oxide_v the largest voltage over the run from the higher tank node to
     the lowest varactor gate at the same moment, or to floor where that is
-    lower (the lowest tap in steady state). power_mw is the supply power over the last 200 ns, where
-    the run writes it (psup).
+    lower (the lowest tap in steady state). power_mw is the supply power over
+    the last 200 ns, where the run writes it (psup).
     """
     time, tank = vectors["time"], vectors["tank"]
     for name in ["lp", "ln"] + TAPS:

@@ -305,6 +305,12 @@ def _value(word):
     return float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word)
 
 
+def bank_code(corner, code):
+    """The bank with its pins set to code."""
+    bits = [(code >> bit) & 1 for bit in range(3)]
+    return "".join(f"vb{bit} b{bit} 0 {bits[bit] * corner.vdd}\n" for bit in range(3)) + "xbank lp ln b0 b1 b2 vdd 0 wt_bank"
+
+
 def tuning_port(corner, vtune):
     """The varactor on the taps of the tuning port, with the port's own bias
     mirror from a 20 uA iref and the other mirror outputs loaded."""
@@ -330,9 +336,7 @@ def tuning_curves(corner, predicted, codes=range(8), vtunes=numpy.round(numpy.ar
     shift = predicted["harmonic_shift_pct"] / 100
     banks = {}
     for code in codes:
-        bits = [(code >> bit) & 1 for bit in range(3)]
-        bank = "\n".join(f"vb{bit} b{bit} 0 {bits[bit] * corner.vdd}" for bit in range(3))
-        banks[code] = swept_side(corner, f"curve_bank{code}", bank + "\nxbank lp ln b0 b1 b2 vdd 0 wt_bank", swing)[0]
+        banks[code] = swept_side(corner, f"curve_bank{code}", bank_code(corner, code), swing)[0]
     varactors = {vtune: swept_side(corner, f"curve_vt{round(1e3 * vtune):04d}", tuning_port(corner, vtune), swing)[0]
                  for vtune in vtunes}
     return {(code, vtune): resonance(inductance, fixed + banks[code] + varactors[vtune]) * (1 + shift)
@@ -341,11 +345,7 @@ def tuning_curves(corner, predicted, codes=range(8), vtunes=numpy.round(numpy.ar
 
 def predict(corner, code, vtune):
     """The model's frequency and the figures it rests on, at one code and vtune."""
-    bits = [(code >> bit) & 1 for bit in range(3)]
-    bank = f"""vb0 b0 0 {bits[0] * corner.vdd}
-vb1 b1 0 {bits[1] * corner.vdd}
-vb2 b2 0 {bits[2] * corner.vdd}
-xbank lp ln b0 b1 b2 vdd 0 wt_bank"""
+    bank = bank_code(corner, code)
     varactor = tuning_port(corner, vtune)
     swing = AMPLITUDE / 2
 

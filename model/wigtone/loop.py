@@ -416,11 +416,9 @@ def lowest_tap(corner):
     tuning range. The taps take up to a millisecond to reach their offsets
     after enable, far beyond the startup run, so the run's own taps would
     understate the thin-oxide voltage."""
-    times = dict(code=4, vtune=0.1, vreference=REFERENCE, seed_level=0, en_start=corner.vdd, enable_at=1,
-                 step_at=1, step_ratio=1)
     control = "op\n" + "".join(f"let {name}_v = v(xdut.{name})\nprint {name}_v\n" for name in bench.TAPS)
     text, _ = spice.run(corner.folder, "taps_low", "wigtone startup: varactor taps at vtune 0.1 V",
-                        spice.whole_circuit(corner, times), control)
+                        spice.whole_circuit(corner, parameters(corner, vtune=0.1)), control)
     return min(spice.measured(text, f"{name}_v") for name in bench.TAPS)
 
 

@@ -537,7 +537,7 @@ def bias_network(corner, code, vtune, amplitude, frequency_hz, offsets=OFFSETS):
     levels, sensitivities and noise.
 
     The taps' noise is summed through each tap's df/dV in one output, so the
-    noise that the taps share (the buffer's) adds in amplitude and each tap's
+    noise that the taps share (the servo's) adds in amplitude and each tap's
     own in power. The tank nodes sit at their mean level, vdd, and the slices'
     slopes are the describing-function average over the regulated swing.
     """
@@ -843,11 +843,9 @@ def main():
     rf_loss = rf_tank_term(gammas, corner.temp, offsets[-1])
     phase_rf_loss = rf_tank_term(phases, corner.temp, offsets[-1])
 
-    def combined(terms, flicker, reference):
-        """White, 1/f ISF and reference parts at 1 MHz, and the reference at both offsets."""
-        return sum(terms.values()), sum(flicker.values()), reference[0] + reference[1]
-
-    white_total, isf_flicker, tailref = combined(terms, flicker, reference)
+    white_total = sum(terms.values())
+    isf_flicker = sum(flicker.values())
+    tailref = reference[0] + reference[1]
     total = white_total + rf_loss + isf_flicker[-1] + tailref[-1] + loop[at[1e6]] + network[at[1e6]]
     parts = {
         "tank": (terms["tank"], phase_terms["tank"]),
