@@ -35,7 +35,9 @@ rvref vrefs vref 50
 vvt   vts  0    {vtune}
 rvt   vts  vtn  1k
 
-ven   ens  0    pwl(0 0 1n {vdd})
+* en is high from the operating point, so the varactor taps start at their
+* offsets, which take up to 0.2 ms to build after an enable edge
+ven   ens  0    {vdd}
 ren   ens  en   1k
 vb0   b0s  0    {bit0*vdd}
 rb0   b0s  b0   1k

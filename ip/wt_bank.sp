@@ -8,12 +8,13 @@
 * Fixed capacitance
 * ------------------------------------------------------------------------------
 
-* 0.61 pF across the tank, about 1.2 pF a side, 0.37 pF a side less than with
-* a single varactor, whose C at vtune 0.6 V the staggered slices exceed by that
-* much. Placed across the nodes so it adds no common-mode capacitance, and in
-* antiparallel so each node sees one top and one bottom plate.
-xcf1  lp   ln        cap_cmim  w=14.2u  l=14.2u
-xcf2  ln   lp        cap_cmim  w=14.2u  l=14.2u
+* 0.64 pF across the tank, about 1.3 pF a side. Sized so that at ff_hot the
+* band starts near vtune 0.5 V, above the top slices' knee, where the AM-to-FM
+* coefficient passes 35 MHz/V. Placed across the nodes so it adds no
+* common-mode capacitance, and in antiparallel so each node sees one top and
+* one bottom plate.
+xcf1  lp   ln        cap_cmim  w=14.6u  l=14.6u
+xcf2  ln   lp        cap_cmim  w=14.6u  l=14.6u
 
 * ------------------------------------------------------------------------------
 * Switched capacitors

@@ -407,6 +407,37 @@ class OpenLoop(unittest.TestCase):
         self.assertAlmostEqual(steeper["core_gain_vv"], 4.0, delta=0.1)
         self.assertAlmostEqual(flatter["core_gain_vv"], 1.25, delta=0.04)
 
+    def test_step_still_growing_from_rest_is_not_hysteresis(self):
+        vectors = staircase(gain=2.0, threshold=0.7)
+        time, vg = vectors["time"], vectors["vg"]
+        # rising step 13 (0.91 V, 0.42 V settled) grows from 0.1 V through its dwell
+        within = time - 13 * 50e-9
+        growing = (within >= 0) & (within < 50e-9)
+        amplitude = 2.0 * numpy.clip(vg - 0.7, 0, None)
+        amplitude = numpy.where(growing, 0.1 + 0.32 * within / 50e-9, amplitude)
+        vectors["tank"] = enveloped(time, amplitude + 1e-4)
+        figures = bench.core(vectors)
+        self.assertLess(figures["core_hysteresis_mv"], 3)
+        self.assertEqual(figures["core_growing_steps"], 1.0)
+
+    def test_settled_lag_still_counts_beside_a_growing_step(self):
+        vectors = staircase(gain=2.0, threshold=0.7, lag=0.02)
+        time = vectors["time"]
+        within = time - 13 * 50e-9
+        growing = (within >= 0) & (within < 50e-9)
+        vectors["tank"] = numpy.where(growing, vectors["tank"] * (0.3 + within / 50e-9), vectors["tank"])
+        figures = bench.core(vectors)
+        self.assertAlmostEqual(figures["core_hysteresis_mv"], 40, delta=3)
+
+    def test_every_rising_step_growing_fails(self):
+        vectors = staircase(gain=2.0, threshold=0.7)
+        time = vectors["time"]
+        rising = time < 21 * 50e-9
+        share = (time % 50e-9) / 50e-9
+        vectors["tank"] = numpy.where(rising, vectors["tank"] * (0.3 + share), vectors["tank"])
+        with self.assertRaises(waveform.MeasureError):
+            bench.core(vectors)
+
     def test_fold_is_not_monotonic(self):
         self.assertEqual(bench.core(staircase(dip=17))["core_monotonic"], 0.0)
 

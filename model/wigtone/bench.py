@@ -148,12 +148,18 @@ def plateaus(time, level, least=20e-9, jump=2e-3):
     return found
 
 
+GROWTH = 0.02
+
+
 def core(vectors, target=0.5, window=15e-9):
     """Open-loop amplitude against vg, from a staircase up and back down.
 
     The gain at the target and the vg that gives it come from the falling
     curve; hysteresis is read where the rising curve lies within 30% of the
-    target.
+    target, on the rising steps that have settled: a step whose mean peak over
+    the last third of the window differs from the first third's by more than
+    GROWTH is still growing from rest and reads the dwell, not a state of the
+    tank.
 
     The amplitude of each step is the mean peak of the whole cycles in its last
     15 ns. Where the tank does not oscillate and no whole cycle is found, it is
@@ -166,27 +172,31 @@ def core(vectors, target=0.5, window=15e-9):
     if len(steps) < 10:
         raise waveform.MeasureError(f"only {len(steps)} vg steps were found")
     starts, ends, peaks = waveform.cycle_peaks(time, tank)
-    levels, amplitudes = [], []
+    levels, amplitudes, growths = [], [], []
     for begin, end in steps:
         keep = (time >= end - window) & (time <= end)
         whole = (starts >= end - window) & (ends <= end)
         levels.append(vectors["vg"][keep].mean())
         if whole.sum() >= 3:
-            amplitudes.append(peaks[whole].mean())
+            found = peaks[whole]
+            third = max(1, len(found) // 3)
+            amplitudes.append(found.mean())
+            growths.append((found[-third:].mean() - found[:third].mean()) / found.mean())
         else:
             amplitudes.append(numpy.sqrt(2 * numpy.mean(tank[keep] ** 2)))
-    levels, amplitudes = numpy.array(levels), numpy.array(amplitudes)
+            growths.append(0.0)
+    levels, amplitudes, growths = numpy.array(levels), numpy.array(amplitudes), numpy.array(growths)
 
-    # The pre-bias pulse after enable pulls vg away from the first level, so
-    # the staircase starts at its lowest level before the top, and a level
-    # held across the pulse counts once, at its later part.
+    # Where en rises in the run, the pre-bias pulse pulls vg away from the
+    # first level, so the staircase starts at its lowest level before the top,
+    # and a level held across the pulse counts once, at its later part.
     first = int(numpy.argmin(levels[:int(numpy.argmax(levels)) + 1]))
-    levels, amplitudes = levels[first:], amplitudes[first:]
+    levels, amplitudes, growths = levels[first:], amplitudes[first:], growths[first:]
     keep = numpy.append(numpy.abs(numpy.diff(levels)) > 0.25 * numpy.median(numpy.abs(numpy.diff(levels))), True)
-    levels, amplitudes = levels[keep], amplitudes[keep]
+    levels, amplitudes, growths = levels[keep], amplitudes[keep], growths[keep]
 
     top = int(numpy.argmax(levels))
-    up_levels, up = levels[:top + 1], amplitudes[:top + 1]
+    up_levels, up, up_growths = levels[:top + 1], amplitudes[:top + 1], growths[:top + 1]
     down_levels, down = levels[top:][::-1], amplitudes[top:][::-1]
     if numpy.any(numpy.diff(up_levels) <= 0) or numpy.any(numpy.diff(down_levels) <= 0):
         raise waveform.MeasureError("vg does not climb and then fall step by step")
@@ -208,9 +218,10 @@ def core(vectors, target=0.5, window=15e-9):
     # Class C starts hard: on the way up the tank jumps from rest to about
     # 300 mV, and on the way down it fades out below that. The hysteresis that
     # matters to the loop is the one around the regulated amplitude.
-    regulated = (up > 0.7 * target) & (up < 1.3 * target)
+    near = (up > 0.7 * target) & (up < 1.3 * target)
+    regulated = near & (numpy.abs(up_growths) <= GROWTH)
     if not regulated.any():
-        raise waveform.MeasureError("no rising step lies within 30% of the regulated amplitude")
+        raise waveform.MeasureError("no settled rising step lies within 30% of the regulated amplitude")
     slopes = numpy.diff(down) / numpy.diff(down_levels)
     slopes = slopes[band[1:] & band[:-1]]
     oscillating = up > 0.05
@@ -221,6 +232,7 @@ def core(vectors, target=0.5, window=15e-9):
         "core_vg500_mv": float(1e3 * vg_target),
         "core_hysteresis_mv": float(1e3 * numpy.max(numpy.abs(numpy.interp(up_levels, down_levels, down) - up)[regulated])),
         "core_monotonic": float(rising and falling),
+        "core_growing_steps": float(numpy.count_nonzero(near & ~regulated)),
     }
     if len(slopes) >= 2:
         figures["core_slope_spread"] = float(slopes.max() / slopes.min())

@@ -241,7 +241,16 @@ def until_settled(least, window, count, rule):
 # Held runs
 # ------------------------------------------------------------------------------
 
-HELD_RULE = f"""  let difference = v(xdut.vfb) - v(xdut.vset)
+# The stop rule reads the input difference through a 1 ns probe filter: at
+# ff_hot vfb carries about 10 mV of ripple at twice the tank frequency, and
+# window edges that cut a cycle moved the raw mean by some 30 uV, enough to
+# stop a run that was still drifting.
+HELD_PROBE = """bdiff diff 0    v = v(xdut.vfb) - v(xdut.vset)
+rdiff diff difff 1k
+cdiff difff 0   1p
+"""
+
+HELD_RULE = f"""  let difference = v(difff)
   let early_from = now - {2 * WINDOW:.6e}
   let late_from = now - {WINDOW:.6e}
   meas tran early avg difference from=$&early_from to=$&late_from
@@ -255,12 +264,12 @@ def hold_run(corner, vg, vset, attempt, name="hold", **times):
     """Input difference at vg once settled, and the amp figures there."""
     step = spice.largest_step(HELD_STEP)
     stop = LEAST + WINDOWS * WINDOW
-    control = ("save lp ln xmix.gp xmix.gn vsup vsup#branch xdut.vfb xdut.vset\n"
+    control = ("save lp ln xmix.gp xmix.gn vsup vsup#branch xdut.vfb xdut.vset difff\n"
                + until_settled(LEAST, WINDOW, WINDOWS, HELD_RULE).replace("TRAN", f"tran 2p {stop:.4e} 0 {step:.3e}")
                + "let tank = v(lp) - v(ln)\nlet lo = v(xmix.gp) - v(xmix.gn)\nlet psup = -v(vsup) * i(vsup)\n"
                "let error = v(xdut.vfb) - v(xdut.vset)\nset filetype=binary\nwrite WAVES tank lo psup error v(lp)")
     _, waves = spice.run(corner.folder, f"{name}{attempt}", f"wigtone {name}: vg held at {vg:.4f} V",
-                         deck(corner, vg, vset, **times), control)
+                         deck(corner, vg, vset, **times) + HELD_PROBE, control)
     time = waves["time"]
     try:
         edges = waveform.rising_crossings(time, waves["tank"])
@@ -415,10 +424,13 @@ def lowest_tap(corner):
     """The lowest varactor tap in steady state at vtune 0.1 V, the bottom of the
     tuning range. The taps take up to a millisecond to reach their offsets
     after enable, far beyond the startup run, so the run's own taps would
-    understate the thin-oxide voltage."""
+    understate the thin-oxide voltage. vg is held at the first guess of the
+    balance search: the taps do not depend on it, and the free loop gave
+    ngspice no operating point at ss_cold."""
     control = "op\n" + "".join(f"let {name}_v = v(xdut.{name})\nprint {name}_v\n" for name in bench.TAPS)
+    vg = guess(corner.vdd, REFERENCE, corner.devices())
     text, _ = spice.run(corner.folder, "taps_low", "wigtone startup: varactor taps at vtune 0.1 V",
-                        spice.whole_circuit(corner, parameters(corner, vtune=0.1)), control)
+                        spice.whole_circuit(corner, parameters(corner, vtune=0.1)) + held(vg), control)
     return min(spice.measured(text, f"{name}_v") for name in bench.TAPS)
 
 
