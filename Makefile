@@ -114,7 +114,7 @@ crossings: build
 	@status=0; \
 	$(XSIM) crossings/wt_core.toml load --out build/crossings/wt_core || status=1; \
 	$(XSIM) crossings/wt_bank.toml load --out build/crossings/wt_bank || status=1; \
-	$(XSIM) crossings/wigtone.toml bias buffer detector ota tank --out build/crossings/blocks || status=1; \
+	$(XSIM) crossings/wigtone.toml bias buffer detector ota tank taps --out build/crossings/blocks || status=1; \
 	$(XSIM) crossings/wigtone.toml amp --samples 0 --out build/crossings/amp || status=1; \
 	$(XSIM) crossings/wigtone.toml startup --out build/crossings/startup || status=1; \
 	exit $$status

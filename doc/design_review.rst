@@ -670,9 +670,9 @@ moved from the held current to the OTA's input difference.
 
 The amended plan for phase noise and the tuning port was reviewed before it
 was built. The findings are listed in the following table. Figures come from
-single-bench runs of 2026-12-24 (``signoff sim``, extracted core and bank,
-other blocks as schematics, phase noise from the model); the CI run that
-follows them is in the README.
+the clean-clone CI run of 2026-12-24 at 16:43 UTC (extracted core and bank,
+other blocks as schematics, phase noise from the model), except where a row
+names another run.
 
 .. list-table::
    :header-rows: 1
@@ -698,11 +698,15 @@ follows them is in the README.
      - pn bench: row amfm (at most 35 MHz/V); taps bench: rows tap_noise,
        tap_bandwidth, tap_offset, tuning_current (with mismatch) and
        tap_buffer_margin; tune bench: row band
-     - amfm 20.2 MHz/V at tt (13:00 UTC) and 33.5 MHz/V at ff_hot (11:40
-       UTC, first tuning port); taps bench at three corners (12:00 UTC):
-       tap noise 2.4 to 3.5 nV/rtHz, offsets within 13.8%, vtune current
-       0.053 nA or less, servo margin 80.9 degrees or more; band margin 63.0
-       MHz at tt.
+     - amfm 15.64, 26.82 and 30.03 MHz/V (tt, ss_cold, ff_hot), after the
+       bank's fixed capacitors grew so that the band at ff_hot clears the
+       top slices' knee (failure note "wt_varactor: AM-to-FM coefficient
+       above 35 MHz/V at ff_hot"); phase_noise -119.06, -118.28 and -115.85
+       dBc/Hz; taps bench: tap noise 2.43 to 3.52 nV/rtHz, offsets within
+       13.8%, vtune current 0.053 nA or less (0.053 nA with mismatch), servo
+       margin 80.9 degrees or more; band margin 43.0 MHz or more. At the
+       crossings (``make crossings``, 2026-12-24 at 17:23 UTC) the offsets
+       miss at three of five, listed in ``signoff/pending``.
    * - P2
      - rfmode=1 in the transients would make CI take hours.
      - medium
@@ -722,10 +726,10 @@ follows them is in the README.
      - Followers at 80 uA a tap are too noisy at 85 C, and the power goal
        of 4.5 mW is out of reach.
      - medium
-     - No followers. The port draws about 17 uA, so the 5.0 mW goal holds.
+     - No followers. The port draws about 17 uA.
      - amp bench row power; taps bench
-     - power 5.07 mW at tt (amp bench, scratch run of 12:10 UTC), taps bench
-       supply 16.5 to 18.4 uA.
+     - power 5.13 mW at tt, 0.13 mW above the 5.0 mW goal and within the
+       7 mW row; taps bench supply 16.5 to 18.4 uA.
    * - P4
      - With the loop capacitance split evenly the second pole's resistor
        gives back most of its gain.
@@ -739,6 +743,6 @@ follows them is in the README.
      - ota bench rows ota_margin_steady and ota_margin_window, row
        ota_saturation (output 50 mV above vg); step bench
      - ota_margin_steady 63.2 to 68.6 degrees, ota_saturation 32.1 mV at
-       ss_cold; step bench at tt: overshoot 0.44%, ripple 0.053%; loop term
-       -121.3 dBc/Hz at ff_hot.
+       ss_cold; step bench: overshoot 0.41 to 0.46%, ripple 0.068 to
+       0.112%; loop term -122.2 dBc/Hz at ff_hot.
 

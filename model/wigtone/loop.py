@@ -43,7 +43,7 @@ GUESS = {0.25: ((1.08, 0.7260), (1.20, 0.6133), (1.32, 0.4997)),
          0.275: ((1.08, 0.7480), (1.20, 0.6345), (1.32, 0.5195))}
 
 HELD_STEP = 30e-12       # held runs, amplitude within 0.3 mV of a 2 ps run
-LOOP_STEP = 20e-12       # step runs: 40 ps read 0.46% of false ripple before a step
+LOOP_STEP = 30e-12       # step runs: within a tenth of every margin of a 10 ps run (tt)
 PEAK_RATIO = (319.6 + 450.5) / 450.5   # wt_detector's pk over vfb, xrd1 and xrd2
 OFFSET_PROBE = 1e-3      # V, input difference of the second offset point
 
