@@ -496,13 +496,13 @@ they are listed in the following table.
      - wcs
 
 ``make crossings`` runs the load benches of the drawn core and bank, the bias,
-buffer, detector, OTA and tank benches, and the whole circuit's amp bench
+buffer, detector, OTA, tank and taps benches, and the whole circuit's amp bench
 (without mismatch samples) and startup bench, at each crossing. The core and
 the bank are simulated from their extracted layouts and every other block from
-its schematic. The figures of the run of 2026-12-24 at 04:21 UTC, which took
-46 minutes of wall time and 44.9 CPU-minutes on 8 cores with two runs at a
-time, beside other runs, are listed in the following table. Each figure is the
-worst of the bench's runs at that crossing.
+its schematic. The figures of the run of 2026-12-24 at 17:23 UTC, which took
+34 minutes of wall time on 8 cores with two runs at a time, beside two step
+bench runs, are listed in the following table. Its CPU time was not sampled.
+Each figure is the worst of the bench's runs at that crossing.
 
 .. list-table::
    :header-rows: 1
@@ -524,46 +524,46 @@ worst of the bench's runs at that crossing.
      - 253.4
    * - tank_load, bank code 0 (fF, extracted)
      - at most 1160
-     - 1100.5
-     - 934.8
-     - 1106.0
-     - 939.8
-     - 1095.2
+     - 936.2
+     - 800
+     - 941.7
+     - 805.1
+     - 930.8
    * - detector_balance (mV)
      - 492 to 508
      - 494.1
-     - 508.6, missed
-     - 490.8, missed
+     - 508.6
+     - 490.8
      - 506.8
-     - 489, missed
+     - 489
    * - detector_settling (ns)
      - at most 50
      - 10.43
      - 14.43
      - 14.17
      - 11.1
-     - 34.1
+     - 34.09
    * - ota_saturation (mV)
      - at least 0
      - 450.9
-     - -120.8, missed
-     - -88.82, missed
+     - -120.8
+     - -88.82
      - 32.15
      - 248.9
    * - ota_margin_steady (deg)
      - at least 62
-     - 80.17
-     - 0, missed
-     - 89.83
-     - 78.7
-     - 81.42
+     - 62.1
+     - 0
+     - 80.83
+     - 64.15
+     - 68.06
    * - ota_margin_window (deg)
      - at least 62
-     - 67.68
-     - 80.51
-     - 74
-     - 64.4
-     - 71.87
+     - 66.56
+     - 80.06
+     - 72.62
+     - 62.09
+     - 71.39
    * - buffer_tail at 1.08 V (mV)
      - at least 50
      - 105.1
@@ -581,73 +581,108 @@ worst of the bench's runs at that crossing.
    * - prebias_current (uA)
      - at least 400
      - 469.1
-     - 466.5
+     - 466.4
      - 408.4
      - 407.7
      - 502.2
+   * - tap_noise (nV/rtHz)
+     - at most 4
+     - 2.44
+     - 3.489
+     - 2.706
+     - 3.019
+     - 2.828
+   * - tap_bandwidth (MHz)
+     - at least 5
+     - 1000
+     - 1000
+     - 1000
+     - 1000
+     - 1000
+   * - tap_offset (%)
+     - at most 15
+     - 8.304
+     - 14.68
+     - 25.4
+     - 24.46
+     - 34.12
+   * - tuning_current, with 10 mismatch samples (nA)
+     - at most 100
+     - 0.009883
+     - 0.08431
+     - 0.009469
+     - 0.01555
+     - 0.05353
+   * - tap_buffer_margin (deg)
+     - at least 60
+     - 80.49
+     - 81.31
+     - 83.15
+     - 80.01
+     - 82.33
    * - amplitude, held vg (mV)
      - 450 to 550
-     - 498.6
-     - 525.7
-     - 489
-     - 505.9
-     - 500.7
+     - 494.6
+     - 519
+     - 484.8
+     - 504.8
+     - 499.1
    * - power, held vg (mW)
      - at most 7
-     - 5.486
-     - 4.577
-     - 4.61
-     - 3.876
-     - 6.181
+     - 5.547
+     - 4.806
+     - 4.787
+     - 4.105
+     - 6.292
    * - function and function_tt, held vg (mV)
      - at least 400
-     - 597
-     - 490.5
-     - 517.3
-     - 457
-     - 600.8
+     - 597.9
+     - 494.2
+     - 520.7
+     - 461.8
+     - 602.3
    * - startup (ns)
      - at most 1000
-     - 264.1
-     - 216.2
-     - 388.7
-     - 145.6
-     - 115.5
+     - 84.05
+     - 127.6
+     - 377.3
+     - 102
+     - 143.3
    * - startup_settled (%)
      - -2 to 2
-     - 0.2265
-     - -0.4517
-     - 0.2976
-     - 0.1175
-     - -0.428
+     - -0.5
+     - -0.4647
+     - 0.4293
+     - -0.5856
+     - -0.3871
    * - startup_amplitude, closed loop (mV)
      - 450 to 550
-     - 499.7
-     - 525.7
-     - 500.2
-     - 509.3
-     - 499
+     - 486.4
+     - 522.5
+     - 490.7
+     - 500.7
+     - 498
    * - startup_function, closed loop (mV)
      - at least 400
-     - 597.2
-     - 490.5
-     - 520.6
-     - 457.9
-     - 600.1
+     - 581.9
+     - 496.2
+     - 523
+     - 452.7
+     - 606.3
    * - startup_oxide (V)
      - at most 1.65
-     - 1.472
-     - 1.28
-     - 1.229
-     - 1.244
-     - 1.481
+     - 1.576
+     - 1.351
+     - 1.317
+     - 1.326
+     - 1.554
    * - startup_dip (%)
      - at least 50
-     - 82.79
-     - 99.88
-     - 92.48
-     - 81.86
-     - 99.51
+     - 99.27
+     - 99.85
+     - 96.94
+     - 88.8
+     - 98.82
 
 The detector's balance leaves its window at three crossings, because it
 follows the resistor corner, which the specification's corners pair against
@@ -658,14 +693,18 @@ from the supply alone (0.45 and 0.72 V at 1.08 V, 0.63 and 0.49 V at 1.32 V),
 the values of ss_cold and ff_hot, so its figures at hot_low are read at
 another corner's operating point. At slow_hot the OTA also misses
 ota_saturation at its own point (-59.0 mV, failure note "Benches: operating
-points keyed to the supply"). Every miss stands in ``signoff/pending``.
+points keyed to the supply"). The tap offsets are I x R drops in rppd of a
+current mirrored from iref, so they follow the resistor corner and its
+temperature: wcs resistors at 85 C (slow_hot, ff_wcs) lengthen them by 25 and
+34%, and bcs resistors at -40 C (ss_bcs) shorten them by 24%, against the 15%
+of the row tap_offset. Every miss stands in ``signoff/pending``.
 
 7 Tuning port
 -------------
 
-The tuning port's figures from the taps bench (2026-12-24, 12:00 UTC,
-schematic, slices as load, vtune through 1 kohm) are listed in the following
-table.
+The tuning port's figures from the taps bench (CI run of 2026-12-24 at 16:43
+UTC, schematic, slices as load, vtune through 1 kohm) are listed in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -703,6 +742,41 @@ up with the time constant of each tap's resistor and capacitor, up to about
 0.2 ms, so the frequency settles over that time. Above vtune 1.0 V at ss_cold
 the servo cannot follow, because vtune then lies near the supply, and the
 tuning curve flattens there.
+
+The figures that a PLL is designed around come from the pn bench of the same
+CI run (transistors, extracted core and bank) and are listed in the following
+table. Kvco is the steepest slope between the bench's vtune points inside the
+band, and its mean is the band's 83.5 MHz over the vtune span that holds it.
+The AM-to-FM coefficient is the largest inside the band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - selected bank code
+     - 4
+     - 3
+     - 4
+   * - vtune holding 2400 to 2483.5 MHz (V)
+     - 0.525 to 0.890
+     - 0.326 to 0.684
+     - 0.520 to 0.906
+   * - Kvco, steepest in the band (MHz/V)
+     - 232.0
+     - 237.5
+     - 244.4
+   * - Kvco, mean over the band (MHz/V)
+     - 228.7
+     - 233.4
+     - 216.7
+   * - AM-to-FM coefficient, largest in the band (MHz/V)
+     - 15.64
+     - 26.82
+     - 30.03
 
 Kvco against vtune for every code (model bench) and the AM-to-FM coefficient
 over the selected band (pn bench) are drawn by ``make plots`` into
