@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all main setup build layout extract pictures signoff check test seeds vref forms crossings plots results rfmode clean
+.PHONY: all main setup build layout extract pictures signoff check test seeds vref power forms crossings plots results rfmode clean
 
 all: main
 
@@ -90,6 +90,10 @@ seeds: build
 # amp at ff_hot behind a vref source of 1 mohm and of the harness's 50 ohm
 vref: build
 	$(SIM) amp --corner ff_hot --samples 0 --at vref_ohms=1m,50 --out build/signoff/vref
+
+# supply power of each block at the balance point, at the three corners
+power: build
+	$(SIM) power --corner tt,ss_cold,ff_hot --samples 0 --out build/signoff/power
 
 # load benches of the core and the bank on Magic's netlist of one device a
 # finger and on the folded one, side by side

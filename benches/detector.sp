@@ -74,10 +74,12 @@ vvgo  vgo  0    {vgo}
 * Run
 * ------------------------------------------------------------------------------
 
+* A 10 ps step reads the balance within 10 uV of a 6 ps run (tt); 15 ps moved
+* it by 2 mV.
 .control
 set num_threads=1
 save vfb vset ef3 lp sp vmdet#branch vmidt#branch vmref#branch
-tran 6p 1300n 0 6p
+tran 10p 1300n 0 10p
 
 let err = v(vfb) - v(vset)
 let mid = (v(vfb) + v(vset))/2

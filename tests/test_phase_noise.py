@@ -89,6 +89,17 @@ class Levels(unittest.TestCase):
             with self.assertRaises(phase_noise.NoiseError):
                 phase_noise.dbc(value)
 
+    def test_figure_of_merit(self):
+        # -119.06 dBc/Hz at 1 MHz from 2.44 GHz on 5.13 mW
+        self.assertAlmostEqual(phase_noise.figure_of_merit(-119.06, 2.44e9, 1e6, 5.13e-3), 179.706, places=2)
+        self.assertAlmostEqual(phase_noise.figure_of_merit(-119.06, 2.44e9, 1e6, 10.26e-3), 176.696, places=2)
+        self.assertAlmostEqual(phase_noise.figure_of_merit(-100.0, 1e9, 1e5, 1e-3), 180.0, places=9)
+
+    def test_figure_of_merit_without_power_fails(self):
+        for power in (0.0, -5e-3, numpy.nan):
+            with self.assertRaises(phase_noise.NoiseError):
+                phase_noise.figure_of_merit(-119.0, 2.44e9, 1e6, power)
+
     def test_corner_of_power_laws(self):
         offsets = numpy.array([1e5, 1e6])
         cubic = 1e-10 * (offsets / 1e5) ** -3

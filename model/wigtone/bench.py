@@ -98,6 +98,38 @@ def startup(vectors, floor=None):
     return figures
 
 
+# a block may show this much negative supply power from leakage and rounding
+REVERSE = 1e-6
+
+
+def block_power(vectors, meters, window):
+    """Mean supply power (W) of each metered block over the last window, and
+    the rest of the total: the reference current, the detector's centre-tap
+    input and the supply's own resistor.
+
+    vectors holds time, vdd, psup and the current of each ammeter of meters
+    ({block: ammeter}), flowing from the supply into the block.
+    """
+    time = vectors.get("time")
+    for name in ["time", "vdd", "psup"] + list(meters.values()):
+        if name not in vectors:
+            raise waveform.MeasureError(f"the power run wrote no {name} vector")
+        if not numpy.all(numpy.isfinite(vectors[name])):
+            raise waveform.MeasureError(f"the {name} vector holds a value that is not finite")
+    stop = time[-1]
+    found = {block: waveform.time_mean(time, vectors["vdd"] * vectors[meter], stop - window, stop)
+             for block, meter in meters.items()}
+    total = waveform.time_mean(time, vectors["psup"], stop - window, stop)
+    for block, value in found.items():
+        if value < -REVERSE:
+            raise waveform.MeasureError(f"{block} gives {1e6 * -value:.1f} uW back to the supply, "
+                                        "so its ammeter is reversed")
+    rest = total - sum(found.values())
+    if rest < -REVERSE:
+        raise waveform.MeasureError(f"the blocks draw {1e6 * -rest:.1f} uW more than the supply gives")
+    return dict(found, rest=rest, total=total)
+
+
 def steps(rising, falling):
     """Figures of the 10% reference step up and of the step back, each from its own run."""
     up, down = _one_step(rising, 1), _one_step(falling, -1)

@@ -22,7 +22,7 @@ several hundred ns, while e settles with the detector.
 
 The startup and step benches run the loop closed. They end by count: startup
 once its amplitude has drifted by less than 0.5% over 2 us, each step window
-once it has lasted five and a half of the step's own time constants, both read
+once it has lasted 5.2 of the step's own time constants, both read
 from an envelope probe that draws no current from the tank.
 """
 
@@ -42,7 +42,7 @@ REFERENCE = 0.25
 GUESS = {0.25: ((1.08, 0.7260), (1.20, 0.6133), (1.32, 0.4997)),
          0.275: ((1.08, 0.7480), (1.20, 0.6345), (1.32, 0.5195))}
 
-HELD_STEP = 30e-12       # held runs, amplitude within 0.3 mV of a 2 ps run
+HELD_STEP = 40e-12       # held runs, amplitude within 0.4 mV of a 30 ps run (tt, ff_hot)
 LOOP_STEP = 30e-12       # step runs: within a tenth of every margin of a 10 ps run (tt)
 PEAK_RATIO = (319.6 + 450.5) / 450.5   # wt_detector's pk over vfb, xrd1 and xrd2
 OFFSET_PROBE = 1e-3      # V, input difference of the second offset point
@@ -322,8 +322,8 @@ def amp(corner):
 # and the amplitude must drift by less than 1% of the step over the last
 # 500 ns of it (rows step_drift_up and step_drift_down).
 RELEASE = 60e-9
-STEP_SETTLE = 1.2e-6
-STEP_WINDOWS = 5.5       # own time constants after the step
+STEP_SETTLE = 0.8e-6
+STEP_WINDOWS = 5.2       # own time constants after the step
 STEP_CHECK = 250e-9
 STEP_LONGEST = 12e-6
 STEPS = {"up": (REFERENCE, 1.1), "down": (1.1 * REFERENCE, 1 / 1.1)}
@@ -434,7 +434,33 @@ def lowest_tap(corner):
     return min(spice.measured(text, f"{name}_v") for name in bench.TAPS)
 
 
-BENCHES = {"amp": amp, "step": step, "startup": startup}
+# ------------------------------------------------------------------------------
+# Power by block
+# ------------------------------------------------------------------------------
+
+def power(corner):
+    """Supply power of each block at the balance point, from one held run with
+    an ammeter in each block's vdd pin and in the coil's centre tap, which
+    carries the pair's current."""
+    vg, vset, figures = find(corner)
+    body, meters = spice.metered(deck(corner, vg, vset) + HELD_PROBE, (spice.ROOT / "ip" / "wigtone.sp").read_text())
+    currents = " ".join(f"{meter}#branch" for meter in meters.values())
+    stop = LEAST + WINDOWS * WINDOW
+    control = (f"save vdd vsup vsup#branch difff {currents}\n"
+               + until_settled(LEAST, WINDOW, WINDOWS, HELD_RULE).replace("TRAN", f"tran 2p {stop:.4e} 0 "
+                                                                          f"{spice.largest_step(HELD_STEP):.3e}")
+               + "let psup = -v(vsup) * i(vsup)\n"
+               + "".join(f"let i_{block} = i({meter})\nsettype notype i_{block}\n" for block, meter in meters.items())
+               + f"set filetype=binary\nwrite WAVES v(vdd) psup {' '.join(f'i_{block}' for block in meters)}")
+    _, waves = spice.run(corner.folder, "power", f"wigtone power: vg held at {vg:.4f} V", body, control)
+    found = bench.block_power(waves, {block: f"i_{block}" for block in meters}, WINDOW)
+    result = {"amp_mv": figures["amp_mv"]}
+    result.update({f"power_{block}_uw": 1e6 * value for block, value in found.items() if block != "total"})
+    result["power_mw"] = 1e3 * found["total"]
+    return result
+
+
+BENCHES = {"amp": amp, "step": step, "startup": startup, "power": power}
 
 
 def main(argv):

@@ -88,6 +88,15 @@ def dbc(value):
     return float(10 * numpy.log10(value))
 
 
+def figure_of_merit(level, frequency, offset, power):
+    """FoM = -L(offset) + 20 log10(f0 / offset) - 10 log10(P / 1 mW), in dB,
+    with L in dBc/Hz and P the supply power (W)."""
+    values = numpy.array([level, frequency, offset, power], dtype=float)
+    if not numpy.all(numpy.isfinite(values)) or numpy.any(values[1:] <= 0):
+        raise NoiseError("a figure of merit needs a finite level and a positive frequency, offset and power")
+    return float(-level + 20 * numpy.log10(frequency / offset) - 10 * numpy.log10(power / 1e-3))
+
+
 def corner(cubic, square, offsets):
     """Offset where the part of L driven by 1/f noise meets the part driven by
     white noise. Both are given at two offsets and follow a power law through

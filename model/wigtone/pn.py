@@ -41,9 +41,9 @@ NOTE = ("note: the pn figures are a model estimate (ISF by charge injection, qua
 
 # The step is held at its maximum with truncation control out of the way, so a
 # run with an injected charge keeps the time grid of the reference run.
-STEP = 8e-12
+STEP = 10e-12
 
-LEAD = 60e-9
+LEAD = 40e-9
 SPACING = 20e-9
 LAG = 6e-9
 CHECK = 3
@@ -141,9 +141,9 @@ rin   nin  0    1k noisy=0
 
 
 def regulated(corner, code, vtune, name):
-    """vg and amplitude at the steady loop's balance point for this code and vtune."""
+    """vg, amplitude and supply power (W) at the steady loop's balance point for this code and vtune."""
     vg, _, figures = loop.find(corner, name, code=code, vtune=vtune)
-    return vg, figures["amplitude"]
+    return vg, figures["amplitude"], 1e-3 * figures["power_mw"]
 
 
 # ------------------------------------------------------------------------------
@@ -760,7 +760,7 @@ def main():
     offsets = numpy.array(OFFSETS)
 
     # bank code, as the tune bench picks it
-    vg, regulated_amplitude = regulated(corner, START_CODE, START_VTUNE, "pn_start")
+    vg, regulated_amplitude, power = regulated(corner, START_CODE, START_VTUNE, "pn_start")
     print(f"pn_start_regulated_mv = {1e3 * regulated_amplitude:.2f}")
     code, margin = bank_code(corner, vg)
     print(f"pn_code = {code}")
@@ -785,7 +785,7 @@ def main():
 
     # regulated point at the worst vtune
     if (code, vtune) != (START_CODE, START_VTUNE):
-        vg, regulated_amplitude = regulated(corner, code, vtune, "pn_worst")
+        vg, regulated_amplitude, power = regulated(corner, code, vtune, "pn_worst")
     print(f"pn_vg_mv = {1e3 * vg:.2f}")
     print(f"pn_regulated_mv = {1e3 * regulated_amplitude:.2f}")
 
@@ -866,6 +866,8 @@ def main():
     phase_total = sum(phase for _, phase in parts.values())
     print(f"pn_phase_1mhz_dbc = {phase_noise.dbc(phase_total):.2f}")
     print(f"pn_1mhz_dbc = {phase_noise.dbc(total):.2f}")
+    print(f"pn_power_mw = {1e3 * power:.3f}")
+    print(f"fom_db = {phase_noise.figure_of_merit(phase_noise.dbc(total), frequency_hz, 1e6, power):.2f}")
 
     # 1/f^3 corner, between the parts driven by 1/f noise and by white noise.
     # The loop term is left out, because the loop shapes it near its crossover.

@@ -89,6 +89,64 @@ def whole_circuit(corner, parameters, environment=os.environ):
     return "\n".join(lines) + "\n" + METHOD + harness
 
 
+def metered(deck, top, instance="xdut", supply_pin="vdd"):
+    """deck with the top level instanced flat and an ammeter in each block's
+    supply pin and in the coil's centre tap.
+
+    The instance line of the top level gives way to the body of its subcircuit
+    (top, the text of wigtone.sp), with inner nodes and instances named as
+    ngspice names them under the instance, so that xdut.vg and xdut.xdet.pk
+    still reach them. Returns the deck and the {block: ammeter}; each
+    ammeter's current flows from the supply into its block.
+    """
+    line = re.search(rf"(?im)^{instance}\s+(.+?)\s+(\S+)\s*$", deck)
+    if not line:
+        raise SimulationError(f"the deck has no {instance} line")
+    actual, cell = line[1].split(), line[2]
+    header = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+(.+)$", top)
+    end = re.search(rf"(?im)^\.ends\b", top)
+    if not header or not end or end.start() < header.end():
+        raise SimulationError(f"the top level holds no subcircuit {cell}")
+    pins = header[1].split()
+    if len(pins) != len(actual) or supply_pin not in pins:
+        raise SimulationError(f"{instance} has {len(actual)} nodes, {cell} {len(pins)} pins with no "
+                              f"{supply_pin}" if supply_pin not in pins else
+                              f"{instance} has {len(actual)} nodes and {cell} {len(pins)} pins")
+    supply = actual[pins.index(supply_pin)]
+
+    def node(name):
+        if name in pins:
+            return actual[pins.index(name)]
+        return name if name == "0" else f"{instance}.{name}"
+
+    lines, meters = [], {}
+    for text in top[header.end():end.start()].splitlines():
+        words = text.split()
+        if not words or words[0].startswith("*"):
+            continue
+        name = words[0].lower()
+        if name.startswith("x") and not any("=" in word for word in words):
+            block = name[1:]
+            nodes = [f"{instance}.{supply_pin}_{block}" if word == supply_pin else node(word)
+                     for word in words[1:-1]]
+            if supply_pin in words[1:-1]:
+                meters[block] = f"vm_{block}"
+                lines.append(f"vm_{block} {supply} {instance}.{supply_pin}_{block} 0")
+            lines.append(" ".join([f"{instance}.{name}", *nodes, words[-1]]))
+        elif name[0] in "cr" and len(words) == 4:
+            lines.append(" ".join([f"{name}_{instance}", node(words[1]), node(words[2]), words[3]]))
+        else:
+            raise SimulationError(f"the top level's line {text.strip()!r} cannot be instanced flat")
+
+    coil = re.search(r"(?im)^(xcoil\s+\S+\s+\S+\s+)(\S+)(\s+coil\s*)$", deck)
+    if not coil:
+        raise SimulationError("the deck has no coil with its centre tap")
+    meters["coil"] = "vm_coil"
+    deck = deck[:coil.start()] + f"vm_coil {coil[2]} ct_coil 0\n{coil[1]}ct_coil{coil[3]}" + deck[coil.end():]
+    line = re.search(rf"(?im)^{instance}\s+.+$", deck)
+    return deck[:line.start()] + "\n".join(lines) + deck[line.end():], meters
+
+
 def largest_step(default, environment=os.environ):
     """A bench's largest time step (s), or the run's own (signoff sim --at
     maxstep=2p), for the comparison against a fine-step run."""
