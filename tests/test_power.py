@@ -97,9 +97,10 @@ class BlockPower(unittest.TestCase):
 
     def vectors(self, first=1e-3, total=3.5e-3):
         time = numpy.linspace(0, 100e-9, 10001)
-        return {"time": time, "vdd": numpy.full_like(time, 1.2), "psup": numpy.full_like(time, 1.2 * total),
+        return {"time": time, "tank": 0.5 * numpy.sin(2 * numpy.pi * 2.4e9 * time + 0.3),
+                "vdd": numpy.full_like(time, 1.2), "psup": numpy.full_like(time, 1.2 * total),
                 "ia": numpy.full_like(time, first),
-                "ib": 2e-3 + 0.5e-3 * numpy.sin(2 * numpy.pi * 1e9 * time)}
+                "ib": 2e-3 + 0.5e-3 * numpy.sin(4 * numpy.pi * 2.4e9 * time)}
 
     def test_known_powers_and_rest(self):
         found = bench.block_power(self.vectors(), {"a": "ia", "b": "ib"}, 20e-9)
@@ -107,6 +108,18 @@ class BlockPower(unittest.TestCase):
         self.assertAlmostEqual(found["b"], 2.4e-3, delta=1e-8)
         self.assertAlmostEqual(found["rest"], 0.6e-3, delta=1e-8)
         self.assertAlmostEqual(found["total"], 4.2e-3, delta=1e-9)
+
+    def test_displacement_current_averages_out(self):
+        vectors = self.vectors()
+        vectors["ia"] = 1e-3 + 200e-6 * numpy.cos(2 * numpy.pi * 2.4e9 * vectors["time"] + 0.3)
+        found = bench.block_power(vectors, {"a": "ia", "b": "ib"}, 20e-9)
+        self.assertAlmostEqual(found["a"], 1.2e-3, delta=2e-9)
+
+    def test_missing_tank_fails(self):
+        vectors = self.vectors()
+        del vectors["tank"]
+        with self.assertRaises(waveform.MeasureError):
+            bench.block_power(vectors, {"a": "ia", "b": "ib"}, 20e-9)
 
     def test_reversed_ammeter_fails(self):
         with self.assertRaises(waveform.MeasureError):

@@ -103,23 +103,29 @@ REVERSE = 1e-6
 
 
 def block_power(vectors, meters, window):
-    """Mean supply power (W) of each metered block over the last window, and
-    the rest of the total: the reference current, the detector's centre-tap
-    input and the supply's own resistor.
+    """Mean supply power (W) of each metered block over the whole tank cycles
+    of the last window, and the rest of the total: the reference current, the
+    detector's centre-tap input and the supply's own resistor.
 
-    vectors holds time, vdd, psup and the current of each ammeter of meters
-    ({block: ammeter}), flowing from the supply into the block.
+    vectors holds time, tank, vdd, psup and the current of each ammeter of
+    meters ({block: ammeter}), flowing from the supply into the block. Whole
+    cycles keep the displacement current of the tank-side wells out of the
+    means.
     """
     time = vectors.get("time")
-    for name in ["time", "vdd", "psup"] + list(meters.values()):
+    for name in ["time", "tank", "vdd", "psup"] + list(meters.values()):
         if name not in vectors:
             raise waveform.MeasureError(f"the power run wrote no {name} vector")
         if not numpy.all(numpy.isfinite(vectors[name])):
             raise waveform.MeasureError(f"the {name} vector holds a value that is not finite")
-    stop = time[-1]
-    found = {block: waveform.time_mean(time, vectors["vdd"] * vectors[meter], stop - window, stop)
+    edges = waveform.rising_crossings(time, vectors["tank"])
+    edges = edges[edges >= time[-1] - window]
+    if len(edges) < 3:
+        raise waveform.MeasureError("the power window holds fewer than two tank cycles")
+    start, stop = edges[0], edges[-1]
+    found = {block: waveform.time_mean(time, vectors["vdd"] * vectors[meter], start, stop)
              for block, meter in meters.items()}
-    total = waveform.time_mean(time, vectors["psup"], stop - window, stop)
+    total = waveform.time_mean(time, vectors["psup"], start, stop)
     for block, value in found.items():
         if value < -REVERSE:
             raise waveform.MeasureError(f"{block} gives {1e6 * -value:.1f} uW back to the supply, "

@@ -42,7 +42,7 @@ REFERENCE = 0.25
 GUESS = {0.25: ((1.08, 0.7260), (1.20, 0.6133), (1.32, 0.4997)),
          0.275: ((1.08, 0.7480), (1.20, 0.6345), (1.32, 0.5195))}
 
-HELD_STEP = 40e-12       # held runs, amplitude within 0.4 mV of a 30 ps run (tt, ff_hot)
+HELD_STEP = 30e-12       # held runs, amplitude within 0.3 mV of a 2 ps run
 LOOP_STEP = 30e-12       # step runs: within a tenth of every margin of a 10 ps run (tt)
 PEAK_RATIO = (319.6 + 450.5) / 450.5   # wt_detector's pk over vfb, xrd1 and xrd2
 OFFSET_PROBE = 1e-3      # V, input difference of the second offset point
@@ -446,12 +446,12 @@ def power(corner):
     body, meters = spice.metered(deck(corner, vg, vset) + HELD_PROBE, (spice.ROOT / "ip" / "wigtone.sp").read_text())
     currents = " ".join(f"{meter}#branch" for meter in meters.values())
     stop = LEAST + WINDOWS * WINDOW
-    control = (f"save vdd vsup vsup#branch difff {currents}\n"
+    control = (f"save lp ln vdd vsup vsup#branch difff {currents}\n"
                + until_settled(LEAST, WINDOW, WINDOWS, HELD_RULE).replace("TRAN", f"tran 2p {stop:.4e} 0 "
                                                                           f"{spice.largest_step(HELD_STEP):.3e}")
-               + "let psup = -v(vsup) * i(vsup)\n"
+               + "let psup = -v(vsup) * i(vsup)\nlet tank = v(lp) - v(ln)\n"
                + "".join(f"let i_{block} = i({meter})\nsettype notype i_{block}\n" for block, meter in meters.items())
-               + f"set filetype=binary\nwrite WAVES v(vdd) psup {' '.join(f'i_{block}' for block in meters)}")
+               + f"set filetype=binary\nwrite WAVES tank v(vdd) psup {' '.join(f'i_{block}' for block in meters)}")
     _, waves = spice.run(corner.folder, "power", f"wigtone power: vg held at {vg:.4f} V", body, control)
     found = bench.block_power(waves, {block: f"i_{block}" for block in meters}, WINDOW)
     result = {"amp_mv": figures["amp_mv"]}

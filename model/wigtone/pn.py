@@ -41,7 +41,7 @@ NOTE = ("note: the pn figures are a model estimate (ISF by charge injection, qua
 
 # The step is held at its maximum with truncation control out of the way, so a
 # run with an injected charge keeps the time grid of the reference run.
-STEP = 10e-12
+STEP = 8e-12
 
 LEAD = 40e-9
 SPACING = 20e-9
