@@ -65,7 +65,7 @@ The pins of the top level ``wigtone`` are listed in the following table.
 3 Electrical characteristics
 ----------------------------
 
-Every figure below comes from the CI run of 2026-12-24, 08:46 UTC (``make
+Every figure below comes from the CI run of 2026-12-24, 21:45 UTC (``make
 check`` on a clean clone), with the core and the bank simulated from their
 extracted layouts and the other blocks as schematics, although signoff's
 values file labels these benches "schematic". The phase-noise figures are
@@ -73,8 +73,8 @@ estimates of the model in ``model/wigtone/pn.py``. The tables are printed by
 ``scripts/results.py --rst`` from signoff's own values and statuses of that
 run. Each cell holds the figure at its corner, or the least and the greatest
 with their count where a row has several, such as the 20 mismatch samples. The
-specification's rows are listed in the following table. phase_noise fails and
-stands in ``signoff/pending``, and the two stretch rows are printed as notes.
+specification's rows are listed in the following table. Every judged row
+passes, and the two stretch rows, which signoff prints as notes, are met.
 
 .. list-table::
    :header-rows: 1
@@ -89,107 +89,107 @@ stands in ``signoff/pending``, and the two stretch rows are printed as notes.
      - View
    * - band
      - at least 0 MHz
-     - 69.867 MHz
-     - 60.043 MHz
-     - 49.639 MHz
+     - 43.018 MHz
+     - 47.65 MHz
+     - 46.74 MHz
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - phase_noise
      - at most -112 dBc/Hz
-     - -109.82 dBc/Hz
-     - -108.9 dBc/Hz
-     - -106.83 dBc/Hz
-     - fail
-     - CI run of 2026-12-24, 08:46 UTC
+     - -119.06 dBc/Hz
+     - -118.84 dBc/Hz
+     - -115.86 dBc/Hz
+     - pass
+     - CI run of 2026-12-24, 21:45 UTC
      - model
    * - phase_noise_typ
      - at most -117 dBc/Hz
-     - -109.82 dBc/Hz
+     - -119.06 dBc/Hz
      - 
      - 
      - not reported
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - model
    * - flicker_corner
      - at most 300 kHz
-     - 504.4 kHz
-     - 688.3 kHz
-     - 447 kHz
+     - 143.9 kHz
+     - 292.8 kHz
+     - 245.9 kHz
      - not reported
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - model
    * - amplitude
      - at least 450, at most 550 mV
-     - 508.628 mV
-     - 495.745 mV
-     - 515.797 mV
+     - 503.304 mV
+     - 494.542 mV
+     - 514.852 mV
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - amplitude_mismatch
      - at least 450, at most 550 mV
-     - 495.788 to 518.962 mV (20)
-     - 484.939 to 505.513 mV (20)
-     - 500.628 to 527.086 mV (20)
+     - 491.247 to 513.666 mV (20)
+     - 483.84 to 503.444 mV (20)
+     - 500.608 to 527.121 mV (20)
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - startup
      - at most 1000 ns
-     - 100.539 ns
-     - 348.249 ns
-     - 241.335 ns
+     - 123.729 ns
+     - 271.834 ns
+     - 187.718 ns
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - overshoot
      - at most 15 %
-     - 0.6073 %
-     - 0.7896 %
-     - 0.4367 %
+     - 1.0764 %
+     - 1.1385 %
+     - 0.9799 %
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - stability
      - at most 2 %
-     - 0.0569 %
-     - 0.0881 %
-     - 0.0763 %
+     - 0.1443 %
+     - 0.1962 %
+     - 0.1548 %
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - power
      - at most 7 mW
-     - 4.9948 mW
+     - 5.1301 mW
      - 
      - 
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - function_tt
      - at least 400 mV
-     - 544.407 mV
+     - 546.584 mV
      - 
      - 
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - function
      - at least 400 mV
-     - 544.407 mV
-     - 518.578 mV
-     - 545.226 mV
+     - 546.584 mV
+     - 523.676 mV
+     - 549.534 mV
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - model_frequency
      - at most 1 %
-     - 0.1233 %
-     - 0.1169 %
-     - 0.0978 %
+     - 0.2284 %
+     - 0.4867 %
+     - 0.0503 %
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
 
 The project's own rows, from the findings of the design reviews, are listed
@@ -212,63 +212,119 @@ in the following table.
      - 1 to 1  (4)
      - 1 to 1  (4)
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - core_hysteresis
      - at most 20 mV
-     - 3.15123 to 14.5698 mV (4)
-     - 3.16601 to 5.73512 mV (4)
-     - 2.52332 to 4.98648 mV (4)
+     - 2.72803 to 6.11121 mV (4)
+     - 2.87403 to 4.46148 mV (4)
+     - 2.10871 to 2.6503 mV (4)
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - core_plant_gain
      - at least 1.9, at most 3.8 V/V
-     - 2.34749 to 3.05322 V/V (4)
-     - 2.02821 to 2.89127 V/V (4)
-     - 2.81689 to 3.44703 V/V (4)
+     - 2.28516 to 2.99525 V/V (4)
+     - 1.96864 to 2.79027 V/V (4)
+     - 2.6904 to 3.06922 V/V (4)
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
+     - schematic
+   * - amfm
+     - at most 35 MHz/V
+     - 15.64 MHz/V
+     - 26.82 MHz/V
+     - 30.03 MHz/V
+     - pass
+     - CI run of 2026-12-24, 21:45 UTC
+     - model
+   * - tap_noise
+     - at most 4 nV/rtHz
+     - 2.94175 nV/rtHz
+     - 2.42627 nV/rtHz
+     - 3.52012 nV/rtHz
+     - pass
+     - CI run of 2026-12-24, 21:45 UTC
+     - schematic
+   * - tap_bandwidth
+     - at least 5 MHz
+     - 1000 MHz
+     - 1000 MHz
+     - 1000 MHz
+     - pass
+     - CI run of 2026-12-24, 21:45 UTC
+     - schematic
+   * - tap_offset
+     - at most 15 %
+     - 13.7799 %
+     - 7.75958 %
+     - 12.0997 %
+     - pass
+     - CI run of 2026-12-24, 21:45 UTC
+     - schematic
+   * - tuning_current
+     - at most 100 nA
+     - 0.00888055 nA
+     - 0.0154147 nA
+     - 0.0530871 nA
+     - pass
+     - CI run of 2026-12-24, 21:45 UTC
+     - schematic
+   * - tuning_current_mismatch
+     - at most 100 nA
+     - 0.00883473 to 0.0089723 nA (10)
+     - 0.00658952 to 0.0155148 nA (10)
+     - 0.0528569 to 0.0534074 nA (10)
+     - pass
+     - CI run of 2026-12-24, 21:45 UTC
+     - schematic
+   * - tap_buffer_margin
+     - at least 60 deg
+     - 80.8987 deg
+     - 81.3806 deg
+     - 80.8672 deg
+     - pass
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - detector_balance
      - at least 492, at most 508 mV
-     - 500.386 mV
-     - 495.37 mV
-     - 504.669 mV
+     - 500.393 mV
+     - 495.391 mV
+     - 504.667 mV
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - detector_settling
      - at most 50 ns
-     - 11.6071 ns
-     - 11.4083 ns
-     - 11.8596 ns
+     - 11.606 ns
+     - 11.4074 ns
+     - 11.858 ns
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - ota_saturation
      - at least 0 mV
      - 127.23 mV
-     - 32.1476 mV
+     - 32.1475 mV
      - 248.86 mV
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - ota_margin_steady
      - at least 62 deg
-     - 80.1867 deg
-     - 80.605 deg
-     - 79.6944 deg
+     - 66.3431 deg
+     - 63.2387 deg
+     - 68.638 deg
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - ota_margin_window
      - at least 62 deg
-     - 68.5332 deg
-     - 68.5787 deg
-     - 68.1419 deg
+     - 66.7758 deg
+     - 66.198 deg
+     - 67.6857 deg
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - buffer_tail
      - at least 50 mV
@@ -276,7 +332,7 @@ in the following table.
      - 105.09 mV
      - 82.8864 mV
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - quad_conduction
      - at least 40, at most 60 %
@@ -284,117 +340,117 @@ in the following table.
      - 41.7725 %
      - 57.0981 %
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - prebias_current
      - at least 400 uA
-     - 467.125 uA
-     - 402.156 uA
-     - 503.535 uA
+     - 467.123 uA
+     - 402.155 uA
+     - 503.531 uA
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - startup_settled
      - at least -2, at most 2 %
-     - -0.4868 %
-     - 0.0458 %
-     - -0.4348 %
+     - -0.4123 %
+     - 0.0211 %
+     - -0.3934 %
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - startup_amplitude
      - at least 450, at most 550 mV
-     - 509.232 mV
-     - 496.603 mV
-     - 516.49 mV
+     - 507.255 mV
+     - 490.613 mV
+     - 515.641 mV
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - startup_function
      - at least 400 mV
-     - 544.574 mV
-     - 518.726 mV
-     - 545.456 mV
+     - 549.581 mV
+     - 513.069 mV
+     - 552.986 mV
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - startup_power
      - at most 7 mW
-     - 4.9973 mW
+     - 5.2803 mW
      - 
      - 
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - step_held_balance
      - at least -5, at most 5 mV
-     - -0.6862 mV
-     - -0.831 mV
-     - -0.7893 mV
+     - -0.1427 mV
+     - 0.2262 mV
+     - -0.5351 mV
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - model_centre
      - at least 2397.75, at most 2485.75 MHz
-     - 2447.24 MHz
+     - 2421.96 MHz
      - 
      - 
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - startup_oxide
      - at most 1.65 V
-     - 1.3592 V
-     - 1.2309 V
-     - 1.5299 V
+     - 1.4479 V
+     - 1.3182 V
+     - 1.5879 V
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - startup_dip
      - at least 50 %
-     - 94.6802 %
-     - 71.4318 %
-     - 99.9032 %
+     - 93.8111 %
+     - 80.7407 %
+     - 99.8881 %
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - step_drift_up
      - at most 1 %
-     - 0.1292 %
-     - 0.2255 %
-     - 0.1566 %
+     - 0.0229 %
+     - 0.3931 %
+     - 0.117 %
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - step_drift_down
      - at most 1 %
-     - 0.1242 %
-     - 0.1772 %
-     - 0.2261 %
+     - 0.0302 %
+     - 0.4878 %
+     - 0.1515 %
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - step_drift_end
      - at most 1 %
-     - 0.0993 %
-     - 0.0834 %
-     - 0.1205 %
+     - 0.0562 %
+     - 0.0495 %
+     - 0.0855 %
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
    * - step_windows
      - at least 5
-     - 5.5969
-     - 5.7165
-     - 5.5659
+     - 5.4159
+     - 5.3193
+     - 5.3028
      - pass
-     - CI run of 2026-12-24, 08:46 UTC
+     - CI run of 2026-12-24, 21:45 UTC
      - schematic
 
 4 Typical curves
 ----------------
 
-The envelope of the tank from enable, at each corner (startup bench, CI run of 2026-12-24, 08:46 UTC,
+The envelope of the tank from enable, at each corner (startup bench, CI run of 2026-12-24, 21:45 UTC,
 extracted core and bank), is shown in the following figure.
 
 .. image:: startup.png
@@ -447,6 +503,9 @@ The runs that are make targets outside CI are listed in the following table.
    * - ``make crossings``
      - block benches, amp and startup at five crossings
      - see section 6
+   * - ``make power``
+     - held run at the balance point with an ammeter in each block's supply pin, at tt, ss_cold and ff_hot
+     - see section 8
 
    * - ``make rfmode``
      - one varactor slice in the kit's RF model (rfmode=1) against the quasi-static one, .ac and .noise at 2.44 GHz, at tt, ss_cold and ff_hot (2026-12-24, 11:00 UTC, schematic)
@@ -702,7 +761,7 @@ of the row tap_offset. Every miss stands in ``signoff/pending``.
 7 Tuning port
 -------------
 
-The tuning port's figures from the taps bench (CI run of 2026-12-24 at 16:43
+The tuning port's figures from the taps bench (CI run of 2026-12-24 at 21:45
 UTC, schematic, slices as load, vtune through 1 kohm) are listed in the
 following table.
 
@@ -785,15 +844,96 @@ to 10 MHz into ``pn_offset.png`` (model estimate; the white and 1/f ISF terms
 are carried from 100 kHz and 1 MHz on their own power laws, the loop and
 tuning-port terms are computed at each offset).
 
-8 Known limits
+.. image:: kvco.png
+
+.. image:: amfm.png
+
+.. image:: pn_offset.png
+
+
+8 Power
+-------
+
+The supply power of each block at the balance point of code 4 and vtune
+0.6 V, read through an ammeter in each block's vdd pin and in the coil's
+centre tap over whole tank cycles (``make power``, 2026-12-24 at 21:46 UTC,
+schematic blocks with the extracted core and bank), is listed in the
+following table. A current that one block mirrors to another counts at the
+pin where it leaves the supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Block (uW)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - core, pair current through the coil's centre tap
+     - 2873.4
+     - 2439.4
+     - 3423.1
+   * - core, vdd pin (V-to-I turn-around and tail mirror reference)
+     - 1118.6
+     - 993.7
+     - 1280.9
+   * - LO buffer
+     - 938.6
+     - 724.4
+     - 1148.3
+   * - bias
+     - 104.4
+     - 89.9
+     - 118.8
+   * - detector
+     - 34.7
+     - 28.1
+     - 42.2
+   * - tuning port
+     - 21.0
+     - 17.0
+     - 24.2
+   * - OTA
+     - 10.4
+     - 9.0
+     - 11.9
+   * - bank and varactor wells
+     - 0.05
+     - 0.06
+     - 0.06
+   * - reference input, detector centre tap and supply resistor
+     - 28.7
+     - 25.7
+     - 31.9
+   * - total
+     - 5130.0
+     - 4327.4
+     - 6081.4
+
+The figure of merit at 1 MHz offset, FoM = -L + 20 log10(f0 / 1 MHz) -
+10 log10(P / 1 mW), on the whole supply power at the pn bench's own balance
+point (pn bench, CI run of 2026-12-24 at 21:45 UTC, model estimate of L), is
+179.5 dB at tt (-119.06 dBc/Hz at 2.44 GHz on 5.19 mW), 180.3 dB at ss_cold
+and 175.6 dB at ff_hot.
+
+9 Known limits
 --------------
 
-Phase noise misses -112 dBc/Hz at every corner in the model estimate, by 2.2
-to 5.2 dB (CI run of 2026-12-24, 08:46 UTC), and stands in
-``signoff/pending`` with its reason. The drawn core's wiring misses the
-project's own 720 fF budget at 765.0 fF (same run, extracted layout), also
-listed. The start-up time changes by 15.3 ns over a hundredfold change of the
-seed level (``make seeds``), against the 10 ns that the design review asks
-for (R6). At the crossings the detector's balance misses its window at three
-of five, and the OTA misses ota_saturation at slow_hot and, read at another
-corner's operating point, at hot_low (section 6).
+The whole of ``make check`` took 225.6 CPU-minutes in the CI run of
+2026-12-24 at 21:45 UTC, above the 200 CPU-minutes that a two-core machine
+allows in CI's 120 minutes, and stands in ``signoff/pending`` (README,
+section 4). The drawn core's wiring misses the project's own 720 fF budget
+at 800.2 fF (extracted layout), also listed, while the tank load it feeds
+meets its row. The start-up time changes by 15.3 ns over a hundredfold
+change of the seed level (``make seeds`` of 2026-12-24 at 04:24 UTC, on the
+design before the staggered varactor, not run again), against the 10 ns that
+the design review asks for (R6). At the crossings (section 6) the detector's
+balance misses its window at three of five, the OTA misses ota_saturation at
+slow_hot and, read at another corner's operating point, at hot_low, and the
+tap offsets miss 15% at ff_wcs, slow_hot and ss_bcs, because they follow the
+resistor corner and temperature. The operating points of the taps and OTA
+benches at ss_cold converge only through ngspice's transient fallback, which
+signoff notes in every run. The phase-noise figures are model estimates from
+transistor ISF and noise runs, and flicker_corner at ss_cold (292.8 kHz
+against the 300 kHz stretch row) moved to 306.3 kHz when the ISF runs were
+tried at 10 ps (design review, section 5).

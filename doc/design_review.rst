@@ -41,7 +41,7 @@ listed in the following table.
        the phase-noise model.
      - pn bench: pn_loop_dbc and pn_tailref_dbc beside pn_1mhz_dbc, with the
        AM-to-FM coefficient swept over the selected code's band
-     - pn_loop_dbc -112.1, -111.3 and -108.4 dBc/Hz, pn_tailref_dbc -116.2, -114.5 and -114.6 dBc/Hz (tt, ss_cold, ff_hot); the phase-noise row is unmet and listed.
+     - pn_loop_dbc -130.20, -138.42 and -122.21 dBc/Hz, pn_tailref_dbc -126.49, -123.18 and -121.11 dBc/Hz (tt, ss_cold, ff_hot), and the phase-noise row is met (CI run of 2026-12-24 at 21:45 UTC, with the staggered varactor of section 6).
    * - R3
      - A common-mode resonance near 2f0 biases the single-ended detector.
      - high
@@ -117,7 +117,7 @@ listed in the following table.
      - medium
      - CI budgeted in runs and time steps.
      - the run table of the README
-     - Met: 29.4 minutes wall for make check on 8 cores and 176.1 CPU-minutes, within 200 (README run table); the step bench takes 64.8 CPU-minutes of it. The CI run of 2026-12-24 at 05:43 UTC, with the same figures, took 147.4 CPU-minutes.
+     - Met in the CI run of 2026-12-24 at 08:46 UTC: 29.4 minutes wall for make check on 8 cores and 176.1 CPU-minutes, within 200. Missed with the staggered varactor: 225.6 CPU-minutes in the CI run of 21:45 UTC (README run table), listed in signoff/pending; the step bench takes 64.8 CPU-minutes of it. The CI run of 2026-12-24 at 05:43 UTC, with the same figures, took 147.4 CPU-minutes.
    * - R13
      - A varactor gate-bias resistor adds noise.
      - medium
@@ -165,10 +165,11 @@ following table.
      - Even a noiseless filter leaves the budget without margin, with an
        AM-to-FM coefficient of 114 MHz/V.
      - high
-     - Not fixed. The phase-noise row at tt stays unmet after three
-       recorded attempts.
+     - Not fixed on this plan, whose phase-noise row stayed unmet after
+       three recorded attempts; fixed by the amendment of section 6, whose
+       staggered varactor brings the coefficient to 15.6 to 30.0 MHz/V.
      - pn bench at every corner
-     - Unmet: -109.8, -108.9 and -106.8 dBc/Hz, listed.
+     - Met with the amendment: -119.06, -118.84 and -115.86 dBc/Hz (CI run of 2026-12-24 at 21:45 UTC).
    * - A3
      - The filter pole leaves the slow loop 51 to 56 degrees of phase margin
        at ss_cold.
@@ -248,7 +249,7 @@ cases are listed in the following table.
      - Held. The bench now selects the code as tune does, sweeps vtune over that code's band and judges the largest AM-to-FM coefficient in it.
      - pn bench: pn_code, pn_vtune_low_v, pn_vtune_high_v, amfm_vtune_v and
        amfm_mhz_per_v
-     - pn at codes 6, 4 and 7, worst coefficients 90.1, 110.3 and 110.3 MHz/V inside the bands; all three corners miss -112 dBc/Hz.
+     - pn at codes 4, 3 and 4, worst coefficients 15.64, 26.82 and 30.03 MHz/V inside the bands, and -112 dBc/Hz met at all three corners (CI run of 2026-12-24 at 21:45 UTC); before the staggered varactor, codes 6, 4 and 7 at 90.1, 110.3 and 110.3 MHz/V missed it.
    * - C3
      - Each step is watched for 5 us, under five time constants of the slow
        loop, so the final value can be read near the overshoot's peak.
@@ -366,8 +367,11 @@ as schematics). The findings are listed in the following table.
        and step runs side by side. Section 5 compares every bench with a
        2 ps run, and the step bench at 30 ps with a 10 ps run.
      - the README's run table
-     - Met: 176.1 CPU-minutes and 29.4 minutes of wall time for make check
-       on 8 cores, against 641 before (README run table); the CI runs of
+     - Met before the staggered varactor: 176.1 CPU-minutes and 29.4
+       minutes of wall time for make check on 8 cores in the CI run of
+       2026-12-24 at 08:46 UTC, against 641 before. Missed with it: 225.6
+       CPU-minutes in the CI run of 21:45 UTC (README run table), listed in
+       signoff/pending (section 5); the CI runs of
        2026-12-24 at 05:43 and 04:37 UTC took 147.4 and 180.1 CPU-minutes. Every bench agrees
        with its 2 ps run within a tenth of the margin except core_hysteresis,
        whose difference and cause are recorded in section 5.
@@ -658,23 +662,25 @@ As at 20 ps, most of the overshoot and ripple at 30 ps is the scatter of each
 cycle's peak that the trapezoidal rule leaves, which falls with the step.
 
 The clean-clone CI run of 2026-12-24 at 18:20 UTC took 218.8 CPU-minutes
-(README run table), above the 200 that a two-core machine allows. Five
-settings were changed after it and each was compared with that run's figure
-at the same corner (``signoff sim``, 2026-12-24 between 19:05 and 20:40 UTC,
-schematic blocks with the extracted core and bank). The detector bench
-integrates at 10 ps in place of 6 ps, the ISF runs at 10 ps in place of 8 ps
-with a lead of 40 ns in place of 60 ns, the held runs at 40 ps in place of
-30 ps, and the step runs close the loop 0.6 us before the step in place of
+(make check), above the 200 that a two-core machine allows, and the run of
+21:45 UTC with the changes below took 225.6, so the budget is still missed
+(failure note "Benches: make check above 200 CPU-minutes with the tuning
+port"). Three settings
+were changed after it: the detector bench integrates at 10 ps in place of
+6 ps, the ISF runs start their injections after a lead of 40 ns in place of
+60 ns, and the step runs close the loop 0.8 us before the step in place of
 1.2 us and end after 5.2 of the step's own time constants in place of 5.5.
-The comparisons are listed in the following table.
+Each was first run alone at one corner (``signoff sim``, 2026-12-24 between
+19:05 and 20:56 UTC). The figures of the CI run of 2026-12-24 at 21:45 UTC
+are compared with those of the 18:20 run in the following table.
 
 .. list-table::
    :header-rows: 1
    :widths: 30 14 14 14 28
 
    * - Figure (corner)
-     - Before
-     - After
+     - 18:20 UTC
+     - 21:45 UTC
      - Tenth of margin
      - Outcome
    * - det_balance_mv, detector_balance (tt, mV)
@@ -687,81 +693,77 @@ The comparisons are listed in the following table.
      - 11.606
      - 3.8
      - agrees
+   * - pn_1mhz_dbc, phase_noise (tt, dBc/Hz)
+     - -119.06
+     - -119.06
+     - 0.71
+     - agrees
+   * - pn_1mhz_dbc, phase_noise (ss_cold, dBc/Hz)
+     - -118.28
+     - -118.84
+     - 0.63
+     - agrees; the loop term fell to -138.42 dBc/Hz (-127.07 in a pn run at ss_cold with the ISF at 10 ps and the same lead), and its cause was not traced
    * - pn_1mhz_dbc, phase_noise (ff_hot, dBc/Hz)
      - -115.85
-     - -115.87
+     - -115.86
      - 0.39
      - agrees
-   * - amfm_mhz_per_v, amfm (ff_hot, MHz/V)
-     - 30.03
-     - 30.04
-     - 0.50
-     - agrees
-   * - corner_1f3_khz, flicker_corner (ff_hot, kHz)
-     - 246.2
-     - 247.4
-     - 5.4
-     - agrees
-   * - amp_mv, amplitude (tt, mV)
-     - 503.30
-     - 502.93
-     - 4.7
-     - agrees
-   * - amp_mv, amplitude (ff_hot, mV)
-     - 514.85
-     - 514.76
-     - 3.5
-     - agrees
-   * - lo_mv, function (tt, mV)
-     - 546.58
-     - 549.27
-     - 14.7
-     - agrees
-   * - power_mw, power (tt, mW)
-     - 5.1301
-     - 5.1318
-     - 0.19
+   * - corner_1f3_khz, flicker_corner (ss_cold, kHz)
+     - 292.3
+     - 292.8
+     - 0.77
      - agrees
    * - overshoot_pct, overshoot (tt, %)
      - 1.0979
-     - 0.9202
+     - 1.0764
      - 1.39
      - agrees
    * - ripple_pct, stability (tt, %)
      - 0.1270
-     - 0.1481
+     - 0.1443
      - 0.187
      - agrees
    * - held_error_mv, step_held_balance (tt, mV)
      - -0.1316
-     - -0.8173
+     - -0.1427
      - 0.487
-     - differs by 0.69 mV; against the 10 ps run above (-0.5005 mV) it
-       lies 0.32 mV off, within a tenth
-   * - drift_up_pct, step_drift_up (tt, %)
-     - 0.0744
-     - 0.1286
-     - 0.093
-     - differs by 0.054%, within a tenth; the drift is read 0.6 us after
-       the loop closes
-   * - drift_down_pct, step_drift_down (tt, %)
-     - 0.1139
-     - 0.1744
-     - 0.089
-     - differs by 0.061%, within a tenth
-   * - windows_tau, step_windows (tt)
-     - 5.6428
-     - 5.4126
-     - 0.064
-     - lower by design, 0.41 above the row
+     - agrees
+   * - drift_up_pct, step_drift_up (ss_cold, %)
+     - 0.2616
+     - 0.3931
+     - 0.074
+     - larger by design, read 0.4 us earlier; 0.61% below the row
+   * - drift_down_pct, step_drift_down (ss_cold, %)
+     - 0.2480
+     - 0.4878
+     - 0.075
+     - larger by design; 0.51% below the row
+   * - drift_up_pct, step_drift_up (ff_hot, %)
+     - 0.3974
+     - 0.1170
+     - 0.060
+     - smaller
+   * - windows_tau, step_windows (tt, ss_cold, ff_hot)
+     - 5.64, 5.54, 5.77
+     - 5.42, 5.32, 5.30
+     - 0.064, 0.054, 0.077
+     - lower by design, 0.30 or more above the row
 
-Three more changes were tried and not taken, because each moved a figure by
-more than a tenth of its margin: AM-to-FM pair runs at 20 ps read the
-coefficient 0.4 to 0.5 MHz/V lower at every vtune (29.58 against 30.03 MHz/V
-at ff_hot), the core bench at 50 ps read the plant gain 0.14 to 0.16 V/V
-lower at tt, and detector levels of 100 ns in place of 200 ns moved the
-balance by 1.25 mV. ngspice's KLU solver in place of Sparse 1.3 gave the
-same figures without a gain in speed.
+The step drifts are read 0.8 us after the loop closes in place of 1.2 us, so
+they are larger by design, and ss_cold keeps the least margin to the 1% row.
+Five more changes were tried and not taken, because each moved a figure by
+more than a tenth of its margin: the ISF runs at 10 ps moved flicker_corner at
+ss_cold from 292.3 to 306.3 kHz through the tail ISF's mean (-0.0571 to
+-0.0593 rad/pC), the held runs at 40 ps raised the transistor frequency by
+2.3 MHz at tt, which moves model_frequency by about 0.1% against a tenth of
+0.05% at ss_cold, AM-to-FM pair runs at 20 ps read the coefficient 0.4 to
+0.5 MHz/V lower at every vtune (29.58 against 30.03 MHz/V at ff_hot), the core
+bench at 50 ps read the plant gain 0.14 to 0.16 V/V lower at tt, and detector
+levels of 100 ns in place of 200 ns moved the balance by 1.25 mV. The first
+two ran in the clean-clone CI run of 2026-12-24 at 20:59 UTC, which took
+212.1 CPU-minutes. ngspice's KLU solver in place of Sparse 1.3 gave the same
+figures without a gain in speed, because device evaluation takes nearly all
+of a time point's 2.5 to 3 ms.
 
 Every locked figure of the CI run of 2026-12-23 at 19:09 UTC (gear) is
 compared with the CI run of 2026-12-24 at 08:46 UTC (trapezoidal) in the
@@ -847,7 +849,7 @@ moved from the held current to the OTA's input difference.
 
 The amended plan for phase noise and the tuning port was reviewed before it
 was built. The findings are listed in the following table. Figures come from
-the clean-clone CI run of 2026-12-24 at 16:43 UTC (extracted core and bank,
+the clean-clone CI run of 2026-12-24 at 21:45 UTC (extracted core and bank,
 other blocks as schematics, phase noise from the model), except where a row
 names another run.
 
@@ -878,7 +880,7 @@ names another run.
      - amfm 15.64, 26.82 and 30.03 MHz/V (tt, ss_cold, ff_hot), after the
        bank's fixed capacitors grew so that the band at ff_hot clears the
        top slices' knee (failure note "wt_varactor: AM-to-FM coefficient
-       above 35 MHz/V at ff_hot"); phase_noise -119.06, -118.28 and -115.85
+       above 35 MHz/V at ff_hot"); phase_noise -119.06, -118.84 and -115.86
        dBc/Hz; taps bench: tap noise 2.43 to 3.52 nV/rtHz, offsets within
        13.8%, vtune current 0.053 nA or less (0.053 nA with mismatch), servo
        margin 80.9 degrees or more; band margin 43.0 MHz or more. At the
@@ -920,6 +922,6 @@ names another run.
      - ota bench rows ota_margin_steady and ota_margin_window, row
        ota_saturation (output 50 mV above vg); step bench
      - ota_margin_steady 63.2 to 68.6 degrees, ota_saturation 32.1 mV at
-       ss_cold; step bench: overshoot 0.41 to 0.46%, ripple 0.068 to
-       0.112%; loop term -122.2 dBc/Hz at ff_hot.
+       ss_cold; step bench: overshoot 0.98 to 1.14%, ripple 0.144 to
+       0.196%; loop term -122.2 dBc/Hz at ff_hot.
 

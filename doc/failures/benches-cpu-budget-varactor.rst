@@ -22,15 +22,18 @@ than in the first.
 Fix
 ---
 
-Five settings were changed, each checked against the earlier run at the same
-corner and within a tenth of the margin of every row it feeds: the step
-bench at 30 ps, the detector bench at 10 ps, the ISF runs at 10 ps from a
-40 ns lead, the held runs at 40 ps, and the step runs closed 0.8 us before
-the step and ended after 5.2 of the step's own time constants. The ISF step
-moved the stretch row flicker_corner at ss_cold from 292.3 to 306.3 kHz,
-through the tail ISF's mean, which is more than a tenth of that row's thin
-margin. Three other changes moved a figure by more than a tenth and were not
-taken.
+The step bench moved to 30 ps, the detector bench to 10 ps, the ISF runs to
+a 40 ns lead, and the step runs close the loop 0.8 us before the step and end
+after 5.2 of the step's own time constants. The ISF runs at 10 ps and the
+held runs at 40 ps were tried and given up, because they moved
+flicker_corner at ss_cold (292.3 to 306.3 kHz) and the transistor frequency
+behind model_frequency (2.3 MHz at tt) by more than a tenth of the margin.
+Three other changes were given up for the same reason. The CI run of
+2026-12-24 at 21:45 UTC still took 225.6 CPU-minutes, as the same benches
+take 10 to 25% more or less CPU time from one run to the next, so the
+budget stays listed in ``signoff/pending``. Meeting it needs fewer
+whole-circuit microseconds, for example the two step runs in one, and was
+not done here.
 
 Runs
 ----

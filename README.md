@@ -30,51 +30,58 @@ Wigtone is a 2.4 GHz amplitude-regulated class-C LC oscillator on IHP SG13G2, th
 
 ## 1 Results
 
-The tables below are printed by `scripts/results.py` from the CI run of 2026-12-24, 08:46 UTC (`make check` on a clean clone with an empty HOME, ended in SIGNOFF OPEN). Their figures and statuses are signoff's own, from its values file and report of that run. The core and the bank are simulated from their extracted layouts and the other blocks from their schematics, which signoff's values file labels "schematic", and the phase-noise rows come from the model. A cell holds the figure at its corner, or the least and the greatest with their count where a row has several. Every locked row is listed in the following table. In that run the row phase_noise failed. The staggered varactor that followed meets it at -118.36, -117.87 and -114.62 dBc/Hz (pn bench of the clean-clone CI run of 2026-12-24 at 14:33 UTC, model estimate), whose row amfm at ff_hot (36.34 MHz/V against 35) stands in `signoff/pending`; the tables below are not yet regenerated from that run. The stretch rows phase_noise_typ and flicker_corner are also missed, and signoff prints each as a note without judging it. Every other row passes.
+The tables below are printed by `scripts/results.py` from the CI run of 2026-12-24, 21:45 UTC (`make check` on a clean clone with an empty HOME), which ended in SIGNOFF PASS for wigtone and wt_bank and in SIGNOFF OPEN for wt_core, whose own wiring goal stands in `signoff/pending`. Their figures and statuses are signoff's own, from its values file and report of that run. The core and the bank are simulated from their extracted layouts and the other blocks from their schematics, which signoff's values file labels "schematic", and the phase-noise rows come from the model. A cell holds the figure at its corner, or the least and the greatest with their count where a row has several. Every locked row is listed in the following table. Every judged row passes, phase_noise at -119.06, -118.84 and -115.86 dBc/Hz (tt, ss_cold, ff_hot) against -112. signoff prints the two stretch rows as notes without a verdict, and both are met in this run: phase_noise_typ at -119.06 dBc/Hz against -117, and flicker_corner at 292.8 kHz or less against 300 kHz. The same run took 225.6 CPU-minutes, above the CI budget of 200 (section 4).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Run | View |
 |---|---|---|---|---|---|---|---|
-| band | at least 0 MHz | 69.867 MHz | 60.043 MHz | 49.639 MHz | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| phase_noise | at most -112 dBc/Hz | -109.82 dBc/Hz | -108.9 dBc/Hz | -106.83 dBc/Hz | fail | CI run of 2026-12-24, 08:46 UTC | model |
-| phase_noise_typ | at most -117 dBc/Hz | -109.82 dBc/Hz |  |  | not reported | CI run of 2026-12-24, 08:46 UTC | model |
-| flicker_corner | at most 300 kHz | 504.4 kHz | 688.3 kHz | 447 kHz | not reported | CI run of 2026-12-24, 08:46 UTC | model |
-| amplitude | at least 450, at most 550 mV | 508.628 mV | 495.745 mV | 515.797 mV | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| amplitude_mismatch | at least 450, at most 550 mV | 495.788 to 518.962 mV (20) | 484.939 to 505.513 mV (20) | 500.628 to 527.086 mV (20) | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| startup | at most 1000 ns | 100.539 ns | 348.249 ns | 241.335 ns | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| overshoot | at most 15 % | 0.6073 % | 0.7896 % | 0.4367 % | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| stability | at most 2 % | 0.0569 % | 0.0881 % | 0.0763 % | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| power | at most 7 mW | 4.9948 mW |  |  | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| function_tt | at least 400 mV | 544.407 mV |  |  | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| function | at least 400 mV | 544.407 mV | 518.578 mV | 545.226 mV | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| model_frequency | at most 1 % | 0.1233 % | 0.1169 % | 0.0978 % | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| band | at least 0 MHz | 43.018 MHz | 47.65 MHz | 46.74 MHz | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| phase_noise | at most -112 dBc/Hz | -119.06 dBc/Hz | -118.84 dBc/Hz | -115.86 dBc/Hz | pass | CI run of 2026-12-24, 21:45 UTC | model |
+| phase_noise_typ | at most -117 dBc/Hz | -119.06 dBc/Hz |  |  | not reported | CI run of 2026-12-24, 21:45 UTC | model |
+| flicker_corner | at most 300 kHz | 143.9 kHz | 292.8 kHz | 245.9 kHz | not reported | CI run of 2026-12-24, 21:45 UTC | model |
+| amplitude | at least 450, at most 550 mV | 503.304 mV | 494.542 mV | 514.852 mV | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| amplitude_mismatch | at least 450, at most 550 mV | 491.247 to 513.666 mV (20) | 483.84 to 503.444 mV (20) | 500.608 to 527.121 mV (20) | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| startup | at most 1000 ns | 123.729 ns | 271.834 ns | 187.718 ns | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| overshoot | at most 15 % | 1.0764 % | 1.1385 % | 0.9799 % | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| stability | at most 2 % | 0.1443 % | 0.1962 % | 0.1548 % | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| power | at most 7 mW | 5.1301 mW |  |  | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| function_tt | at least 400 mV | 546.584 mV |  |  | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| function | at least 400 mV | 546.584 mV | 523.676 mV | 549.534 mV | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| model_frequency | at most 1 % | 0.2284 % | 0.4867 % | 0.0503 % | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
 
 The project's own rows, which cover the findings of the design reviews, are listed in the following table. Every one passes.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Run | View |
 |---|---|---|---|---|---|---|---|
-| core_single_valued | at least 1  | 1 to 1  (4) | 1 to 1  (4) | 1 to 1  (4) | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| core_hysteresis | at most 20 mV | 3.15123 to 14.5698 mV (4) | 3.16601 to 5.73512 mV (4) | 2.52332 to 4.98648 mV (4) | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| core_plant_gain | at least 1.9, at most 3.8 V/V | 2.34749 to 3.05322 V/V (4) | 2.02821 to 2.89127 V/V (4) | 2.81689 to 3.44703 V/V (4) | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| detector_balance | at least 492, at most 508 mV | 500.386 mV | 495.37 mV | 504.669 mV | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| detector_settling | at most 50 ns | 11.6071 ns | 11.4083 ns | 11.8596 ns | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| ota_saturation | at least 0 mV | 127.23 mV | 32.1476 mV | 248.86 mV | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| ota_margin_steady | at least 62 deg | 80.1867 deg | 80.605 deg | 79.6944 deg | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| ota_margin_window | at least 62 deg | 68.5332 deg | 68.5787 deg | 68.1419 deg | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| buffer_tail | at least 50 mV | 94.8435 mV | 105.09 mV | 82.8864 mV | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| quad_conduction | at least 40, at most 60 % | 49.0448 % | 41.7725 % | 57.0981 % | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| prebias_current | at least 400 uA | 467.125 uA | 402.156 uA | 503.535 uA | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| startup_settled | at least -2, at most 2 % | -0.4868 % | 0.0458 % | -0.4348 % | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| startup_amplitude | at least 450, at most 550 mV | 509.232 mV | 496.603 mV | 516.49 mV | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| startup_function | at least 400 mV | 544.574 mV | 518.726 mV | 545.456 mV | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| startup_power | at most 7 mW | 4.9973 mW |  |  | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| step_held_balance | at least -5, at most 5 mV | -0.6862 mV | -0.831 mV | -0.7893 mV | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| model_centre | at least 2397.75, at most 2485.75 MHz | 2447.24 MHz |  |  | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| startup_oxide | at most 1.65 V | 1.3592 V | 1.2309 V | 1.5299 V | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| startup_dip | at least 50 % | 94.6802 % | 71.4318 % | 99.9032 % | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| step_drift_up | at most 1 % | 0.1292 % | 0.2255 % | 0.1566 % | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| step_drift_down | at most 1 % | 0.1242 % | 0.1772 % | 0.2261 % | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| step_drift_end | at most 1 % | 0.0993 % | 0.0834 % | 0.1205 % | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
-| step_windows | at least 5  | 5.5969  | 5.7165  | 5.5659  | pass | CI run of 2026-12-24, 08:46 UTC | schematic |
+| core_single_valued | at least 1  | 1 to 1  (4) | 1 to 1  (4) | 1 to 1  (4) | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| core_hysteresis | at most 20 mV | 2.72803 to 6.11121 mV (4) | 2.87403 to 4.46148 mV (4) | 2.10871 to 2.6503 mV (4) | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| core_plant_gain | at least 1.9, at most 3.8 V/V | 2.28516 to 2.99525 V/V (4) | 1.96864 to 2.79027 V/V (4) | 2.6904 to 3.06922 V/V (4) | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| amfm | at most 35 MHz/V | 15.64 MHz/V | 26.82 MHz/V | 30.03 MHz/V | pass | CI run of 2026-12-24, 21:45 UTC | model |
+| tap_noise | at most 4 nV/rtHz | 2.94175 nV/rtHz | 2.42627 nV/rtHz | 3.52012 nV/rtHz | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| tap_bandwidth | at least 5 MHz | 1000 MHz | 1000 MHz | 1000 MHz | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| tap_offset | at most 15 % | 13.7799 % | 7.75958 % | 12.0997 % | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| tuning_current | at most 100 nA | 0.00888055 nA | 0.0154147 nA | 0.0530871 nA | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| tuning_current_mismatch | at most 100 nA | 0.00883473 to 0.0089723 nA (10) | 0.00658952 to 0.0155148 nA (10) | 0.0528569 to 0.0534074 nA (10) | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| tap_buffer_margin | at least 60 deg | 80.8987 deg | 81.3806 deg | 80.8672 deg | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| detector_balance | at least 492, at most 508 mV | 500.393 mV | 495.391 mV | 504.667 mV | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| detector_settling | at most 50 ns | 11.606 ns | 11.4074 ns | 11.858 ns | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| ota_saturation | at least 0 mV | 127.23 mV | 32.1475 mV | 248.86 mV | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| ota_margin_steady | at least 62 deg | 66.3431 deg | 63.2387 deg | 68.638 deg | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| ota_margin_window | at least 62 deg | 66.7758 deg | 66.198 deg | 67.6857 deg | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| buffer_tail | at least 50 mV | 94.8435 mV | 105.09 mV | 82.8864 mV | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| quad_conduction | at least 40, at most 60 % | 49.0448 % | 41.7725 % | 57.0981 % | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| prebias_current | at least 400 uA | 467.123 uA | 402.155 uA | 503.531 uA | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| startup_settled | at least -2, at most 2 % | -0.4123 % | 0.0211 % | -0.3934 % | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| startup_amplitude | at least 450, at most 550 mV | 507.255 mV | 490.613 mV | 515.641 mV | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| startup_function | at least 400 mV | 549.581 mV | 513.069 mV | 552.986 mV | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| startup_power | at most 7 mW | 5.2803 mW |  |  | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| step_held_balance | at least -5, at most 5 mV | -0.1427 mV | 0.2262 mV | -0.5351 mV | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| model_centre | at least 2397.75, at most 2485.75 MHz | 2421.96 MHz |  |  | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| startup_oxide | at most 1.65 V | 1.4479 V | 1.3182 V | 1.5879 V | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| startup_dip | at least 50 % | 93.8111 % | 80.7407 % | 99.8881 % | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| step_drift_up | at most 1 % | 0.0229 % | 0.3931 % | 0.117 % | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| step_drift_down | at most 1 % | 0.0302 % | 0.4878 % | 0.1515 % | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| step_drift_end | at most 1 % | 0.0562 % | 0.0495 % | 0.0855 % | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
+| step_windows | at least 5  | 5.4159  | 5.3193  | 5.3028  | pass | CI run of 2026-12-24, 21:45 UTC | schematic |
 
 ## 2 Commands
 
@@ -94,6 +101,8 @@ Both commands install the packages they use (`scripts/setup`). The machine must 
 
 `make forms` runs the load benches of the drawn core and bank on Magic's netlist of one device a finger and on the folded netlist of one device of ng fingers, which every configuration signs off, and prints their difference at each corner.
 
+`make power` runs the whole circuit at its balance point at tt, ss_cold and ff_hot with an ammeter in each block's supply pin and prints the power of each block. The datasheet, section 8, holds its figures.
+
 `make crossings` runs each block's shortest bench and the whole circuit's amp and startup benches at the five crossings of `crossings/corners.toml`, which CI does not run. It goes on past a failed run and fails at the end. The datasheet, section 6, holds its figures.
 
 ## 3 Sign-off
@@ -102,31 +111,31 @@ Both commands install the packages they use (`scripts/setup`). The machine must 
 
 ## 4 CI time
 
-The same CI run took 29.4 minutes of wall time for `make check` on 8 cores, and its processes 176.1 CPU-minutes in all, within the 200 CPU-minutes that a two-core machine allows in CI's 120 minutes. `scripts/cputime.py` sampled the CPU time of every process under `make` every 0.2 s, and each bench's time is the sum over the processes that ran in its run folders, ngspice and Python alike. Its wall time is the span from its first process to its last, which on a loaded machine also holds time spent waiting for a core. Outside the benches, the processes are grouped by command. Apart from a few seconds of git commands and file searches, nothing else ran on the machine. The whole of `.ci/run`, set-up included, took 178.4 CPU-minutes and 29.8 minutes of wall time by `/usr/bin/time`. The CI run of 2026-12-24, 05:43 UTC, on the same circuits, benches and limits (only documents changed since), gave the same figures in every table of section 1 and took 147.4 CPU-minutes and 25.6 minutes, with three reference runs at a 2 ps step beside it at the lowest priority; the machine was restarted between the two runs, and every bench took 10 to 30% more CPU time in the later run, so the CPU time of the same runs moves by that much with the machine. The run of 04:37 UTC, on the same design without the startup_power row, took 180.1 CPU-minutes. The run table is the following.
+The same CI run took 36.2 minutes of wall time for `make check` on 8 cores, and its processes 225.6 CPU-minutes in all, above the 200 CPU-minutes that a two-core machine allows in CI's 120 minutes. The miss stands in `signoff/pending`. `scripts/cputime.py` sampled the CPU time of every process under `make` every 0.2 s, and each bench's time is the sum over the processes that ran in its run folders, ngspice and Python alike. Its wall time is the span from its first process to its last, which on a loaded machine also holds time spent waiting for a core. Outside the benches, the processes are grouped by command. Beside it ran `make power` for its first 4 minutes (about 3 CPU-minutes, not counted here) and a few seconds of git commands. The whole of `.ci/run`, set-up included, took 228.5 CPU-minutes and 36.7 minutes of wall time by `/usr/bin/time`. The two clean-clone runs before it on the same day took 218.8 CPU-minutes (18:20 UTC, before the settings listed in the design review, section 5) and 212.1 (20:59 UTC, with two coarser steps that were then given up), and the same bench with unchanged settings took 10 to 25% more or less CPU time from one run to the next. The run table is the following.
 
 | Bench | ngspice runs | CPU time (min) | Wall time (min) |
 |---|---|---|---|
-| amp | 189 | 15.2 | 5.3 |
-| bias | 6 | 0.1 | 5.0 |
-| buffer | 6 | 1.3 | 1.4 |
-| core | 12 | 12.8 | 4.3 |
-| detector | 6 | 16.7 | 13.2 |
-| load | 6 | 0.0 | 0.1 |
-| model | 34 | 0.8 | 11.6 |
-| ota | 3 | 1.5 | 1.6 |
-| pn | 204 | 41.9 | 12.8 |
-| startup | 3 | 13.6 | 8.4 |
-| step | 24 | 64.8 | 18.4 |
-| tune | 92 | 6.2 | 2.4 |
-| other: bash | 0 | 0.0 | 17.5 |
-| other: dirname | 0 | 0.0 | 0.0 |
-| other: klayout.bin | 0 | 0.5 | 0.3 |
-| other: magicdnull | 0 | 0.1 | 29.4 |
+| amp | 192 | 22.0 | 7.2 |
+| bias | 6 | 0.1 | 3.1 |
+| buffer | 6 | 1.4 | 0.8 |
+| core | 12 | 21.4 | 7.1 |
+| detector | 6 | 16.1 | 11.2 |
+| load | 6 | 0.0 | 0.2 |
+| model | 111 | 1.6 | 11.4 |
+| ota | 3 | 1.9 | 1.4 |
+| pn | 239 | 59.9 | 18.6 |
+| startup | 6 | 21.3 | 13.0 |
+| step | 24 | 70.4 | 21.9 |
+| taps | 33 | 0.7 | 0.7 |
+| tune | 78 | 7.1 | 2.5 |
+| other: bash | 0 | 0.0 | 28.1 |
+| other: klayout.bin | 0 | 0.7 | 0.4 |
+| other: magicdnull | 0 | 0.1 | 36.2 |
 | other: make | 0 | 0.0 | 0.1 |
-| other: netgenexec | 0 | 0.0 | 29.2 |
-| other: python3 | 0 | 0.7 | 29.4 |
+| other: netgenexec | 0 | 0.0 | 35.8 |
+| other: python3 | 0 | 0.8 | 36.2 |
 | other: sh | 0 | 0.0 | 0.1 |
-| all (CI run of 2026-12-24, 08:46 UTC) | 585 | 176.1 | 29.4 |
+| all (CI run of 2026-12-24, 21:45 UTC) | 722 | 225.6 | 36.2 |
 
 ## 5 Layout of the project
 
