@@ -111,7 +111,7 @@ listed in the following table.
        drifts by less than 1% of the step over 500 ns.
      - ota bench: rows ota_margin_steady and ota_margin_window; step bench:
        rows step_drift_up and step_drift_down
-     - Met: ota_margin_steady 79.7 to 80.6 and ota_margin_window 68.1 to 68.6 degrees, the worse of the plant's two ends (1.9 and 3.8 V/V); step_drift_up 0.13, 0.23 and 0.16% and step_drift_down 0.12, 0.18 and 0.23% (tt, ss_cold, ff_hot), after 1.2 us of closed loop before each step.
+     - Met: ota_margin_steady 63.2 to 68.6 and ota_margin_window 66.2 to 67.7 degrees, the worse of the plant's two ends (1.9 and 3.8 V/V); step_drift_up 0.02, 0.39 and 0.12% and step_drift_down 0.03, 0.49 and 0.15% (tt, ss_cold, ff_hot), after 0.8 us of closed loop before each step (CI run of 2026-12-24 at 21:45 UTC, two-pole loop of section 6).
    * - R12
      - CI time argued from the longest run.
      - medium
@@ -258,10 +258,11 @@ cases are listed in the following table.
        has no peak to mistake, but 5 us is only four time constants at the
        slowest crossover (125 kHz). The up and down steps now run side by
        side, each from its own balance point, and each ends once it has
-       lasted five and a half of its own time constants.
+       lasted 5.2 of its own time constants (5.5 before the CPU-time changes
+       of section 5).
      - step bench: rows step_windows (five of the step's own time
        constants) and step_drift_end
-     - Met at every corner: the step's time constant is 937, 961 and 987 ns (tt, ss_cold, ff_hot), step_windows 5.60, 5.72 and 5.57, step_drift_end at most 0.12%, overshoot 0.61, 0.79 and 0.44%.
+     - Met at every corner: the step's time constant is 1105, 1080 and 1083 ns (tt, ss_cold, ff_hot), step_windows 5.42, 5.32 and 5.30, step_drift_end at most 0.086%, overshoot 1.08, 1.14 and 0.98% (CI run of 2026-12-24 at 21:45 UTC, with the two-pole loop of section 6; 937, 961 and 987 ns on the loop before it).
 
 4 Review of the built design
 ----------------------------
