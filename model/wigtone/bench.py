@@ -52,6 +52,15 @@ def amp(vectors, window=100e-9):
     return figures
 
 
+def written(vectors, names, run):
+    """Fails unless the run wrote each named vector, with finite values only."""
+    for name in names:
+        if name not in vectors:
+            raise waveform.MeasureError(f"the {run} run wrote no {name} vector")
+        if not numpy.all(numpy.isfinite(vectors[name])):
+            raise waveform.MeasureError(f"the {name} vector holds a value that is not finite")
+
+
 def startup(vectors, floor=None):
     """Settling from the 50% point of en, against the mean of the last 200 ns.
 
@@ -65,11 +74,7 @@ def startup(vectors, floor=None):
     the last 200 ns, where the run writes it (psup).
     """
     time, tank = vectors["time"], vectors["tank"]
-    for name in ["lp", "ln"] + TAPS:
-        if name not in vectors:
-            raise waveform.MeasureError(f"the startup run wrote no {name} vector")
-        if not numpy.all(numpy.isfinite(vectors[name])):
-            raise waveform.MeasureError(f"the {name} vector holds a value that is not finite")
+    written(vectors, ["lp", "ln"] + TAPS, "startup")
     start = enable_time(vectors)
     settle, final = waveform.settle_time(time, tank, start, 200e-9)
     stop = time[-1]
@@ -112,12 +117,8 @@ def block_power(vectors, meters, window):
     cycles keep the displacement current of the tank-side wells out of the
     means.
     """
-    time = vectors.get("time")
-    for name in ["time", "tank", "vdd", "psup"] + list(meters.values()):
-        if name not in vectors:
-            raise waveform.MeasureError(f"the power run wrote no {name} vector")
-        if not numpy.all(numpy.isfinite(vectors[name])):
-            raise waveform.MeasureError(f"the {name} vector holds a value that is not finite")
+    written(vectors, ["time", "tank", "vdd", "psup"] + list(meters.values()), "power")
+    time = vectors["time"]
     edges = waveform.rising_crossings(time, vectors["tank"])
     edges = edges[edges >= time[-1] - window]
     if len(edges) < 3:

@@ -260,12 +260,18 @@ HELD_RULE = f"""  let difference = v(difff)
   end"""
 
 
+def held_transient():
+    """Control lines of a held run's transient, which ends once the filtered
+    input difference has settled (HELD_RULE)."""
+    stop = LEAST + WINDOWS * WINDOW
+    tran = f"tran 2p {stop:.4e} 0 {spice.largest_step(HELD_STEP):.3e}"
+    return until_settled(LEAST, WINDOW, WINDOWS, HELD_RULE).replace("TRAN", tran)
+
+
 def hold_run(corner, vg, vset, attempt, name="hold", **times):
     """Input difference at vg once settled, and the amp figures there."""
-    step = spice.largest_step(HELD_STEP)
-    stop = LEAST + WINDOWS * WINDOW
     control = ("save lp ln xmix.gp xmix.gn vsup vsup#branch xdut.vfb xdut.vset difff\n"
-               + until_settled(LEAST, WINDOW, WINDOWS, HELD_RULE).replace("TRAN", f"tran 2p {stop:.4e} 0 {step:.3e}")
+               + held_transient()
                + "let tank = v(lp) - v(ln)\nlet lo = v(xmix.gp) - v(xmix.gn)\nlet psup = -v(vsup) * i(vsup)\n"
                "let error = v(xdut.vfb) - v(xdut.vset)\nset filetype=binary\nwrite WAVES tank lo psup error v(lp)")
     _, waves = spice.run(corner.folder, f"{name}{attempt}", f"wigtone {name}: vg held at {vg:.4f} V",
@@ -445,10 +451,8 @@ def power(corner):
     vg, vset, figures = find(corner)
     body, meters = spice.metered(deck(corner, vg, vset) + HELD_PROBE, (spice.ROOT / "ip" / "wigtone.sp").read_text())
     currents = " ".join(f"{meter}#branch" for meter in meters.values())
-    stop = LEAST + WINDOWS * WINDOW
     control = (f"save lp ln vdd vsup vsup#branch difff {currents}\n"
-               + until_settled(LEAST, WINDOW, WINDOWS, HELD_RULE).replace("TRAN", f"tran 2p {stop:.4e} 0 "
-                                                                          f"{spice.largest_step(HELD_STEP):.3e}")
+               + held_transient()
                + "let psup = -v(vsup) * i(vsup)\nlet tank = v(lp) - v(ln)\n"
                + "".join(f"let i_{block} = i({meter})\nsettype notype i_{block}\n" for block, meter in meters.items())
                + f"set filetype=binary\nwrite WAVES tank v(vdd) psup {' '.join(f'i_{block}' for block in meters)}")

@@ -99,7 +99,7 @@ def metered(deck, top, instance="xdut", supply_pin="vdd"):
     still reach them. Returns the deck and the {block: ammeter}; each
     ammeter's current flows from the supply into its block.
     """
-    line = re.search(rf"(?im)^{instance}\s+(.+?)\s+(\S+)\s*$", deck)
+    line = re.search(rf"(?im)^{instance}[ \t]+(.+?)[ \t]+(\S+)[ \t]*$", deck)
     if not line:
         raise SimulationError(f"the deck has no {instance} line")
     actual, cell = line[1].split(), line[2]
@@ -108,10 +108,10 @@ def metered(deck, top, instance="xdut", supply_pin="vdd"):
     if not header or not end or end.start() < header.end():
         raise SimulationError(f"the top level holds no subcircuit {cell}")
     pins = header[1].split()
-    if len(pins) != len(actual) or supply_pin not in pins:
-        raise SimulationError(f"{instance} has {len(actual)} nodes, {cell} {len(pins)} pins with no "
-                              f"{supply_pin}" if supply_pin not in pins else
-                              f"{instance} has {len(actual)} nodes and {cell} {len(pins)} pins")
+    if supply_pin not in pins:
+        raise SimulationError(f"{cell} has no pin {supply_pin}")
+    if len(pins) != len(actual):
+        raise SimulationError(f"{instance} has {len(actual)} nodes and {cell} {len(pins)} pins")
     supply = actual[pins.index(supply_pin)]
 
     def node(name):
@@ -138,13 +138,12 @@ def metered(deck, top, instance="xdut", supply_pin="vdd"):
         else:
             raise SimulationError(f"the top level's line {text.strip()!r} cannot be instanced flat")
 
+    deck = deck[:line.start()] + "\n".join(lines) + deck[line.end():]
     coil = re.search(r"(?im)^(xcoil\s+\S+\s+\S+\s+)(\S+)(\s+coil\s*)$", deck)
     if not coil:
         raise SimulationError("the deck has no coil with its centre tap")
     meters["coil"] = "vm_coil"
-    deck = deck[:coil.start()] + f"vm_coil {coil[2]} ct_coil 0\n{coil[1]}ct_coil{coil[3]}" + deck[coil.end():]
-    line = re.search(rf"(?im)^{instance}\s+.+$", deck)
-    return deck[:line.start()] + "\n".join(lines) + deck[line.end():], meters
+    return deck[:coil.start()] + f"vm_coil {coil[2]} ct_coil 0\n{coil[1]}ct_coil{coil[3]}" + deck[coil.end():], meters
 
 
 def largest_step(default, environment=os.environ):
