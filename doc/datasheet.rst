@@ -43,7 +43,11 @@ The pins of the top level ``wigtone`` are listed in the following table.
      - LO to the mixer-quad gates
    * - en
      - input
-     - enable, active high; low grounds vg and turns every mirror off
+     - enable, active high; low grounds vg and turns every mirror off. Raise
+       en only once vdd is within 1.08 to 1.32 V and after en has been low
+       for at least 1 us, about seven time constants of the pre-bias timer.
+       With en tied to the supply, or low for a shorter time, the pre-bias
+       does not fire and start-up takes longer than 1 us.
    * - b0, b1, b2
      - input
      - bank code, static
